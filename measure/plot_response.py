@@ -1,0 +1,48 @@
+"""Plot |H| of a response run: python3 -m measure.plot_response RUN_FOLDER OUTPUT.png"""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import common, response
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise common.MeasureError("usage: plot_response RUN_FOLDER OUTPUT.png")
+    folder, output = sys.argv[1:]
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = common.read_table(os.path.join(folder, "response.dat"))
+    params = common.read_params(os.path.join(folder, "params.txt"))
+    period = common.need(params, "tclk")
+    count = int(common.need(params, "nsamples"))
+    instants = common.sample_instants(params, count + 1, int(common.need(params, "step_cycle")) - 1)
+    time = common.column(table, "time")
+    output = (common.sample(time, common.column(table, "outp"), instants)
+              - common.sample(time, common.column(table, "outn"), instants))
+    inputs = (common.sample(time, common.column(table, "inp"), instants)
+              - common.sample(time, common.column(table, "inn"), instants))
+    impulse = np.diff(output) / (inputs[-1] - inputs[0])
+    centre, quality, gain = response.bandpass_figures(impulse, 1 / period)
+    frequency = np.linspace(0.1e6, 0.5 / period, 2000)
+    magnitude = 20 * np.log10(response.magnitude(impulse, frequency, 1 / period))
+
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.plot(frequency / 1e6, magnitude)
+    axes.axvline(centre / 1e6, color="grey", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("|H| (dB)")
+    axes.set_ylim(max(magnitude.min(), -50), gain + 5)
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(f"schematic, {os.path.basename(folder.rstrip('/'))}: "
+                   f"f0 {centre / 1e6:.3f} MHz, Q {quality:.2f}, {gain:.2f} dB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    common.main(main)

@@ -1,0 +1,76 @@
+"""THD of the sampled output and the mean supply current."""
+
+import os
+
+import numpy as np
+
+from measure import common
+
+HARMONICS = range(2, 10)
+
+
+def harmonic_bins(cycles, count):
+    """Bins of harmonics 2 to 9 after folding; they must differ from each other and the tone."""
+    bins = {}
+    for order in HARMONICS:
+        folded = (order * cycles) % count
+        folded = min(folded, count - folded)
+        bins[order] = folded
+    taken = [cycles] + list(bins.values())
+    if len(set(taken)) != len(taken) or 0 in taken:
+        raise common.MeasureError(f"{cycles} cycles in {count} samples fold harmonics together")
+    return bins
+
+
+def thd_db(samples, cycles):
+    """THD in dBc of a coherent record holding exactly `cycles` tone periods."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 16:
+        raise common.MeasureError("record too short")
+    spectrum = np.fft.rfft(samples - samples.mean())
+    fundamental = abs(spectrum[cycles])
+    if fundamental == 0:
+        raise common.MeasureError("no tone in the record")
+    bins = harmonic_bins(cycles, count)
+    power = sum(abs(spectrum[index]) ** 2 for index in bins.values())
+    return 10 * np.log10(power / fundamental ** 2), 2 * fundamental / count
+
+
+def measure(table, params):
+    time = common.column(table, "time")
+    count = int(common.need(params, "nsamples"))
+    cycles = int(common.need(params, "tone_cycles"))
+    first = int(common.need(params, "record_cycle"))
+    period = common.need(params, "tclk")
+    instants = common.sample_instants(params, count, first)
+    idd = common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"],
+                                 instants[0] - period, instants[-1])
+    reasons = common.alive(table, instants, idd)
+    if reasons:
+        return None, reasons
+    output = (common.sample(time, common.column(table, "outp"), instants)
+              - common.sample(time, common.column(table, "outn"), instants))
+    distortion, amplitude = thd_db(output, cycles)
+    least = min(common.sample(time, common.column(table, name), instants).min()
+                for name in ("outp", "outn", "v1p", "v1n"))
+    vcmo = common.sample(time, common.column(table, "vcmo2"), instants)
+    cm = 0.5 * (common.sample(time, common.column(table, "outp"), instants)
+                + common.sample(time, common.column(table, "outn"), instants))
+    return {"thd_db": distortion, "idd_ma": idd, "vout_ppd": 2 * amplitude,
+            "vout_min_v": least, "cm_shift_mv": 1e3 * np.max(np.abs(cm - vcmo))}, []
+
+
+def run():
+    folder = common.run_dir()
+    table = common.read_table(os.path.join(folder, "tone.dat"))
+    params = common.read_params(os.path.join(folder, "params.txt"))
+    figures, reasons = measure(table, params)
+    if reasons:
+        print("not alive, no figure: " + "; ".join(reasons))
+        return
+    common.report(figures)
+
+
+if __name__ == "__main__":
+    common.main(run)

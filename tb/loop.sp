@@ -1,0 +1,166 @@
+* suitebiquad loop: Tian loop-gain probes at the OTA outputs, clock held
+.option method=gear reltol=1e-4
+
+* core with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b)
+.subckt core_probed INP INN AP AN BP BN VCMO VCMI VDDA VSS
+xota INP INN AP AN CMC IBP1 IBP2 IBN1 IBN2 VDDA VSS ota
+xcmfb BP BN VCMR CMC IBN1 VDDA VSS cmfb
+xbias IBP1 IBP2 IBN1 IBN2 VCMR VCMO VCMI VDDA VSS bias
+.ends
+
+* supplies and held clock
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclk clk_src 0 dc 0
+rclk clk_src clk 50
+vrst rstn 0 {vddd}
+
+* the synchroniser has released reset; the operating point is steered there
+.nodeset v(rst)=0 v(rstb)={vddd}
+.csparam vddd_level={vddd}
+
+* quiet input from a 200 ohm source
+vinp inp_src 0 0.55
+vinn inn_src 0 0.55
+rinp inp_src inp 200
+rinn inn_src inn 200
+
+xclk clk rstn phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 clkgen
+xcore1 s1p s1n a1p a1n vcmo1 vcmi1 vdda 0 core_probed
+xcore2 s2p s2n a2p a2n vcmo2 vcmi2 vdda 0 core_probed
+xsc inp inn s1p s1n b1p b1n s2p s2n b2p b2n vcmo1 vcmi1 vcmo2 vcmi2
++ phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 swcap
+
+* Tian probes, from the driving side a to the load side b
+vpr1p b1p a1p dc 0 ac 0
+vpr1n b1n a1n dc 0 ac 0
+vpr2p b2p a2p dc 0 ac 0
+vpr2n b2n a2n dc 0 ac 0
+ipr1p 0 a1p dc 0 ac 0
+ipr1n 0 a1n dc 0 ac 0
+ipr2p 0 a2p dc 0 ac 0
+ipr2n 0 a2n dc 0 ac 0
+
+* bench resistors: with the clock held only charge would set the summing nodes' DC
+rbench1p s1p vcmi1 1g
+rbench1n s1n vcmi1 1g
+rbench2p s2p vcmi2 1g
+rbench2n s2n vcmi2 1g
+
+* next-stage sampling capacitors
+cloadp b2p 0 0.5p
+cloadn b2n 0 0.5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* phase 2 held: core 1 sees K4 transfer (lower feedback factor)
+alter vclk dc=0
+alter vpr1p acmag=1
+alter vpr1n acmag=1
+alter vpr1n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core1_phase2_v.dat v(a1p) v(b1p) i(vpr1p)
+alter vpr1p acmag=0
+alter vpr1n acmag=0
+alter ipr1p acmag=1
+alter ipr1n acmag=1
+alter ipr1n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core1_phase2_i.dat v(a1p) v(b1p) i(vpr1p)
+alter ipr1p acmag=0
+alter ipr1n acmag=0
+
+alter vpr1p acmag=1
+alter vpr1n acmag=1
+alter vpr1n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core1_phase2_v.dat v(a1p) v(b1p) i(vpr1p)
+alter vpr1p acmag=0
+alter vpr1n acmag=0
+alter ipr1p acmag=1
+alter ipr1n acmag=1
+alter ipr1n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core1_phase2_i.dat v(a1p) v(b1p) i(vpr1p)
+alter ipr1p acmag=0
+alter ipr1n acmag=0
+
+alter vpr2p acmag=1
+alter vpr2n acmag=1
+alter vpr2n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core2_phase2_v.dat v(a2p) v(b2p) i(vpr2p)
+alter vpr2p acmag=0
+alter vpr2n acmag=0
+alter ipr2p acmag=1
+alter ipr2n acmag=1
+alter ipr2n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core2_phase2_i.dat v(a2p) v(b2p) i(vpr2p)
+alter ipr2p acmag=0
+alter ipr2n acmag=0
+
+* phase 1 held: core 1 holds (feedback factor about 0.70), core 2 transfers
+alter vclk dc=$&vddd_level
+alter vpr1p acmag=1
+alter vpr1n acmag=1
+alter vpr1n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core1_phase1_v.dat v(a1p) v(b1p) i(vpr1p)
+alter vpr1p acmag=0
+alter vpr1n acmag=0
+alter ipr1p acmag=1
+alter ipr1n acmag=1
+alter ipr1n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core1_phase1_i.dat v(a1p) v(b1p) i(vpr1p)
+alter ipr1p acmag=0
+alter ipr1n acmag=0
+
+alter vpr2p acmag=1
+alter vpr2n acmag=1
+alter vpr2n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core2_phase1_v.dat v(a2p) v(b2p) i(vpr2p)
+alter vpr2p acmag=0
+alter vpr2n acmag=0
+alter ipr2p acmag=1
+alter ipr2n acmag=1
+alter ipr2n acphase=180
+ac dec 40 10k 10g
+wrdata loop_dm_core2_phase1_i.dat v(a2p) v(b2p) i(vpr2p)
+alter ipr2p acmag=0
+alter ipr2n acmag=0
+
+alter vpr1p acmag=1
+alter vpr1n acmag=1
+alter vpr1n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core1_phase1_v.dat v(a1p) v(b1p) i(vpr1p)
+alter vpr1p acmag=0
+alter vpr1n acmag=0
+alter ipr1p acmag=1
+alter ipr1n acmag=1
+alter ipr1n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core1_phase1_i.dat v(a1p) v(b1p) i(vpr1p)
+alter ipr1p acmag=0
+alter ipr1n acmag=0
+
+alter vpr2p acmag=1
+alter vpr2n acmag=1
+alter vpr2n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core2_phase1_v.dat v(a2p) v(b2p) i(vpr2p)
+alter vpr2p acmag=0
+alter vpr2n acmag=0
+alter ipr2p acmag=1
+alter ipr2n acmag=1
+alter ipr2n acphase=0
+ac dec 40 10k 10g
+wrdata loop_cm_core2_phase1_i.dat v(a2p) v(b2p) i(vpr2p)
+.endc
+.end

@@ -1,0 +1,47 @@
+* suitebiquad noise: .noise of the transistors with the clock held in each phase
+.include ip/biquad.sp
+.option method=gear reltol=1e-4
+
+* supplies and held clock
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclk clk_src 0 dc 0
+rclk clk_src clk 50
+vrst rstn 0 {vddd}
+.csparam vddd_level={vddd}
+
+* the synchroniser has released reset; the operating point is steered there
+.nodeset v(xdut.rst)=0 v(xdut.rstb)={vddd}
+
+* quiet input from a 200 ohm source
+vinp inp_src 0 dc 0.55 ac 1
+vinn inn_src 0 0.55
+rinp inp_src inp 200
+rinn inn_src inn 200
+
+xdut inp inn outp outn clk rstn vdda vddd 0 biquad
+
+* bench resistors: with the clock held only charge would set the summing nodes' DC
+rbench1p xdut.s1p xdut.vcmi1 1g
+rbench1n xdut.s1n xdut.vcmi1 1g
+rbench2p xdut.s2p xdut.vcmi2 1g
+rbench2n xdut.s2n xdut.vcmi2 1g
+
+* next-stage sampling capacitors
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+alter vclk dc=0
+noise v(outp,outn) vinp lin 201 3meg 5meg
+setplot noise2
+let ota_phase2 = onoise_total
+alter vclk dc=$&vddd_level
+noise v(outp,outn) vinp lin 201 3meg 5meg
+setplot noise4
+let ota_phase1 = onoise_total
+echo "vn_ota_phase1 = $&ota_phase1" > noise.txt
+echo "vn_ota_phase2 = $&noise2.ota_phase2" >> noise.txt
+.endc
+.end

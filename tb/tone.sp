@@ -1,0 +1,66 @@
+* suitebiquad tone: 15 cycles in 119 clocks (4.034 MHz) for 0.6 Vppd out
+.include ip/biquad.sp
+.option method=gear reltol=1e-4
+
+* 119 samples hold 15 tone cycles, so harmonics 2 to 9 fold into bins of their own
+.param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 nsamples=119 record_cycle=110
+.param ftone={tone_cycles / (nsamples * tclk)} vtone=0.3
+.param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
+.csparam tstop={tstop}
+.csparam tclk={tclk}
+.csparam tdclk={tdclk}
+.csparam nsamples={nsamples}
+.csparam tone_cycles={tone_cycles}
+.csparam record_cycle={record_cycle}
+
+* supplies, each with a meter and a source resistance
+vdda_meter vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddd_meter vddd_src 0 {vddd}
+rddd vddd_src vddd 0.5
+
+* clock and reset through real source impedances and edges
+vclk clk_src 0 pulse(0 {vddd} {tdclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vddd})
+rrst rst_src rstn 1k
+
+* differential tone from a 200 ohm source, vtone peak differential
+vinp inp_src 0 sin(0.55 {vtone / 2} {ftone} {trelease})
+vinn inn_src 0 sin(0.55 {-vtone / 2} {ftone} {trelease})
+rinp inp_src inp 200
+rinn inn_src inn 200
+
+xdut inp inn outp outn clk rstn vdda vddd 0 biquad
+
+* next-stage sampling capacitors
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "tclk = $&tclk" > params.txt
+echo "tdclk = $&tdclk" >> params.txt
+echo "nsamples = $&nsamples" >> params.txt
+echo "tone_cycles = $&tone_cycles" >> params.txt
+echo "record_cycle = $&record_cycle" >> params.txt
+save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
++ v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
+tran 0.1n $&tstop 0 0.2n
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let s1p = v(xdut.s1p)
+let s1n = v(xdut.s1n)
+let s2p = v(xdut.s2p)
+let s2n = v(xdut.s2n)
+let vcmo1 = v(xdut.vcmo1)
+let vcmo2 = v(xdut.vcmo2)
+let vcmi1 = v(xdut.vcmi1)
+let vcmi2 = v(xdut.vcmi2)
+let outp = v(outp)
+let outn = v(outn)
+wrdata tone.dat outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
+.endc
+.end

@@ -1,0 +1,288 @@
+"""Known-answer tests of the bench post-scripts."""
+
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+from measure import cmstep, common, loop, response, ripple, startup, tone
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CLOCK = 32e6
+
+
+def design_impulse(count=128, scale=1.0):
+    # poles placed for a 4.000 MHz peak with Q 5.000 at a 32 MHz clock
+    k2, k4, k5, k6 = 0.182, 0.736, 0.736, 0.197
+    numerator = [0, k2 * k5, -k2 * k5]
+    denominator = [1, k4 * k5 + k5 * k6 - 2, 1 - k5 * k6]
+    step = np.ones(count + 1)
+    output = lfilter(numerator, denominator, step)
+    return scale * np.diff(np.concatenate([[0.0], output]))[:count]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# response
+
+def test_bandpass_figures_design():
+    centre, quality, gain = response.bandpass_figures(design_impulse(), CLOCK)
+    assert centre == pytest.approx(4.000e6, rel=2e-3)
+    assert quality == pytest.approx(5.0, rel=1e-2)
+    assert gain == pytest.approx(0.0, abs=0.1)
+
+
+def test_bandpass_gain_catches_factor_two():
+    _, _, gain = response.bandpass_figures(design_impulse(scale=2.0), CLOCK)
+    assert gain == pytest.approx(6.02, abs=0.1)
+    _, _, inverted = response.bandpass_figures(-design_impulse(), CLOCK)
+    assert inverted == pytest.approx(0.0, abs=0.1)
+
+
+def test_bandpass_other_centre():
+    # a filter at 3 MHz must not read as 4 MHz
+    theta = 2 * np.pi * 3e6 / CLOCK
+    radius = 0.93
+    impulse = lfilter([0, 1, -1], [1, -2 * radius * np.cos(theta), radius ** 2], np.r_[1, np.zeros(127)])
+    centre, _, _ = response.bandpass_figures(impulse, CLOCK)
+    assert centre == pytest.approx(3e6, rel=0.03)
+
+
+def response_record(folder, step=0.05, sign=1.0):
+    period = 1 / CLOCK
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 128, "step_cycle": 20, "tsample_lead": 1e-9}
+    with open(os.path.join(folder, "params.txt"), "w") as handle:
+        handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 129, 19)
+    time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9]))
+    time = np.concatenate([[0.0], time, [instants[-1] + 5e-9]])
+    cycle = np.clip(np.floor((time - 10e-9 + 1e-9) / period) - 19, 0, None).astype(int)
+    steps = lfilter([0, 0.182 * 0.736, -0.182 * 0.736], [1, 0.736 * 0.736 + 0.736 * 0.197 - 2, 1 - 0.736 * 0.197],
+                    np.ones(200))
+    output = sign * step * np.where(cycle > 0, steps[np.maximum(cycle - 1, 0)], 0.0)
+    inputs = sign * step * (cycle > 0)
+    ones = np.ones_like(time)
+    write_table(os.path.join(folder, "response.dat"), {
+        "time": time, "inp": 0.55 + inputs / 2, "inn": 0.55 - inputs / 2,
+        "outp": 0.55 + output / 2, "outn": 0.55 - output / 2,
+        "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
+        "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
+        "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
+        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones})
+
+
+def test_response_script_both_step_signs(tmp_path):
+    for sign in (1.0, -1.0):
+        response_record(str(tmp_path), sign=sign)
+        table = common.read_table(str(tmp_path / "response.dat"))
+        figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
+        assert not reasons
+        assert figures["f0_mhz"] == pytest.approx(4.0, rel=3e-3)
+        assert figures["q"] == pytest.approx(5.0, rel=2e-2)
+        assert figures["gain_db"] == pytest.approx(0.0, abs=0.1)
+        assert figures["idd_ma"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_response_dead_filter_prints_nothing(tmp_path):
+    response_record(str(tmp_path))
+    table = common.read_table(str(tmp_path / "response.dat"))
+    table["i(vdda_meter)"] = table["i(vdda_meter)"] * 0.0
+    table["s2p"] = table["s2p"] + 0.04
+    figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
+    assert figures is None
+    assert any("supply current" in reason for reason in reasons)
+    assert any("s2p" in reason for reason in reasons)
+
+
+def test_missing_and_garbled_input(tmp_path):
+    with pytest.raises(common.MeasureError):
+        common.read_table(str(tmp_path / "none.dat"))
+    path = tmp_path / "bad.dat"
+    path.write_text("time outp\n0 0.5\n1e-9 nan_value\n")
+    with pytest.raises(common.MeasureError):
+        common.read_table(str(path))
+    path.write_text("time outp\n0 0.5 0.7\n")
+    with pytest.raises(common.MeasureError):
+        common.read_table(str(path))
+    with pytest.raises(common.MeasureError):
+        common.read_params(str(tmp_path / "params.txt"))
+
+
+def test_script_exits_non_zero_without_data(tmp_path):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for name in ("response", "tone", "ripple", "cmstep", "startup", "loop"):
+        result = subprocess.run(["python3", "-m", f"measure.{name}"], cwd=root,
+                                env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+        assert result.returncode != 0, name
+        assert "=" not in result.stdout, name
+
+
+# tone
+
+def test_thd_known_harmonic():
+    index = np.arange(119)
+    phase = 2 * np.pi * 15 * index / 119
+    record = 0.3 * np.sin(phase) + 0.003 * np.sin(3 * phase + 0.4)
+    distortion, amplitude = tone.thd_db(record, 15)
+    assert distortion == pytest.approx(-40.0, abs=0.05)
+    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    doubled = 0.3 * np.sin(phase) + 0.006 * np.sin(3 * phase + 0.4)
+    assert tone.thd_db(doubled, 15)[0] == pytest.approx(-33.98, abs=0.05)
+
+
+def test_thd_fifth_does_not_cancel_third():
+    # in 119 samples the fifth harmonic has a bin of its own, so opposite third and fifth add in power
+    index = np.arange(119)
+    phase = 2 * np.pi * 15 * index / 119
+    record = np.sin(phase) + 0.004 * np.sin(3 * phase) - 0.004 * np.sin(5 * phase)
+    assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
+
+
+def test_folding_record_is_refused():
+    with pytest.raises(common.MeasureError):
+        tone.harmonic_bins(16, 128)
+
+
+# ripple
+
+def test_rejection_known_component():
+    period = 1 / CLOCK
+    index = np.arange(128)
+    output = 1e-4 * np.sin(2 * np.pi * 1e6 * index * period) + 0.55
+    assert ripple.rejection_db(0.01, output, 1e6, CLOCK) == pytest.approx(40.0, abs=0.01)
+    assert ripple.rejection_db(0.01, 2 * (output - 0.55), 1e6, CLOCK) == pytest.approx(33.98, abs=0.01)
+    with pytest.raises(common.MeasureError):
+        ripple.rejection_db(0.0, output, 1e6, CLOCK)
+
+
+# cmstep
+
+def test_settling_known_exponential():
+    time = np.linspace(0, 200e-9, 20001)
+    start = 20e-9
+    tau = 2e-9
+    values = 0.55 + np.where(time > start, 0.01 * np.exp(-(time - start) / tau), 0.0)
+    settle = cmstep.settling_time(time, values, start, 1e-3, 20e-9)
+    assert settle == pytest.approx(tau * np.log(10), rel=1e-3)
+    slow = 0.55 + np.where(time > start, 0.01 * np.exp(-(time - start) / (2 * tau)), 0.0)
+    assert cmstep.settling_time(time, slow, start, 1e-3, 20e-9) == pytest.approx(2 * tau * np.log(10), rel=1e-3)
+    falling = 0.55 - np.where(time > start, 0.01 * np.exp(-(time - start) / tau), 0.0)
+    assert cmstep.settling_time(time, falling, start, 1e-3, 20e-9) == pytest.approx(tau * np.log(10), rel=1e-3)
+
+
+def test_settling_unsettled_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    values = 0.55 + 0.01 * np.sin(2 * np.pi * time / 10e-9)
+    with pytest.raises(common.MeasureError):
+        cmstep.settling_time(time, values, 10e-9, 1e-3, 20e-9)
+
+
+def cmstep_table(tau_core1, tau_core2):
+    time = np.linspace(0, 600e-9, 60001)
+    columns = {"time": time}
+    for name, tau in (("v1", tau_core1), ("out", tau_core2)):
+        wave = 0.55 + 0.01 * sum(np.where(time > start, np.exp(-(time - start) / tau), 0.0) *
+                                 (time < start + 200e-9) for start in (100e-9, 400e-9))
+        columns[f"{name}p"] = wave
+        columns[f"{name}n"] = wave
+    return columns
+
+
+def test_settling_worst_in_both_orders():
+    params = {"settle_tol": 1e-3, "final_window": 20e-9, "tstep1": 100e-9, "tstep2": 400e-9, "step_record": 150e-9}
+    for first, second in ((2e-9, 4e-9), (4e-9, 2e-9)):
+        figures = cmstep.measure(cmstep_table(first, second), params)
+        assert figures["settle_ns"] == pytest.approx(4e-9 * np.log(10) * 1e9, rel=1e-2)
+
+
+# loop
+
+def run_loop_case(folder, c2, sign=""):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = open(os.path.join(CASES, "twopole_loop.sp")).read()
+    deck = deck.replace("c2=0.5p", f"c2={c2}")
+    if sign:
+        deck = deck.replace("gdrv a 0 x 0", "gdrv 0 a x 0")
+    with open(os.path.join(folder, "loop.sp"), "w") as handle:
+        handle.write(deck)
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, check=True, capture_output=True)
+    frequency, voltage_run = loop.read_complex(os.path.join(folder, "loop_test_v.dat"))
+    _, current_run = loop.read_complex(os.path.join(folder, "loop_test_i.dat"))
+    return frequency, loop.tian_loop_gain(voltage_run, current_run, "v(a)", "v(b)", "i(vpr)")
+
+
+def analytic_margin(frequency, c2):
+    gm, r1, c1, r2 = 10e-3, 100e3, 1e-12, 10e3
+    s = 2j * np.pi * frequency
+    load = r2 + 1 / (s * c2)
+    driver = 1 / (1 / r1 + s * c1 + 1 / load)
+    return loop.phase_margin(frequency, gm * driver / (s * c2) / load)
+
+
+@pytest.mark.parametrize("c2", ["0.5p", "1f"])
+def test_two_pole_loop_margin(tmp_path, c2):
+    frequency, gain = run_loop_case(str(tmp_path), c2)
+    margin, unity = loop.phase_margin(frequency, gain)
+    expected, expected_unity = analytic_margin(frequency, common.spice_number(c2))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert unity == pytest.approx(expected_unity, rel=1e-2)
+
+
+def test_two_pole_margins_differ():
+    frequency = np.logspace(3, 11, 2000)
+    low, _ = analytic_margin(frequency, 0.5e-12)
+    high, _ = analytic_margin(frequency, 1e-15)
+    assert high > low + 20
+
+
+def test_positive_feedback_refused(tmp_path):
+    frequency, gain = run_loop_case(str(tmp_path), "0.5p", sign="-")
+    with pytest.raises(common.MeasureError):
+        loop.phase_margin(frequency, gain)
+
+
+def test_loop_picks_least_margin(monkeypatch, capsys):
+    for order in ((70.0, 65.0), (65.0, 70.0)):
+        values = {"cm_core1_phase1": order[0], "cm_core1_phase2": 80.0,
+                  "cm_core2_phase1": 75.0, "cm_core2_phase2": order[1]}
+        monkeypatch.setattr(loop, "loop_figures", lambda folder, name, side: (values.get(name, 60.0), 1e8))
+        monkeypatch.setattr(common, "run_dir", lambda: ".")
+        loop.run()
+        assert "pm_cm_deg = 65" in capsys.readouterr().out
+
+
+# startup
+
+def test_start_time_lost_and_regained():
+    instants = np.arange(1, 101) * 100e-9
+    time = np.linspace(0, 10.1e-6, 1011)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    flags = np.ones(100, dtype=bool)
+    flags[10:30] = False
+    value = startup.start_time(time, supply, 1.2, instants, flags)
+    t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
+    assert value == pytest.approx(instants[29] - t95, rel=1e-6)
+    flags[60] = False
+    assert startup.start_time(time, supply, 1.2, instants, flags) == pytest.approx(instants[60] - t95, rel=1e-6)
+
+
+def test_start_time_never_alive_fails():
+    instants = np.arange(1, 11) * 100e-9
+    time = np.linspace(0, 1.1e-6, 111)
+    supply = np.ones_like(time) * 1.2
+    flags = np.zeros(10, dtype=bool)
+    with pytest.raises(common.MeasureError):
+        startup.start_time(time, supply, 1.2, instants, flags)
+    with pytest.raises(common.MeasureError):
+        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool))
