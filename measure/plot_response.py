@@ -11,7 +11,7 @@ from measure import common, response
 def main():
     if len(sys.argv) != 3:
         raise common.MeasureError("usage: plot_response RUN_FOLDER OUTPUT.png")
-    folder, output = sys.argv[1:]
+    folder, picture = sys.argv[1:]
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -41,7 +41,7 @@ def main():
     axes.set_title(f"schematic, {os.path.basename(folder.rstrip('/'))}: "
                    f"f0 {centre / 1e6:.3f} MHz, Q {quality:.2f}, {gain:.2f} dB", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(picture)
 
 
 if __name__ == "__main__":

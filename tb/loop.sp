@@ -4,7 +4,7 @@
 * core with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b)
 .subckt core_probed INP INN AP AN BP BN VCMO VCMI VDDA VSS
 xota INP INN AP AN CMC IBP1 IBP2 IBN1 IBN2 VDDA VSS ota
-xcmfb BP BN VCMR CMC IBN1 VDDA VSS cmfb
+xcmfb BP BN VCMR CMC IBN1 IBP2 VDDA VSS cmfb
 xbias IBP1 IBP2 IBN1 IBN2 VCMR VCMO VCMI VDDA VSS bias
 .ends
 

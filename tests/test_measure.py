@@ -286,3 +286,25 @@ def test_start_time_never_alive_fails():
         startup.start_time(time, supply, 1.2, instants, flags)
     with pytest.raises(common.MeasureError):
         startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool))
+
+
+# noise
+
+def test_ktc_known_answer():
+    from measure import noise
+    # switches alone at C_I = 1 pF with the design ratios
+    value = noise.ktc_noise_vrms(1e-12, 1e-12, 0.736e-12, 0.736e-12, 0.197, 27.0)
+    assert value == pytest.approx(279.4e-6, rel=0.01)
+    # kT/C scales as 1 / sqrt(C): doubling every capacitor loses 3 dB
+    doubled = noise.ktc_noise_vrms(2e-12, 2e-12, 1.472e-12, 1.472e-12, 0.197, 27.0)
+    assert doubled == pytest.approx(value / np.sqrt(2), rel=1e-6)
+    with pytest.raises(common.MeasureError):
+        noise.ktc_noise_vrms(0.0, 1e-12, 0.736e-12, 0.736e-12, 0.197, 27.0)
+
+
+def test_noise_script_needs_its_file(tmp_path):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    result = subprocess.run(["python3", "-m", "measure.noise"], cwd=root,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vn_uvrms" not in result.stdout

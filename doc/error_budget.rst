@@ -1,0 +1,125 @@
+Error budget
+============
+
+The centre frequency may move 2 % and Q 10 % before the specification's rows
+fail, and both must hold untrimmed over corners and mismatch. We split that
+room among the error sources below before sizing anything, and each block was
+then sized to its share. The numbers in the tables come from the charge-domain
+model in ``sizing/budget.py`` (run as ``python3 -m sizing.budget``), which
+conserves the charge of each summing-node island phase by phase with a finite
+OTA gain, a share of each output step left unsettled, and scaled capacitors.
+Its ideal case gives 4.000 MHz, Q 5.00 and 0.0 dB, the design point.
+
+Model sensitivities
+-------------------
+
+=================================  ==========  =======  =========
+Case (python3 -m sizing.budget)    f0 error    Q error  gain
+=================================  ==========  =======  =========
+A0 50 dB                           -0.55 %     -2.7 %   -0.29 dB
+A0 60 dB                           -0.18 %     -0.85 %  -0.09 dB
+A0 70 dB                           -0.06 %     -0.27 %  -0.03 dB
+settling error 0.1 %               -0.09 %     +0.33 %  +0.02 dB
+settling error 0.4 %               -0.35 %     +1.3 %   +0.08 dB
+settling error 1 %                 -0.88 %     +3.4 %   +0.19 dB
+settling error 3 % (40 MHz clock)  -2.6 %      +10.9 %  +0.60 dB
+C4 +0.1 %                          +0.05 %     +0.05 %  0.00 dB
+C5 +0.1 %                          +0.06 %     -0.05 %  0.00 dB
+C6 +0.1 %                          0.00 %      -0.10 %  -0.01 dB
+C_I1 +0.1 %                        -0.06 %     +0.05 %  0.00 dB
+=================================  ==========  =======  =========
+
+A summing-node parasitic of 10 % of C_I moves nothing with an ideal OTA,
+which is the point of the stray-insensitive branches. With finite gain it
+only adds to the (1 + C_total / C_I) / A term, which the gain row already
+carries at the real summing-node capacitance.
+
+Centre-frequency and Q budget
+-----------------------------
+
+=========================  ==========  ======  ===================================================
+Source                     f0          Q       Held by
+=========================  ==========  ======  ===================================================
+finite DC gain             0.2 %       1 %     A0 at least 60 dB over the output swing, every corner
+GBW, incomplete settling   0.4 %       1.5 %   settling error at most 0.4 % in 11 ns
+slew                       0.1 %       0.5 %   output branches at least 0.6 of the tail
+switch resistance          0.15 %      0.5 %   series on-resistance (plate plus summing node) 400 ohm
+common-mode settling       0.1 %       0.5 %   CM loop unity gain at least 100 MHz, 60 degrees
+cap_cmim mismatch, 3 sigma 0.1 %       0.3 %   unit 8.05 um square, 1 % over the square root of area
+quantisation               0.18 %      0.22 %  ``python3 -m sizing.caps``
+parasitics                 0.2 %       1 %     bottom plate on the signal side
+margin                     0.57 %      4.5 %
+specification              2 %         10 %
+=========================  ==========  ======  ===================================================
+
+The settling share sets the OTA. A settling error of 0.4 % needs
+``exp(-2 pi beta GBW t) = 0.004``, so with t = 11 ns of linear settling
+(15.6 ns less the slow corner's non-overlap gaps, early-to-late skew and slew)
+and beta = 0.46, the OTA needs a unity-gain frequency of 174 MHz at the slow
+corner with its real load. The load per side of core 1 while K4 transfers is
+the K5 sampling capacitor (1.28 pF), the CMFB sense gates, the next integrator's
+boot cells and wiring, plus (1 - beta) C_I.
+
+The switch resistance adds a real pole in series with the closed-loop OTA. For
+two real time constants the residual at t is
+``(tau_ota exp(-t / tau_ota) - tau_sw exp(-t / tau_sw)) / (tau_ota - tau_sw)``.
+With tau_ota = 2.0 ns and tau_sw = R C4 = 400 ohm x 1.18 pF = 0.47 ns the residual
+grows from 0.41 % to 0.54 %, worth about 0.1 % of f0. The project's own row holds
+the bootstrapped plate switch alone to 400 ohm at every corner, and the
+summing-node switch adds about 170 ohm at the slow corner, so the series value
+can reach 570 ohm there. At 0.67 ns that residual is 0.61 %, still inside the
+switch share plus the settling share.
+
+Capacitor mismatch uses the kit's figure of 1 % over the square root of the area
+in um2. A K4 capacitor of 12 units is 778 um2, so sigma is 0.036 % and three
+sigma 0.11 %, which the sensitivity table turns into about 0.06 % of f0 and
+0.06 % of Q for each capacitor. Adding the four ratio capacitors in power gives
+the 0.1 % and 0.3 % shares.
+
+Power budget
+------------
+
+=======================================  ==============  ===========================================
+Block                                    Design current  Measured at typical (schematic, block bench)
+=======================================  ==============  ===========================================
+OTA, two (tail 260 uA, branches 160 uA)  2 x 580 uA      2 x 670 uA (gain boosters included)
+CMFB, two                                2 x 80 uA       2 x 77 uA
+bias, references and VCMO buffer, two    2 x 60 uA       see the datasheet
+clkgen, switch drivers and bootstraps    180 uA          see the datasheet
+reserve                                  180 uA
+design budget                            1.8 mA          the specification's limit is 3.6 mA
+=======================================  ==============  ===========================================
+
+The OTA needs cascode gain boosters because the kit's short NMOS devices have
+an intrinsic gain of only 15 to 25 at 0.2 to 0.3 V of drain voltage, which left
+a plain folded cascode at 42 dB. The boosters and the tail's margin over the
+design split cost about 90 uA per OTA, which the reserve carries.
+
+Switches at the slow corner
+---------------------------
+
+The signal plates swing from about 0.39 to 0.69 V. At ss, 1.08 V and 0 C the
+kit's NMOS threshold with about 0.6 V of source-to-bulk voltage is close to
+0.6 V, and a PMOS sees under 0.1 V of overdrive at these levels, so a
+transmission gate cannot reach 400 ohm at a usable size. The eight plate
+switches are therefore 20/0.13 um NMOS with a clock-bootstrapped gate. The boot
+capacitor (296 fF) is divided by a 64 fF capacitor from the gate to VSS, so the
+gate rises by 0.71 to 0.77 V over the plate at the slow corner and by 0.90 to
+0.96 V at the fast corner. The divider holds the gate below 1.65 V above VSS at
+1.32 V, which the rule for device stress needs.
+
+``tb/blocks/switch_ron.sp`` measured the on-resistance over the swing at five
+plate voltages (schematic, block bench):
+
+=================================  ===========  =============
+Corner                             ron_max_ohm  vmax_device_v
+=================================  ===========  =============
+slow (ss, 1.08 V, 0 C, wcs)        236          1.41
+typical                            96           1.50
+fast (ff, 1.32 V, 70 C, bcs)       61           1.60
+ss with bcs passives               277          1.40
+ff, 70 C, 1.08 V                   117          1.40
+=================================  ===========  =============
+
+The switch therefore conducts across the whole output swing at the slow corner
+with 40 % margin on its share.
