@@ -1,13 +1,15 @@
 * bias generator with start-up, output mirrors and the VCMR, VCMO and VCMI references
 .subckt bias IBP1 IBP2 IBN1 IBN2 VCMR VCMO VCMI VDDA VSS
 
-* beta multiplier, 2.5 uA per branch
-xm1 vbn vbn VSS VSS sg13_lv_nmos w=10u l=2u $ unit NMOS, weak inversion at 2.5 uA, vbn 0.22 V
+* beta multiplier, 2.7 uA per branch
+xm1 vbn vbn VSS VSS sg13_lv_nmos w=10u l=2u $ unit NMOS, weak inversion at 2.7 uA, vbn 0.22 V
 xm1c vbnx vbnx vbn VSS sg13_lv_nmos w=2u l=2u $ 5x density lifts vbnx so xm2 keeps 0.26 V of VDS
 xm2 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u m=8 $ K = 8, 71 mV across xrs
+* xrs is rsil because its +3100 ppm/K nearly cancels the PTAT rise of the current.
+* Over rppd the outputs fell to 8 uA at slow and rose to 13.6 uA at fast.
 xm2c vbp vbnx n2 VSS sg13_lv_nmos w=10u l=2u $ single unit on purpose, see below
-xrs ns VSS VSS rppd w=0.5u l=53.5u $ about 28 kohm for 2.5 uA at typ
-xm4 vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit PMOS, 2.5 uA, VSG 0.51 V
+xrs ns VSS VSS rsil w=0.5u l=1945u $ about 26.7 kohm for 2.7 uA at typ
+xm4 vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit PMOS, 2.7 uA, VSG 0.51 V
 xm3 n3 vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit PMOS
 xm3c vbnx vbpc n3 VDDA sg13_lv_pmos w=4u l=1u $ cascode, 0.28 V left for xm3
 * A wide xm2c puts its drain junction on vbp, and the current it draws there at 1 MHz
@@ -36,7 +38,7 @@ xmpnc nnc vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit source
 xmpncc vbnc vbpc nnc VDDA sg13_lv_pmos w=4u l=1u $ cascode
 xmnc vbnc vbnc VSS VSS sg13_lv_nmos w=1u l=2u $ 10x density, nn1 at 0.18 V
 
-* output currents, 10 uA each
+* output currents, 10.7 uA each at typ
 xmp1 np1 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u m=4 $ 4 units
 xmp1c IBP1 vbpc np1 VDDA sg13_lv_pmos w=4u l=1u m=4 $ cascode, 0.1 % change from 0.3 to 0.65 V out
 xmp2 np2 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u m=4 $ 4 units
@@ -46,25 +48,26 @@ xmn1c IBN1 vbnc nn1 VSS sg13_lv_nmos w=10u l=1u m=4 $ cascode, 1.2 % lower at 0.
 xmn2 nn2 vbnf VSS VSS sg13_lv_nmos w=10u l=2u m=4 $ 4 units
 xmn2c IBN2 vbnc nn2 VSS sg13_lv_nmos w=10u l=1u m=4 $ cascode
 
-* reference stack, 2.5 uA
+* reference stack, 2.7 uA
 xmr nr vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit source
 xmrc VCMR vbpc nr VDDA sg13_lv_pmos w=4u l=1u $ cascode
-* The stack current is PTAT over rppd. Two thirds of the stack is rhigh, whose negative
-* tempco and wider spread cancel that current's rise at fast and fall at slow.
-xra1 VCMR na VSS rhigh w=0.5u l=25.4u $ 75 kohm
-xra2 na vcmiref VSS rppd w=0.5u l=68.9u $ 35 kohm
-xrb1 vcmiref nb VSS rhigh w=0.5u l=21.2u $ 63 kohm
-xrb2 nb VSS VSS rppd w=0.5u l=57.4u $ 30 kohm, VCMI tap at 0.25 V
-xcr VCMR VSS cap_cmim w=36u l=36u $ 1.94 pF, 0.4 MHz ripple filter
+* The stack current is PTAT over rsil. About 45 % of each stack segment is rhigh,
+* whose negative tempco and wide spread cancel the current's remaining rise at fast
+* and fall at slow. The resistors are 1 um wide to halve their mismatch.
+xra1 VCMR na VSS rhigh w=1u l=35.1u $ 49.7 kohm
+xra2 na vcmiref VSS rppd w=1u l=236.5u $ 61.5 kohm
+xrb1 vcmiref nb VSS rhigh w=1u l=29.2u $ 41.4 kohm
+xrb2 nb VSS VSS rppd w=1u l=196.9u $ 51.2 kohm, VCMI tap at 0.25 V
+xcr VCMR VSS cap_cmim w=42u l=42u $ 2.6 pF, 0.3 MHz ripple filter
 xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=10u l=2u m=2 $ 5 uA tail
-xmoa vox VCMR vot VSS sg13_lv_nmos w=10u l=1u $ weak inversion at 2.5 uA
-xmob voy VCMO vot VSS sg13_lv_nmos w=10u l=1u $ matches xmoa
-xmopa vox voy VDDA VDDA sg13_lv_pmos w=4u l=1u $ mirror load
-xmopb voy voy VDDA VDDA sg13_lv_pmos w=4u l=1u $ mirror load
-xmoo VCMO vox VDDA VDDA sg13_lv_pmos w=4u l=1u m=8 $ 8x the load, 20 uA, no systematic offset
+xmoa vox VCMR vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
+xmob voy VCMO vot VSS sg13_lv_nmos w=20u l=2u $ matches xmoa
+xmopa vox voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load, 8 um2 for matching
+xmopb voy voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load
+xmoo VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u m=8 $ 8x the load, 20 uA, no systematic offset
 xmos nos vbn VSS VSS sg13_lv_nmos w=10u l=2u m=8 $ 20 uA sink
 xmosc VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u m=8 $ cascode
 xcoc vox voz cap_cmim w=14u l=14u $ 0.3 pF Miller
@@ -74,11 +77,11 @@ xcod VCMO VSS cap_cmim w=50u l=50u $ 3.75 pF, takes the plate charge kicks
 * VCMI buffer
 xmit nit vbp VDDA VDDA sg13_lv_pmos w=4u l=2u m=2 $ 5 uA tail
 xmitc vit vbpc nit VDDA sg13_lv_pmos w=4u l=1u m=2 $ cascode
-xmia vix vcmiref vit VDDA sg13_lv_pmos w=10u l=1u $ PMOS pair for a 0.25 V input
-xmib viy VCMI vit VDDA sg13_lv_pmos w=10u l=1u $ matches xmia
-xmina vix viy VSS VSS sg13_lv_nmos w=2u l=1u $ mirror load
-xminb viy viy VSS VSS sg13_lv_nmos w=2u l=1u $ mirror load
-xmio VCMI vix VSS VSS sg13_lv_nmos w=2u l=1u m=8 $ 8x the load, 20 uA
+xmia vix vcmiref vit VDDA sg13_lv_pmos w=20u l=2u $ PMOS pair for a 0.25 V input, 40 um2 for matching
+xmib viy VCMI vit VDDA sg13_lv_pmos w=20u l=2u $ matches xmia
+xmina vix viy VSS VSS sg13_lv_nmos w=4u l=2u $ mirror load, 8 um2 for 1.4 mV sigma
+xminb viy viy VSS VSS sg13_lv_nmos w=4u l=2u $ mirror load
+xmio VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u m=8 $ 8x the load, 20 uA
 xmis nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u m=8 $ 20 uA source
 xmisc VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u m=8 $ cascode
 xcic vix viz cap_cmim w=14u l=14u $ 0.3 pF Miller

@@ -1,7 +1,8 @@
 * suitebiquad loop: Tian loop-gain probes at the OTA outputs, clock held
 .option method=gear reltol=1e-4
 
-* core with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b)
+* core 1 with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b),
+* so that its probes break the CMFB loop too; core 2 is the real cell, probed at its outputs
 .subckt core_probed INP INN AP AN BP BN VCMO VCMI VDDA VSS
 xota INP INN AP AN CMC IBP1 IBP2 IBN1 IBN2 VDDA VSS ota
 xcmfb BP BN VCMR CMC IBN1 IBP2 VDDA VSS cmfb
@@ -15,8 +16,10 @@ vclk clk_src 0 dc 0
 rclk clk_src clk 50
 vrst rstn 0 {vddd}
 
-* the synchroniser has released reset; the operating point is steered there
-.nodeset v(rst)=0 v(rstb)={vddd}
+* the synchroniser has released reset. ngspice drops .nodeset when it falls back on
+* source stepping, so bench resistors hold both flops' slave latches in that state.
+rhold1 xclk.xsync_first.net5 vddd 10k
+rhold2 xclk.xsync_second.net5 vddd 10k
 .csparam vddd_level={vddd}
 
 * quiet input from a 200 ohm source
@@ -26,8 +29,8 @@ rinp inp_src inp 200
 rinn inn_src inn 200
 
 xclk clk rstn phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 clkgen
-xcore1 s1p s1n a1p a1n vcmo1 vcmi1 vdda 0 core_probed
-xcore2 s2p s2n a2p a2n vcmo2 vcmi2 vdda 0 core_probed
+xcore1 s1p s1n a1p a1n b1p b1n vcmo1 vcmi1 vdda 0 core_probed
+xcore2 s2p s2n a2p a2n vcmo2 vcmi2 vdda 0 core
 xsc inp inn s1p s1n b1p b1n s2p s2n b2p b2n vcmo1 vcmi1 vcmo2 vcmi2
 + phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 swcap
 
@@ -41,11 +44,12 @@ ipr1n 0 a1n dc 0 ac 0
 ipr2p 0 a2p dc 0 ac 0
 ipr2n 0 a2n dc 0 ac 0
 
-* bench resistors: with the clock held only charge would set the summing nodes' DC
-rbench1p s1p vcmi1 1g
-rbench1n s1n vcmi1 1g
-rbench2p s2p vcmi2 1g
-rbench2n s2n vcmi2 1g
+* bench resistors: with the clock held only charge would set the summing nodes' DC.
+* 1 Gohm let about 85 pA of switch leakage move them by 85 mV, so 10 Mohm is used.
+rbench1p s1p vcmi1 10meg
+rbench1n s1n vcmi1 10meg
+rbench2p s2p vcmi2 10meg
+rbench2n s2n vcmi2 10meg
 
 * next-stage sampling capacitors
 cloadp b2p 0 0.5p
@@ -58,6 +62,11 @@ set wr_vecnames
 
 * phase 2 held: core 1 sees K4 transfer (lower feedback factor)
 alter vclk dc=0
+op
+let s1_offset = 1000 * (v(s1p) - v(vcmi1))
+let s2_offset = 1000 * (v(s2p) - v(vcmi2))
+echo "summing1_offset_mv = $&s1_offset"
+echo "summing2_offset_mv = $&s2_offset"
 alter vpr1p acmag=1
 alter vpr1n acmag=1
 alter vpr1n acphase=180
@@ -87,21 +96,6 @@ ac dec 40 10k 10g
 wrdata loop_cm_core1_phase2_i.dat v(a1p) v(b1p) i(vpr1p)
 alter ipr1p acmag=0
 alter ipr1n acmag=0
-
-alter vpr2p acmag=1
-alter vpr2n acmag=1
-alter vpr2n acphase=0
-ac dec 40 10k 10g
-wrdata loop_cm_core2_phase2_v.dat v(a2p) v(b2p) i(vpr2p)
-alter vpr2p acmag=0
-alter vpr2n acmag=0
-alter ipr2p acmag=1
-alter ipr2n acmag=1
-alter ipr2n acphase=0
-ac dec 40 10k 10g
-wrdata loop_cm_core2_phase2_i.dat v(a2p) v(b2p) i(vpr2p)
-alter ipr2p acmag=0
-alter ipr2n acmag=0
 
 * phase 1 held: core 1 holds (feedback factor about 0.70), core 2 transfers
 alter vclk dc=$&vddd_level
@@ -150,17 +144,5 @@ wrdata loop_cm_core1_phase1_i.dat v(a1p) v(b1p) i(vpr1p)
 alter ipr1p acmag=0
 alter ipr1n acmag=0
 
-alter vpr2p acmag=1
-alter vpr2n acmag=1
-alter vpr2n acphase=0
-ac dec 40 10k 10g
-wrdata loop_cm_core2_phase1_v.dat v(a2p) v(b2p) i(vpr2p)
-alter vpr2p acmag=0
-alter vpr2n acmag=0
-alter ipr2p acmag=1
-alter ipr2n acmag=1
-alter ipr2n acphase=0
-ac dec 40 10k 10g
-wrdata loop_cm_core2_phase1_i.dat v(a2p) v(b2p) i(vpr2p)
 .endc
 .end

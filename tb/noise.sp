@@ -10,8 +10,10 @@ rclk clk_src clk 50
 vrst rstn 0 {vddd}
 .csparam vddd_level={vddd}
 
-* the synchroniser has released reset; the operating point is steered there
-.nodeset v(xdut.rst)=0 v(xdut.rstb)={vddd}
+* the synchroniser has released reset. ngspice drops .nodeset when it falls back on
+* source stepping, so bench resistors hold both flops' slave latches in that state.
+rhold1 xdut.xclk.xsync_first.net5 vddd 10k
+rhold2 xdut.xclk.xsync_second.net5 vddd 10k
 
 * quiet input from a 200 ohm source
 vinp inp_src 0 dc 0.55 ac 1
@@ -21,11 +23,12 @@ rinn inn_src inn 200
 
 xdut inp inn outp outn clk rstn vdda vddd 0 biquad
 
-* bench resistors: with the clock held only charge would set the summing nodes' DC
-rbench1p xdut.s1p xdut.vcmi1 1g
-rbench1n xdut.s1n xdut.vcmi1 1g
-rbench2p xdut.s2p xdut.vcmi2 1g
-rbench2n xdut.s2n xdut.vcmi2 1g
+* bench resistors: with the clock held only charge would set the summing nodes' DC.
+* 1 Gohm let about 85 pA of switch leakage move them by 85 mV, so 10 Mohm is used.
+rbench1p xdut.s1p xdut.vcmi1 10meg
+rbench1n xdut.s1n xdut.vcmi1 10meg
+rbench2p xdut.s2p xdut.vcmi2 10meg
+rbench2n xdut.s2n xdut.vcmi2 10meg
 
 * next-stage sampling capacitors
 cloadp outp 0 0.5p

@@ -3,7 +3,7 @@
 .option method=gear reltol=1e-4
 
 * timing, read back by the post-script
-.param tclk=31.25n tdclk=10n trelease=300n step_cycle=16 nsamples=128 vstep=50m
+.param tclk=31.25n tdclk=10n trelease=300n step_cycle=40 nsamples=128 vstep=200m
 .param tstep={tdclk + (step_cycle - 1) * tclk + tclk / 4}
 .param tstop={tdclk + (step_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}

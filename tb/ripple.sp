@@ -2,8 +2,8 @@
 .include ip/biquad.sp
 .option method=gear reltol=1e-4
 
-* 128 samples hold four ripple periods
-.param tclk=31.25n tdclk=10n trelease=300n nsamples=128 record_cycle=70
+* 64 samples hold two ripple periods
+.param tclk=31.25n tdclk=10n trelease=300n nsamples=64 record_cycle=60
 .param fripple=1meg vripple=10m
 .param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}

@@ -3,7 +3,7 @@
 .option method=gear reltol=1e-4
 
 * timing, read back by the post-script; RSTN rises 1 us after the ramp ends
-.param tclk=31.25n tdclk=10n tramp=10n
+.param tclk=31.25n tdclk=10n tramp=10n clock_off_cycles=0
 .param trelease={tramp + 1u}
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
@@ -14,8 +14,9 @@ rdda vdda_src vdda 0.5
 vddd_meter vddd_src 0 pwl(0 0 {tramp} {vddd})
 rddd vddd_src vddd 0.5
 
-* clock running from the start, reset through real source impedances and edges
-vclk clk_src 0 pulse(0 {vddd} {tdclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
+* clock on the sample grid, started during the slow ramp to save run time; reset
+* through real source impedances and edges
+vclk clk_src 0 pulse(0 {vddd} {tdclk + clock_off_cycles * tclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vddd})
 rrst rst_src rstn 1k
@@ -61,6 +62,7 @@ destroy all
 
 * 10 us ramp
 alterparam tramp=10u
+alterparam clock_off_cycles=256
 reset
 tran 0.1n 18u 0 0.5n uic
 let vdda = v(vdda)

@@ -254,8 +254,7 @@ def test_positive_feedback_refused(tmp_path):
 
 def test_loop_picks_least_margin(monkeypatch, capsys):
     for order in ((70.0, 65.0), (65.0, 70.0)):
-        values = {"cm_core1_phase1": order[0], "cm_core1_phase2": 80.0,
-                  "cm_core2_phase1": 75.0, "cm_core2_phase2": order[1]}
+        values = {"cm_core1_phase1": order[0], "cm_core1_phase2": order[1]}
         monkeypatch.setattr(loop, "loop_figures", lambda folder, name, side: (values.get(name, 60.0), 1e8))
         monkeypatch.setattr(common, "run_dir", lambda: ".")
         loop.run()

@@ -17,6 +17,9 @@ vn2f dn2f ibn2f 0
 xdn2f dn2f dn2f vddf vddf sg13_lv_pmos w=8u l=1u m=2
 cplf vcmof 0 2p
 rplf vcmof vcmif 20k
+* plate load of the bootstrapped switches, 0.32 pC at every PHI1D rise
+* It starts once both ramps are over, because a bench current sink would drag a dead VCMO below VSS.
+iplf vcmof 0 pulse(0 320u 12u 0.2n 0.2n 0.8n 31.25n)
 
 * bias under test, slow ramp
 xbs ibp1s ibp2s ibn1s ibn2s vcmrs vcmos vcmis vdds 0 bias
@@ -30,6 +33,7 @@ vn2s dn2s ibn2s 0
 xdn2s dn2s dn2s vdds vdds sg13_lv_pmos w=8u l=1u m=2
 cpls vcmos 0 2p
 rpls vcmos vcmis 20k
+ipls vcmos 0 pulse(0 320u 12u 0.2n 0.2n 0.8n 31.25n)
 
 .option method=gear reltol=1e-4
 .control
@@ -69,6 +73,9 @@ foreach ramp f s
   echo "vcmr$ramp = $&vcmr"
   echo "vcmo$ramp = $&vcmo"
   echo "vcmi$ramp = $&vcmi"
+  let offset = (vcmo - vcmr)*1e3
+  set name = vcmo_offset{$ramp}_mv
+  echo "$name = $&offset"
   set name = idd{$ramp}_ua
   echo "$name = $&iddua"
 

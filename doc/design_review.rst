@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below came with a failing case, and
+each has the fix that is now in the design and the bench or test that covers
+it. The last column says what that bench showed on the schematic and which run
+made the figure. A second reading of the plan added the three cases at the end.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - K6 switched around core 2 peaks at 3.66 MHz with Q 4.0 and -2.8 dB
+     - blocks
+     - K6 unswitched from the output into core 1, K4 non-delaying into core 1,
+       K5 delaying into core 2
+     - ``tests/test_caps.py`` rebuilds H(z) from ``ip/swcap.sp`` and shows the
+       switched-K6 case missing; response bench at typical
+     - test passes (3.9929 MHz, Q 4.989, +0.05 dB from the netlist); the
+       switched case gives 3.66 MHz and Q 4.0; response at typical, see the
+       datasheet
+   * - 2
+     - a 1 pF grid of 25 um2 units moves Q by 6.7 % and the gain by 0.7 dB
+     - blocks
+     - C_I of 17 units of 98.5 fF (1.674 pF), counts by grid search, K4 and K5
+       differ, one non-unit plate
+     - ``tests/test_caps.py``; ``python3 -m sizing.caps --check``
+     - f0 -0.18 %, Q -0.22 %, gain +0.05 dB after quantisation, at the typ,
+       wcs and bcs capacitor corners
+   * - 3
+     - 65 uA output branches slew at 42 to 106 V/us and a cascode cuts off
+     - margin
+     - output branches at 0.61 of the tail
+     - ``tb/blocks/ota_slew.sp`` at every corner, row slew_cascode_current
+     - least cascode current 21.9 uA at slow (block bench through a scratch
+       wrapper); the sign-off run holds the row at every corner
+   * - 4
+     - VCMO as both the quiet reference and the plate supply droops by up to
+       0.3 V
+     - blocks
+     - VCMR for the CMFB gates only, VCMO a buffer of VCMR, both VSS-referenced
+     - tone bench (VCMO mean shift as cm_shift_mv), startup with the 10 us ramp,
+       ripple at fast
+     - see the datasheet
+   * - 5
+     - a short CMFB sense device at slow is in weak inversion and dips the
+       common mode by 120 mV
+     - margin
+     - sense pair 1/2 um, 0.28 V overdrive at ss and 0 C, peak shift budgeted
+     - ``tb/blocks/cmfb_shift.sp``, row cmfb_shift (60 mV); tone at slow; loop
+       at fast
+     - 38.9 mV at typical and 51.0 mV at slow (block bench through a scratch
+       wrapper)
+   * - 6
+     - start-up read as 0 under uic, and a dead core still shows 36 dB of CM
+       rejection
+     - blocks
+     - start_us from VDDA at 95 % to the last failure of the alive check, run
+       5 us beyond; no figure from a dead circuit
+     - ``tests/test_measure.py`` (a record alive at t = 0, lost and regained);
+       planted fault ``tests/faults/dead_startup.patch`` against startup and
+       psrr_common_mode
+     - measurement tests pass; the fault runs in the sign-off run
+   * - 7
+     - summing nodes float with the clock held and reach 0.5 V after a uic ramp
+     - blocks
+     - reset ties the summing nodes to VCMI and shorts the outputs; the held
+       benches start from reset; a bench resistor holds the .ac summing nodes
+     - loop prints summing1_offset_mv (row summing_node_hold); cmstep and
+       startup run the alive check
+     - 1.2 mV at typical (``signoff sim ... loop``); the bench resistor is
+       10 Mohm because 85 pA of switch leakage moved the nodes 85 mV through
+       1 Gohm
+   * - 8
+     - a transmission gate has 0.04 V of overdrive at slow
+     - blocks
+     - bootstrapped minimum-length NMOS plate switches, boost divided to stay
+       under 1.65 V
+     - ``tb/blocks/switch_ron.sp``, rows switch_resistance and device_stress at
+       every corner
+     - 236 ohm at slow, 1.60 V at fast (block bench through a scratch wrapper)
+   * - 9
+     - core 1's beta of 0.46 and the slow logic leave 0.8 % settling error
+     - margin
+     - OTA sized for 175 MHz at beta 0.46 at slow, gaps taken at slow
+     - loop (both betas), ``tb/blocks/clkgen_gaps.sp`` rows settling_window,
+       response at slow
+     - OTA unity-gain frequency about 143 MHz at slow with the real bias, short
+       of 175 MHz; see signoff/pending
+   * - 10
+     - 1 pF misses the noise target and a held-clock .noise misses kT/C
+     - margin (stretch row)
+     - keep 1.8 mA and C_I near 1.7 pF, fold the sampled kT/C through the
+       sampled transfer functions
+     - ``tests/test_measure.py`` (1 pF known answer, 279 uV); noise bench at
+       every corner
+     - 220 uV at typical, an estimate (``signoff sim ... noise``)
+
+The known answer for finding 10 is 279 uV at C_I = 1 pF, where the review
+quoted about 292 uV. Our figure counts 2 kT C of charge per cycle on each side
+of K4 and K5, shaped by the transfer functions from each integrator's equation
+to the output.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - mismatch only at typical leaves the differential ripple rejection at slow
+       and fast untested
+     - margin
+     - the ten fixed-seed samples of response and ripple also at slow and fast
+     - see signoff/pending for the run time and its result
+   * - S2
+     - a 4 MHz tone at an eighth of the clock folds the fifth harmonic onto the
+       third, where they can cancel
+     - blocks
+     - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
+     - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
+       adding in power
+   * - S3
+     - reset shorts C_I, so the outputs carry the summing nodes to 0.5 V after
+       release
+     - blocks
+     - reset shorts OUTP to OUTN and V1P to V1N and ties the summing nodes to
+       VCMI, so the CMFB charges C_I to VCMO minus VCMI
+     - cmstep and loop from reset (alive check, summing_node_hold)
