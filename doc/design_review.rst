@@ -27,7 +27,8 @@ Findings
        K5 delaying into core 2
      - ``tests/test_caps.py`` rebuilds H(z) from ``ip/swcap.sp`` and shows the
        switched-K6 case missing; response bench at typical
-     - test passes (3.9929 MHz, Q 4.989, +0.05 dB from the netlist); the
+     - test passes (4.0394 MHz against the predistorted 4.040 MHz, Q 4.996,
+       -0.01 dB from the netlist); the
        switched case gives 3.66 MHz and Q 4.0; response at typical, see the
        datasheet
    * - 2
@@ -36,7 +37,7 @@ Findings
      - C_I of 17 units of 98.5 fF (1.674 pF), counts by grid search, K4 and K5
        differ, one non-unit plate
      - ``tests/test_caps.py``; ``python3 -m sizing.caps --check``
-     - f0 -0.18 %, Q -0.22 %, gain +0.05 dB after quantisation, at the typ,
+     - f0 -0.02 %, Q -0.08 %, gain -0.01 dB after quantisation, at the typ,
        wcs and bcs capacitor corners
    * - 3
      - 65 uA output branches slew at 42 to 106 V/us and a cascode cuts off
@@ -117,19 +118,23 @@ Second reading
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 28 30
+   :widths: 4 24 8 22 22 20
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result
    * - S1
-     - mismatch only at typical leaves the differential ripple rejection at slow
-       and fast untested
+     - mismatch only at typical leaves the differential ripple rejection, f0
+       and Q at slow and fast untested
      - margin
-     - the ten fixed-seed samples of response and ripple also at slow and fast
-     - see signoff/pending for the run time and its result
+     - the ten fixed-seed samples of response and ripple also at slow and fast,
+       as forty clocked runs
+     - ``make mismatch-corners`` (``signoff/sweeps/mismatch_corners.toml``),
+       outside CI because it takes about 100 minutes on 8 cores
+     - not run yet; listed in signoff/pending as mismatch_corners
    * - S2
      - a 4 MHz tone at an eighth of the clock folds the fifth harmonic onto the
        third, where they can cancel
@@ -137,6 +142,7 @@ Second reading
      - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
+     - test passes; THD RESULT_THD
    * - S3
      - reset shorts C_I, so the outputs carry the summing nodes to 0.5 V after
        release
@@ -144,3 +150,4 @@ Second reading
      - reset shorts OUTP to OUTN and V1P to V1N and ties the summing nodes to
        VCMI, so the CMFB charges C_I to VCMO minus VCMI
      - cmstep and loop from reset (alive check, summing_node_hold)
+     - RESULT_S3

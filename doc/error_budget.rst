@@ -46,11 +46,18 @@ slew                       0.1 %       0.5 %   output branches at least 0.6 of t
 switch resistance          0.15 %      0.5 %   series on-resistance (plate plus summing node) 400 ohm
 common-mode settling       0.1 %       0.5 %   CM loop unity gain at least 100 MHz, 60 degrees
 cap_cmim mismatch, 3 sigma 0.1 %       0.3 %   unit 8.05 um square, 1 % over the square root of area
-quantisation               0.18 %      0.22 %  ``python3 -m sizing.caps``
+quantisation               0.02 %      0.08 %  ``python3 -m sizing.caps``, against the predistorted centre
 parasitics                 0.2 %       1 %     bottom plate on the signal side
-margin                     0.57 %      4.5 %
+margin                     0.73 %      4.6 %
 specification              2 %         10 %
 =========================  ==========  ======  ===================================================
+
+The first transistor runs centred low, by 0.6 % at typical, 1.8 % at slow and
+0.3 % at fast (response bench, schematic), mostly incomplete settling at slow,
+where the OTA reaches about 143 MHz rather than 174 MHz. The capacitor ratios
+are therefore predistorted for a centre 1.0 % high (4.040 MHz, Q 5, 0 dB), the
+middle of that spread, so that each corner keeps margin on both sides; the
+quantisation row above is taken against that centre.
 
 The settling share sets the OTA. A settling error of 0.4 % needs
 ``exp(-2 pi beta GBW t) = 0.004``, so with t = 11 ns of linear settling

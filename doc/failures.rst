@@ -73,3 +73,103 @@ temperature coefficient and its process spread cancel the PTAT current's
 shift, but only when process and temperature move together. At ss and 70 C
 VCMR is 87 mV high and at ff and 0 C 83 mV low (VCMI +42 and -36 mV). This
 stays open until the stack gets a CTAT term.
+
+Plate reference from the wrong core
+-----------------------------------
+
+K4 and K5 first rested their plates on one shared VCMO. Because each core makes
+its own references, a plate that samples core 2's outputs but rests on core
+1's VCMO carries the two cores' VCMO difference into the summing nodes every
+cycle. K4 now rests on VCMO2 (it samples core 2's outputs) and K5 on VCMO1.
+
+Reset left a differential charge
+--------------------------------
+
+The first reset switches across the outputs were 2 um NMOS devices, several
+kilohm at slow, so after RSTN rose the outputs still differed by tens of
+millivolts and each record began with a transient. The output-shorting switches
+are now 20 um NMOS with 40 um PMOS (about 0.7 kohm at ss and 0 C at 0.55 V).
+
+Summing nodes moved by switch leakage in the loop bench
+-------------------------------------------------------
+
+With the clock held, the loop bench first held the summing nodes to VCMI
+through 1 Gohm bench resistors. About 85 pA of leakage from the open summing
+switches moved core 1's nodes by 85 mV, out of the PMOS pair's range. The bench
+resistors are now 10 Mohm (1.2 mV of offset at typical), which still loads the
+summing nodes far less than the capacitors at the loop's frequencies.
+
+Clock generator state lost under source stepping
+------------------------------------------------
+
+A .nodeset on the clock generator's synchroniser flops was dropped when ngspice
+fell back to source stepping in the loop bench's operating point, so the flops
+came up in either state. The bench now holds those nodes through 10 kohm bench
+resistors, which survive every continuation method.
+
+CMFB common-mode offset under mismatch
+--------------------------------------
+
+Over ten fixed-seed mismatch samples the output common mode of a core sat
+-48 to +33 mV from VCMO (sigma 27 mV, ``tb/blocks/core_offset.sp`` at
+typical), and six of ten whole-filter samples failed the 50 mV alive window.
+The reference-current mirror that subtracts at CMC was 4/0.13 um (0.52 um2).
+It is now 4/2 um, the PMOS mirrors 8/0.5 um and the sense and reference
+pairs 2/4 um, with the same overdrives. The spread is now -22 to +24 mV (sigma
+13 to 14.5 mV) at all three corners. What is left is set mostly by the CMC
+diode (1.75/0.13 um) against the OTA's CMC sinks, whose mismatch the loop
+refers to the outputs through the ratio of the diode's gm to the sense pair's.
+
+Centre frequency low at slow
+----------------------------
+
+With ratios placed for exactly 4.000 MHz the filter centred at 3.976 MHz at
+typical, 3.927 MHz at slow and 3.986 MHz at fast (response bench, schematic),
+0.07 % inside the 2 % window at slow. The OTA's unity-gain frequency at slow is
+about 143 MHz against the 174 MHz that the error budget asked for, so the
+settling error there is near 1 %. The ratios are now predistorted for a 1.0 %
+higher centre (4.040 MHz), the middle of the three corners' errors, with the
+same unit and C_I; raising the OTA's current at slow stays open.
+
+CMFB phase margin after the matching fix
+----------------------------------------
+
+The larger CMFB devices of the matching fix lowered the CM phase margin at
+typical from 62.2 to 59.8 degrees (loop bench, schematic). Returning the PMOS
+mirrors to 5/0.25 um made it worse (56.1 degrees); raising the two feed-forward
+capacitors from the outputs to CMC from 100 to 128 fF gave 66.8 degrees.
+
+Alive check against the CMFB's square-law shift
+-----------------------------------------------
+
+The first alive check took the worst sampled output common mode. In the tone
+bench at typical (0.58 Vppd) core 2's common mode sat 14 to 55 mV below VCMO
+at the samples: the pseudodifferential sense pair lowers it with the square of
+the differential swing (the fit was -15 mV - 477 mV/V2 x Vd2), and VCMO itself
+stood 15 mV above its quiet value at the sample instant, still recovering from
+the plates' charge at the start of the cycle. The check then printed no THD
+from a working filter. The output common mode is now judged by its mean over
+the record (34.6 mV below VCMO in that run), which still fails a dead or railed
+core by hundreds of millivolts; the peak shift stays held by the row
+cmfb_shift. The VCMO buffer's recovery within a cycle stays open.
+
+Numerical stops in the whole-filter benches
+-------------------------------------------
+
+ngspice stopped with "timestep too small" (reported at VDDA) at the release of
+RSTN in the ripple bench at fast, at a clock edge 4 us after release in the
+start-up bench at typical, and at a clock edge in two of ten mismatch samples
+of the response bench at typical. It also found no operating point in the
+held-clock benches at slow and fast. The stops came from the CLK and RSTN pins:
+with only a gate behind a 50 ohm or 1 kohm source each was a sub-picosecond
+node. Rerunning one stopped sample with a 20 fF estimated wire load on the clock
+pin passed the edge where it had stopped, so ip/biquad.sp now carries 20 fF on
+CLK and on RSTN. Small bench changes had moved the stop from run to run (a
+1 Tohm shunt on every node, or 10 pF on the supplies, let the sample pass, and
+both together did not). The operating points have no unique DC solution with
+the clock held: the boot capacitors' charge, the integrators without DC
+feedback and the synchroniser's latches. Each boot capacitor's top plate now
+has a 100 Mohm bench resistor to VDDD, the benches keep a 1 Tohm shunt on every
+node, RSTN rises in 5 ns, and the synchroniser's slave latches are held by
+1 kohm in the held-clock benches (10 kohm lost to the latch at fast, and the
+loop bench then measured a filter in reset).

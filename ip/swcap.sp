@@ -5,8 +5,9 @@
 .subckt swcap INP INN S1P S1N V1P V1N S2P S2N OUTP OUTN VCMO1 VCMI1 VCMO2 VCMI2
 + PHI1 PHI1D PHI2 PHI2D PHI1B PHI1DB PHI2B PHI2DB RST RSTB VDDD VSS
 
-* Every plate is a square cap_cmim of 8.05 um (98.5 fF) except xc6p_f and
-* xc6n_f, which are 3.80 um. sizing/caps.py chose the counts and reads them
+* Every plate is a square cap_cmim of 8.05 um (98.5 fF) except xc4p_f,
+* xc4n_f, xc6p_f and xc6n_f, which are 4.05 um. The ratios are predistorted
+* for a 1.0 % higher centre (sizing/caps.py). sizing/caps.py chose the counts and reads them
 * back from this file, so keep the instance names.
 
 * PHI1D, PHI2D, PHI1B and PHI2B are not used. The bootstrap cells run from the
@@ -95,18 +96,18 @@ xc2n_u1 s1p inn cap_cmim w=8.05u l=8.05u
 xc2n_u2 s1p inn cap_cmim w=8.05u l=8.05u
 xc2n_u3 s1p inn cap_cmim w=8.05u l=8.05u
 
-* K6 damping branch, 3 units and one 3.80 um plate
+* K6 damping branch, 3 units and one 4.05 um plate
 xc6p_u1 s1p outp cap_cmim w=8.05u l=8.05u
 xc6p_u2 s1p outp cap_cmim w=8.05u l=8.05u
 xc6p_u3 s1p outp cap_cmim w=8.05u l=8.05u
-xc6p_f s1p outp cap_cmim w=3.80u l=3.80u
+xc6p_f s1p outp cap_cmim w=4.05u l=4.05u
 
 xc6n_u1 s1n outn cap_cmim w=8.05u l=8.05u
 xc6n_u2 s1n outn cap_cmim w=8.05u l=8.05u
 xc6n_u3 s1n outn cap_cmim w=8.05u l=8.05u
-xc6n_f s1n outn cap_cmim w=3.80u l=3.80u
+xc6n_f s1n outn cap_cmim w=4.05u l=4.05u
 
-* K4 branch, 12 units
+* K4 branch, 12 units and one 4.05 um plate
 xc4p_u1 t4p b4p cap_cmim w=8.05u l=8.05u
 xc4p_u2 t4p b4p cap_cmim w=8.05u l=8.05u
 xc4p_u3 t4p b4p cap_cmim w=8.05u l=8.05u
@@ -119,6 +120,7 @@ xc4p_u9 t4p b4p cap_cmim w=8.05u l=8.05u
 xc4p_u10 t4p b4p cap_cmim w=8.05u l=8.05u
 xc4p_u11 t4p b4p cap_cmim w=8.05u l=8.05u
 xc4p_u12 t4p b4p cap_cmim w=8.05u l=8.05u
+xc4p_f t4p b4p cap_cmim w=4.05u l=4.05u
 
 xc4n_u1 t4n b4n cap_cmim w=8.05u l=8.05u
 xc4n_u2 t4n b4n cap_cmim w=8.05u l=8.05u
@@ -132,6 +134,7 @@ xc4n_u9 t4n b4n cap_cmim w=8.05u l=8.05u
 xc4n_u10 t4n b4n cap_cmim w=8.05u l=8.05u
 xc4n_u11 t4n b4n cap_cmim w=8.05u l=8.05u
 xc4n_u12 t4n b4n cap_cmim w=8.05u l=8.05u
+xc4n_f t4n b4n cap_cmim w=4.05u l=4.05u
 
 * K5 branch, 13 units
 xc5p_u1 t5p b5p cap_cmim w=8.05u l=8.05u

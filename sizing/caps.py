@@ -21,9 +21,15 @@ PERIMETER_FF = 0.04
 FCLK_HZ = 32e6
 GRID_UM = 0.05
 
-K_DESIGN = {"k2": 0.182, "k4": 0.736, "k5": 0.736, "k6": 0.197}
-
-F0_TARGET_HZ = 4.000e6
+# The specification's centre is 4.000 MHz (K4 = K5 = 0.736, K6 = 0.197,
+# K2 = 0.182). The transistor filter settles incompletely and centres low:
+# -0.6 % at typical, -1.8 % at slow and -0.3 % at fast (response bench,
+# schematic). The ratios are predistorted by +1.0 %, the middle of that spread,
+# for the same Q and 0 dB, as the plan allows for systematic errors.
+F0_SPEC_HZ = 4.000e6
+PREDISTORTION = 1.010
+F0_TARGET_HZ = F0_SPEC_HZ * PREDISTORTION
+K_DESIGN = {"k2": 0.1818, "k4": 0.7426, "k5": 0.7426, "k6": 0.1971}
 Q_TARGET = 5.00
 F0_TOLERANCE = 0.003
 Q_TOLERANCE = 0.015
@@ -31,6 +37,11 @@ GAIN_TOLERANCE_DB = 0.2
 
 CI_MIN_FF = 1500.0
 CI_MAX_FF = 2000.0
+
+# The unit and C_I are kept at 8.05 um and 17 units (1.674 pF): a free search
+# over the unit finds plates that quantise as well, but with C_I near 1.94 pF,
+# which loads the OTAs 15 % more where the filter is short of settling at slow.
+UNIT_SIDE_UM = 8.05
 
 # smallest non-unit plate we accept, well above the kit's 1.14 um
 MIN_SIDE_UM = 2.0
@@ -171,7 +182,9 @@ def search(sides=None):
                             k4 = value_ff(*r4, unit_ff) / ci
                             k6 = value_ff(*r6, unit_ff) / ci
                             k2 = value_ff(*r2, unit_ff) / ci
-                            products = (k4 * k5 / 0.5417, k5 * k6 / 0.1450, k2 * k5 / 0.1340)
+                            products = (k4 * k5 / (K_DESIGN["k4"] * K_DESIGN["k5"]),
+                                        k5 * k6 / (K_DESIGN["k5"] * K_DESIGN["k6"]),
+                                        k2 * k5 / (K_DESIGN["k2"] * K_DESIGN["k5"]))
                             if max(abs(p - 1.0) for p in products) > 0.03:
                                 continue
                             f0, q, gain = response(*transfer(k2, k4, k5, k6))
@@ -291,7 +304,7 @@ def main(argv=None):
         _, (f0, q, gain) = check(args.netlist)
         return 0 if within(f0, q, gain) else 1
 
-    best = search()
+    best = search(sides=[UNIT_SIDE_UM])
     unit = best["unit_side_um"]
     print(f"unit {unit:.2f} x {unit:.2f} um = {best['unit_ff']:.2f} fF")
     print(f"C_I  {best['n_int']} x {unit:.2f} um = {best['ci_ff']:.1f} fF")

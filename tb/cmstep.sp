@@ -1,6 +1,11 @@
 * suitebiquad cmstep: 10 uA into every output with the clock held in each phase
 .include ip/biquad.sp
-.option method=gear reltol=1e-4
+* reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
+* this bench's figures need far less than that accuracy. Ripple and tone keep 1e-4.
+.option method=gear reltol=1e-3
+* A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
+* during Newton steps (doc/failures.rst).
+.option rshunt=1e12
 
 * timing, read back by the post-script
 .param tclk=31.25n tdclk=10n trelease=300n alive_cycle=16
@@ -29,7 +34,9 @@ rddd vddd_src vddd 0.5
 vpulse clk_pulse 0 pulse(0 {vddd} {tdclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
 bclk clk_src 0 v = time < {thold1} ? v(clk_pulse) : (time < {tresume} ? {vddd} : (time < {thold2} ? v(clk_pulse) : 0))
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vddd})
+* a 5 ns reset edge, as from a pad or a logic driver; a 1 ns edge stopped
+* ngspice's timestep at the fast corner (doc/failures.rst)
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vddd})
 rrst rst_src rstn 1k
 
 * quiet input from a 200 ohm source
@@ -39,6 +46,19 @@ rinp inp_src inp 200
 rinn inn_src inn 200
 
 xdut inp inn outp outn clk rstn vdda vddd 0 biquad
+
+* bench resistors: the operating point starts in reset with the clock held,
+* where the boot capacitors' charge has no DC solution; at fast it failed
+* without these. Each holds a boot_top at VDDD, where its recharge device holds
+* it while off, and moves a boosted gate by under 0.1 % in a phase.
+rboot_b4p_rest xdut.xsc.xb4p_rest.boot_top vddd 100meg
+rboot_b4n_rest xdut.xsc.xb4n_rest.boot_top vddd 100meg
+rboot_b4p_sample xdut.xsc.xb4p_sample.boot_top vddd 100meg
+rboot_b4n_sample xdut.xsc.xb4n_sample.boot_top vddd 100meg
+rboot_b5p_sample xdut.xsc.xb5p_sample.boot_top vddd 100meg
+rboot_b5n_sample xdut.xsc.xb5n_sample.boot_top vddd 100meg
+rboot_b5p_rest xdut.xsc.xb5p_rest.boot_top vddd 100meg
+rboot_b5n_rest xdut.xsc.xb5n_rest.boot_top vddd 100meg
 
 * next-stage sampling capacitors
 cloadp outp 0 0.5p

@@ -1,5 +1,9 @@
 * suitebiquad loop: Tian loop-gain probes at the OTA outputs, clock held
 .option method=gear reltol=1e-4
+* With the clock held and reset released, the integrators have no DC feedback and
+* the operating point failed at slow. A 1 Tohm shunt on every node (1 pA at 1 V)
+* gives Newton a path without moving the summing nodes by more than 0.1 mV.
+.option rshunt=1e12
 
 * core 1 with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b),
 * so that its probes break the CMFB loop too; core 2 is the real cell, probed at its outputs
@@ -18,8 +22,9 @@ vrst rstn 0 {vddd}
 
 * the synchroniser has released reset. ngspice drops .nodeset when it falls back on
 * source stepping, so bench resistors hold both flops' slave latches in that state.
-rhold1 xclk.xsync_first.net5 vddd 10k
-rhold2 xclk.xsync_second.net5 vddd 10k
+* 10 kohm lost to the latch's own 0.42 um pull-down at fast, so they are 1 kohm.
+rhold1 xclk.xsync_first.net5 vddd 1k
+rhold2 xclk.xsync_second.net5 vddd 1k
 .csparam vddd_level={vddd}
 
 * quiet input from a 200 ohm source
@@ -50,6 +55,29 @@ rbench1p s1p vcmi1 10meg
 rbench1n s1n vcmi1 10meg
 rbench2p s2p vcmi2 10meg
 rbench2n s2n vcmi2 10meg
+
+* bench resistors: with the clock held the boot capacitors' charge has no DC
+* solution, and the operating point failed at slow. These hold each boot_top at
+* VDDD, where its recharge device holds it while the switch is off; a switch
+* held on then has VDDD on its gate, less than its running boost, so its
+* resistance is higher than in operation.
+rboot_b4p_rest xsc.xb4p_rest.boot_top vddd 100meg
+rboot_b4n_rest xsc.xb4n_rest.boot_top vddd 100meg
+rboot_b4p_sample xsc.xb4p_sample.boot_top vddd 100meg
+rboot_b4n_sample xsc.xb4n_sample.boot_top vddd 100meg
+rboot_b5p_sample xsc.xb5p_sample.boot_top vddd 100meg
+rboot_b5n_sample xsc.xb5n_sample.boot_top vddd 100meg
+rboot_b5p_rest xsc.xb5p_rest.boot_top vddd 100meg
+rboot_b5n_rest xsc.xb5n_rest.boot_top vddd 100meg
+
+* bench resistors: with the clock held the integrators have no DC feedback, and
+* the phase-2 operating point failed at slow. 1 Gohm across each integrating
+* capacitor gives it some (a pole near 100 Hz, far below the loop's band) and
+* lifts the summing nodes by about 3 mV towards the outputs.
+rdc1p s1n b1p 1g
+rdc1n s1p b1n 1g
+rdc2p s2n b2p 1g
+rdc2n s2p b2n 1g
 
 * next-stage sampling capacitors
 cloadp b2p 0 0.5p

@@ -1,6 +1,11 @@
 * suitebiquad startup: supplies ramped from 0 V in 10 ns and in 10 us, from uic
 .include ip/biquad.sp
-.option method=gear reltol=1e-4
+* reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
+* this bench's figures need far less than that accuracy. Ripple and tone keep 1e-4.
+.option method=gear reltol=1e-3
+* A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
+* during Newton steps (doc/failures.rst).
+.option rshunt=1e12
 
 * timing, read back by the post-script; RSTN rises 1 us after the ramp ends
 .param tclk=31.25n tdclk=10n tramp=10n clock_off_cycles=0
@@ -18,7 +23,9 @@ rddd vddd_src vddd 0.5
 * through real source impedances and edges
 vclk clk_src 0 pulse(0 {vddd} {tdclk + clock_off_cycles * tclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vddd})
+* a 5 ns reset edge, as from a pad or a logic driver; a 1 ns edge stopped
+* ngspice's timestep at the fast corner (doc/failures.rst)
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vddd})
 rrst rst_src rstn 1k
 
 * quiet input from a 200 ohm source

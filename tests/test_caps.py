@@ -7,7 +7,7 @@ from sizing import caps
 
 def test_netlist_meets_quantisation_limits():
     k, (f0, q, gain) = caps.check()
-    assert abs(f0 / 4.0e6 - 1) <= 0.003
+    assert abs(f0 / caps.F0_TARGET_HZ - 1) <= 0.003
     assert abs(q / 5.0 - 1) <= 0.015
     assert abs(gain) <= 0.2
 
@@ -19,7 +19,7 @@ def test_netlist_holds_at_passive_corners():
 
 
 def test_netlist_matches_search():
-    best = caps.search()
+    best = caps.search(sides=[caps.UNIT_SIDE_UM])
     found = caps.read_swcap()
     assert found["ci1"] == pytest.approx(best["ci_ff"], rel=1e-9)
     assert found["ci2"] == pytest.approx(best["ci_ff"], rel=1e-9)
@@ -31,6 +31,14 @@ def test_netlist_matches_search():
 def test_design_ratios():
     f0, q, gain = caps.response(*caps.transfer(0.182, 0.736, 0.736, 0.197))
     assert f0 == pytest.approx(4.000e6, rel=1e-4)
+    assert q == pytest.approx(5.00, abs=0.01)
+    assert gain == pytest.approx(0.0, abs=0.02)
+
+
+def test_predistorted_design_ratios():
+    f0, q, gain = caps.response(*caps.transfer(**caps.K_DESIGN))
+    assert caps.F0_TARGET_HZ == pytest.approx(4.040e6)
+    assert f0 == pytest.approx(caps.F0_TARGET_HZ, rel=2e-4)
     assert q == pytest.approx(5.00, abs=0.01)
     assert gain == pytest.approx(0.0, abs=0.02)
 
