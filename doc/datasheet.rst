@@ -107,6 +107,15 @@ Known limits of this version
 - At each plate-switch edge the boot capacitor's top plate dips up to 0.18 V
   below VDDD for under 1 ns, a brief forward bias of the charger's well
   junction (doc/failures.rst).
+- VCMO dips about 20 mV after each plate transfer and its buffer recovers
+  with an overshoot, standing about 15 mV above its quiet value at the sample
+  instant (tone bench, typical).
+- The output common mode falls with the square of the differential swing, by
+  up to about 45 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift); this is
+  the pseudodifferential sense pair's own behaviour.
+- Mismatch has been run at typical only (ten fixed-seed samples in the sign-off
+  run); the same samples at slow and fast are the make target
+  ``make mismatch-corners`` and have not been run yet.
 - VCMR and VCMI hold to a few millivolts over the three named corners, but
   move by up to 87 mV where process and temperature do not move together (ss
   at 70 C, ff at 0 C); those crossings are not in the sign-off run.

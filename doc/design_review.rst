@@ -44,16 +44,18 @@ Findings
      - margin
      - output branches at 0.61 of the tail
      - ``tb/blocks/ota_slew.sp`` at every corner, row slew_cascode_current
-     - least cascode current 21.9 uA at slow (block bench through a scratch
-       wrapper); the sign-off run holds the row at every corner
+     - least cascode current 40.5, 25.3 and 60.9 uA at typ, slow and fast
+       (``signoff sim ... slew``); the sign-off run holds the row
    * - 4
      - VCMO as both the quiet reference and the plate supply droops by up to
        0.3 V
      - blocks
      - VCMR for the CMFB gates only, VCMO a buffer of VCMR, both VSS-referenced
-     - tone bench (VCMO mean shift as cm_shift_mv), startup with the 10 us ramp,
-       ripple at fast
-     - see the datasheet
+     - tone bench, startup with the 10 us ramp, ripple at fast
+     - VCMR ripple 0.22 to 0.24 mV for 10 mV (row vcmr_ripple); in the tone
+       bench at typical VCMO dips 20 mV after each plate transfer and stands
+       15 mV above its quiet value at the sample instant, so its buffer's
+       recovery within a cycle stays open (doc/failures.rst)
    * - 5
      - a short CMFB sense device at slow is in weak inversion and dips the
        common mode by 120 mV
@@ -61,8 +63,9 @@ Findings
      - sense pair 1/2 um, 0.28 V overdrive at ss and 0 C, peak shift budgeted
      - ``tb/blocks/cmfb_shift.sp``, row cmfb_shift (60 mV); tone at slow; loop
        at fast
-     - 38.9 mV at typical and 51.0 mV at slow (block bench through a scratch
-       wrapper)
+     - 36.7, 44.6 and 30.4 mV at typ, slow and fast with the sense pair now
+       2/4 um (``signoff sim ... cmshift``); THD at slow -69.9 dBc; CM phase
+       margin at fast 70.4 degrees (``signoff sim ... loop``)
    * - 6
      - start-up read as 0 under uic, and a dead core still shows 36 dB of CM
        rejection
@@ -72,7 +75,10 @@ Findings
      - ``tests/test_measure.py`` (a record alive at t = 0, lost and regained);
        planted fault ``tests/faults/dead_startup.patch`` against startup and
        psrr_common_mode
-     - measurement tests pass; the fault runs in the sign-off run
+     - measurement tests pass. The ripple entry fails at fast only (3.1 mA, not
+       alive): the ripple bench starts from an operating point, which finds the
+       live bias without the start-up device at typical and slow. The startup
+       entry: see RESULT_FAULT
    * - 7
      - summing nodes float with the clock held and reach 0.5 V after a uic ramp
      - blocks
@@ -80,9 +86,10 @@ Findings
        benches start from reset; a bench resistor holds the .ac summing nodes
      - loop prints summing1_offset_mv (row summing_node_hold); cmstep and
        startup run the alive check
-     - 1.2 mV at typical (``signoff sim ... loop``); the bench resistor is
-       10 Mohm because 85 pA of switch leakage moved the nodes 85 mV through
-       1 Gohm
+     - 4.0, 3.0 and 12.4 mV at typ, slow and fast (``signoff sim ... loop``,
+       about 3 mV of it from the 1 Gohm DC-feedback bench resistors); the
+       summing-node bench resistors are 10 Mohm because 85 pA of switch leakage
+       moved the nodes 85 mV through 1 Gohm
    * - 8
      - a transmission gate has 0.04 V of overdrive at slow
      - blocks
@@ -90,15 +97,18 @@ Findings
        under 1.65 V
      - ``tb/blocks/switch_ron.sp``, rows switch_resistance and device_stress at
        every corner
-     - 236 ohm at slow, 1.60 V at fast (block bench through a scratch wrapper)
+     - 96, 236 and 61 ohm; 1.50, 1.41 and 1.59 V at typ, slow and fast
+       (``signoff sim ... switch``)
    * - 9
      - core 1's beta of 0.46 and the slow logic leave 0.8 % settling error
      - margin
      - OTA sized for 175 MHz at beta 0.46 at slow, gaps taken at slow
      - loop (both betas), ``tb/blocks/clkgen_gaps.sp`` rows settling_window,
        response at slow
-     - OTA unity-gain frequency about 143 MHz at slow with the real bias, short
-       of 175 MHz; see signoff/pending
+     - differential phase margin 100.5, 88.6 and 94.9 degrees; the OTA reaches
+       about 143 MHz at slow, short of 175 MHz, and the filter centred 1.8 %
+       low there, so the ratios are predistorted by +1.0 %: 4.021, 3.966 and
+       4.032 MHz at typ, slow and fast (``signoff sim ... response``)
    * - 10
      - 1 pF misses the noise target and a held-clock .noise misses kT/C
      - margin (stretch row)
@@ -106,7 +116,8 @@ Findings
        sampled transfer functions
      - ``tests/test_measure.py`` (1 pF known answer, 279 uV); noise bench at
        every corner
-     - 220 uV at typical, an estimate (``signoff sim ... noise``)
+     - 220.9, 210.8 and 236.3 uV at typ, slow and fast, an estimate
+       (``signoff sim ... noise``); the stretch row stays unmet
 
 The known answer for finding 10 is 279 uV at C_I = 1 pF, where the review
 quoted about 292 uV. Our figure counts 2 kT C of charge per cycle on each side
@@ -142,7 +153,9 @@ Second reading
      - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
-     - test passes; THD RESULT_THD
+     - test passes; THD -81.0, -69.9 and -77.4 dBc at typ, slow and fast
+       (``signoff sim ... tone`` before the last CMFB change; the sign-off
+       run's figures are in doc/results.rst)
    * - S3
      - reset shorts C_I, so the outputs carry the summing nodes to 0.5 V after
        release
@@ -150,4 +163,6 @@ Second reading
      - reset shorts OUTP to OUTN and V1P to V1N and ties the summing nodes to
        VCMI, so the CMFB charges C_I to VCMO minus VCMI
      - cmstep and loop from reset (alive check, summing_node_hold)
-     - RESULT_S3
+     - CM settling 4.3, 4.8 and 3.8 ns at typ, slow and fast from reset with
+       the clock held (``signoff sim ... cmstep``); summing nodes as in
+       finding 7

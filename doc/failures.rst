@@ -172,4 +172,11 @@ feedback and the synchroniser's latches. Each boot capacitor's top plate now
 has a 100 Mohm bench resistor to VDDD, the benches keep a 1 Tohm shunt on every
 node, RSTN rises in 5 ns, and the synchroniser's slave latches are held by
 1 kohm in the held-clock benches (10 kohm lost to the latch at fast, and the
-loop bench then measured a filter in reset).
+loop bench then measured a filter in reset). The start-up bench, which starts
+from uic, still stopped at clock edges at every corner with the pin load, with
+the first inverter of the kit's clock buffer switching: 1.29 us at fast, 4.6 us
+at typical, and also with a 0.2 ns step limit or a 1 ns clock edge. With
+trapezoidal integration the same runs passed those edges, but the fast run
+stopped again at 4.82 us and the dead-start-up run at typical at 6.14 us, each
+at a clock edge. The bench integrates with trap, which got further, and the
+start-up row stays open until the cause inside the clock path is found.
