@@ -78,9 +78,9 @@ Findings
      - measurement tests pass. The ripple entry fails at fast only (3.1 mA, not
        alive): the ripple bench starts from an operating point, which finds the
        live bias without the start-up device at typical and slow. The startup
-       entry can catch nothing while the clean start-up row stops numerically
-       at fast (signoff/pending); with the fault the typical run showed no live
-       core up to 6.1 us, where it stopped the same way
+       entry runs in the sign-off run (doc/results.rst); in a run before the
+       clock-input change the typical run with the fault showed no live core up
+       to 6.1 us
    * - 7
      - summing nodes float with the clock held and reach 0.5 V after a uic ramp
      - blocks

@@ -178,5 +178,17 @@ the first inverter of the kit's clock buffer switching: 1.29 us at fast, 4.6 us
 at typical, and also with a 0.2 ns step limit or a 1 ns clock edge. With
 trapezoidal integration the same runs passed those edges, but the fast run
 stopped again at 4.82 us and the dead-start-up run at typical at 6.14 us, each
-at a clock edge. The bench integrates with trap, which got further, and the
-start-up row stays open until the cause inside the clock path is found.
+at a clock edge. The bench integrates with trap, which got further.
+
+The cause was then found with the clock generator alone at fast, from uic with
+the bench's 0.5 ns clock edge: it stopped at 1.20 us with gear, reported at the
+0.5 ohm supply node, and with an ideal supply it stopped at 4.48 us at the
+internal node between the two stages of the kit's sg13g2_buf_2 clock buffer,
+while the external edge crossed its threshold. With two sg13g2_inv_1 cells and
+estimated wire loads on the nets between them in place of that buffer, the
+same run passed 12 to 13 us with no stop, with and without the supply
+resistance. The clock input of rtl/clkgen.sv is now sg13g2_inv_1 into
+sg13g2_inv_4, and sizing/clkgen_spice.py gives every net inside the clock
+generator an estimated wire load (1 fF a pin and 1 fF more). The first
+sign-off run, made before this change, had lost the response run at typical
+and four of its ten mismatch samples to the same stop.

@@ -19,6 +19,7 @@ module clkgen (
 );
 
     wire tie_high;
+    wire clk_n;
     wire clk_int;
     wire sync_mid;
     wire running;
@@ -40,7 +41,10 @@ module clkgen (
 
     // reset synchroniser
     sg13g2_tiehi tie (.L_HI(tie_high));
-    sg13g2_buf_2 clk_buffer (.A(CLK), .X(clk_int));
+    // clock input as two inverters: the internal node of sg13g2_buf_2 here
+    // stopped ngspice at clock edges of the 0.5 ns external clock
+    sg13g2_inv_1 clk_input (.A(CLK), .Y(clk_n));
+    sg13g2_inv_4 clk_driver (.A(clk_n), .Y(clk_int));
     sg13g2_dfrbp_1 sync_first (.CLK(clk_int), .D(tie_high), .RESET_B(RSTN), .Q(sync_mid), .Q_N());
     sg13g2_dfrbp_1 sync_second (.CLK(clk_int), .D(sync_mid), .RESET_B(RSTN), .Q(running), .Q_N(hold));
 

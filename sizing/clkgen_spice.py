@@ -66,6 +66,14 @@ def netlist(text, pins):
                 # open outputs get a net of their own
                 nodes.append(connections[pin] or f"{name}_{pin.lower()}_open")
         lines.append(f"x{name} " + " ".join(nodes) + f" {cell}")
+    # estimated wire loads: 1 fF a pin on each net inside the cell, and 1 fF more
+    pins_on = {}
+    for line in lines[2:]:
+        for node in line.split()[1:-1]:
+            pins_on[node] = pins_on.get(node, 0) + 1
+    internal = [n for n in pins_on if n not in PORTS]
+    for node in internal:
+        lines.append(f"cw_{node} {node} VSS {pins_on[node] + 1}f $ estimated wire load")
     lines.append(".ends clkgen")
     return "\n".join(lines) + "\n"
 

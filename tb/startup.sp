@@ -2,9 +2,9 @@
 .include ip/biquad.sp
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
 * this bench's figures need far less than that accuracy. Ripple and tone keep 1e-4.
-* Trapezoidal integration: with gear this bench stopped with "timestep too
-* small" at clock edges at every corner, inside the kit's clock buffer; with trap
-* the same runs got further but still stopped at a later edge (doc/failures.rst).
+* Trapezoidal integration: before the clock input of clkgen was changed, this
+* bench stopped with "timestep too small" at clock edges at every corner with
+* gear, and got further with trap (doc/failures.rst).
 .option method=trap reltol=1e-3
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
