@@ -77,10 +77,11 @@ Findings
        psrr_common_mode
      - measurement tests pass. The ripple entry fails at fast only (3.1 mA, not
        alive): the ripple bench starts from an operating point, which finds the
-       live bias without the start-up device at typical and slow. The startup
-       entry runs in the sign-off run (doc/results.rst); in a run before the
-       clock-input change the typical run with the fault showed no live core up
-       to 6.1 us
+       live bias without the start-up device at typical and slow. In the CI run the
+       ripple entry was caught; the startup entry was not: the faulted start-up
+       runs ended dead at all three corners, but the post-script prints no
+       figure for a record that never comes alive and the tool counts that as
+       an error (signoff/pending)
    * - 7
      - summing nodes float with the clock held and reach 0.5 V after a uic ramp
      - blocks

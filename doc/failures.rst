@@ -192,3 +192,23 @@ sg13g2_inv_4, and sizing/clkgen_spice.py gives every net inside the clock
 generator an estimated wire load (1 fF a pin and 1 fF more). The first
 sign-off run, made before this change, had lost the response run at typical
 and four of its ten mismatch samples to the same stop.
+
+Start-up fault read as an error
+-------------------------------
+
+In the CI run the planted dead-start-up fault left the filter dead at the end
+of every start-up record, but the start-up post-script refuses such a record
+and prints no start time, so the sign-off tool counted the row as an error in
+the faulted copy rather than a failed figure, and the fault's start-up entry
+was not a catch. The start-up measurement has to report a figure that fails
+the row for a record that never comes alive; until it does, the entry stands
+in signoff/pending.
+
+Clock rows without a reason for the missing supply
+--------------------------------------------------
+
+The clkgen block bench sets only {vddd}, and in the CI run the sign-off tool
+stopped the three clkgen rows with an error because the rows did not say why
+{vdd} is not used. The rows now give the reason (clkgen runs from VDDD alone,
+which follows VDDA at every corner); a run of those rows alone then met them at
+the three corners.
