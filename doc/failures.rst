@@ -201,8 +201,10 @@ of every start-up record, but the start-up post-script refuses such a record
 and prints no start time, so the sign-off tool counted the row as an error in
 the faulted copy rather than a failed figure, and the fault's start-up entry
 was not a catch. The start-up measurement has to report a figure that fails
-the row for a record that never comes alive; until it does, the entry stands
-in signoff/pending.
+the row for a record that never comes alive. A record that ends dead bounds
+the start time from below by its span after VDDA reaches 95 %, so the
+fast-ramp run (now 8 us) must reach past 10 us after that point for the bound
+to fail the row; until then the entry stands in signoff/pending.
 
 Clock rows without a reason for the missing supply
 --------------------------------------------------
