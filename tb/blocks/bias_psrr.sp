@@ -8,9 +8,11 @@ xdp1 dp1 dp1 0 0 sg13_lv_nmos w=4u l=1u
 vp2 ibp2 dp2 0
 xdp2 dp2 dp2 0 0 sg13_lv_nmos w=4u l=1u
 vn1 dn1 ibn1 0
-xdn1 dn1 dn1 vdda vdda sg13_lv_pmos w=8u l=1u m=2
+xdn1_1 dn1 dn1 vdda vdda sg13_lv_pmos w=8u l=1u
+xdn1_2 dn1 dn1 vdda vdda sg13_lv_pmos w=8u l=1u
 vn2 dn2 ibn2 0
-xdn2 dn2 dn2 vdda vdda sg13_lv_pmos w=8u l=1u m=2
+xdn2_1 dn2 dn2 vdda vdda sg13_lv_pmos w=8u l=1u
+xdn2_2 dn2 dn2 vdda vdda sg13_lv_pmos w=8u l=1u
 cpl vcmo 0 2p
 rpl vcmo vcmi 20k
 

@@ -12,9 +12,11 @@ xdp1f dp1f dp1f 0 0 sg13_lv_nmos w=4u l=1u
 vp2f ibp2f dp2f 0
 xdp2f dp2f dp2f 0 0 sg13_lv_nmos w=4u l=1u
 vn1f dn1f ibn1f 0
-xdn1f dn1f dn1f vddf vddf sg13_lv_pmos w=8u l=1u m=2
+xdn1f_1 dn1f dn1f vddf vddf sg13_lv_pmos w=8u l=1u
+xdn1f_2 dn1f dn1f vddf vddf sg13_lv_pmos w=8u l=1u
 vn2f dn2f ibn2f 0
-xdn2f dn2f dn2f vddf vddf sg13_lv_pmos w=8u l=1u m=2
+xdn2f_1 dn2f dn2f vddf vddf sg13_lv_pmos w=8u l=1u
+xdn2f_2 dn2f dn2f vddf vddf sg13_lv_pmos w=8u l=1u
 cplf vcmof 0 2p
 rplf vcmof vcmif 20k
 * plate load of the bootstrapped switches, 0.32 pC at every PHI1D rise
@@ -28,9 +30,11 @@ xdp1s dp1s dp1s 0 0 sg13_lv_nmos w=4u l=1u
 vp2s ibp2s dp2s 0
 xdp2s dp2s dp2s 0 0 sg13_lv_nmos w=4u l=1u
 vn1s dn1s ibn1s 0
-xdn1s dn1s dn1s vdds vdds sg13_lv_pmos w=8u l=1u m=2
+xdn1s_1 dn1s dn1s vdds vdds sg13_lv_pmos w=8u l=1u
+xdn1s_2 dn1s dn1s vdds vdds sg13_lv_pmos w=8u l=1u
 vn2s dn2s ibn2s 0
-xdn2s dn2s dn2s vdds vdds sg13_lv_pmos w=8u l=1u m=2
+xdn2s_1 dn2s dn2s vdds vdds sg13_lv_pmos w=8u l=1u
+xdn2s_2 dn2s dn2s vdds vdds sg13_lv_pmos w=8u l=1u
 cpls vcmos 0 2p
 rpls vcmos vcmis 20k
 ipls vcmos 0 pulse(0 320u 12u 0.2n 0.2n 0.8n 31.25n)
