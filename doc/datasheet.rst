@@ -62,6 +62,11 @@ signoff/pending.
 
 .. include:: results.rst
 
+In that run the alive check judged the mean output common mode, which was
+withdrawn afterwards as an eased gate; with the worst-sample check the tone
+bench is not alive (52 to 61 mV from VCMO), so THD and supply current stand in
+signoff/pending with the figures above.
+
 Response at typical
 -------------------
 

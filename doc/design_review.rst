@@ -156,9 +156,9 @@ Second reading
      - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
-     - test passes; THD -81.0, -69.9 and -77.4 dBc at typ, slow and fast
-       (``signoff sim ... tone`` before the last CMFB change; the sign-off
-       run's figures are in doc/results.rst)
+     - test passes. The tone bench prints no THD: its worst sampled output
+       common mode is 52 to 61 mV from VCMO (signoff/pending, row thd); read
+       past that check the CI run of 38985af gave -80.8, -69.4 and -76.9 dBc
    * - S3
      - reset shorts C_I, so the outputs carry the summing nodes to 0.5 V after
        release

@@ -139,19 +139,23 @@ typical from 62.2 to 59.8 degrees (loop bench, schematic). Returning the PMOS
 mirrors to 5/0.25 um made it worse (56.1 degrees); raising the two feed-forward
 capacitors from the outputs to CMC from 100 to 128 fF gave 66.8 degrees.
 
-Alive check against the CMFB's square-law shift
------------------------------------------------
+Tone bench not alive: the CMFB's square-law shift
+-------------------------------------------------
 
-The first alive check took the worst sampled output common mode. In the tone
-bench at typical (0.58 Vppd) core 2's common mode sat 14 to 55 mV below VCMO
-at the samples: the pseudodifferential sense pair lowers it with the square of
-the differential swing (the fit was -15 mV - 477 mV/V2 x Vd2), and VCMO itself
-stood 15 mV above its quiet value at the sample instant, still recovering from
-the plates' charge at the start of the cycle. The check then printed no THD
-from a working filter. The output common mode is now judged by its mean over
-the record (34.6 mV below VCMO in that run), which still fails a dead or railed
-core by hundreds of millivolts; the peak shift stays held by the row
-cmfb_shift. The VCMO buffer's recovery within a cycle stays open.
+The alive check takes the worst sampled output common mode against VCMO. In
+the tone bench (0.58 to 0.59 Vppd) it reaches 55.3, 61.0 and 51.9 mV at typ,
+slow and fast, over the 50 mV window, so the tone bench prints neither THD nor
+supply current. Two causes add: the pseudodifferential sense pair lowers the
+common mode with the square of the differential swing (at typical the fit was
+-15 mV - 477 mV/V2 x Vd2), and VCMO stands about 15 mV above its quiet value
+at the sample instant, still recovering with an overshoot from the 20 mV dip
+that the plates' charge gives it at the start of each cycle. For a while the
+check was changed to the mean over the record, which let THD print; that eased
+a gate and was withdrawn. The fix belongs in the circuit: a VCMO buffer that
+settles within the cycle and a smaller square-law shift. The rows thd and
+supply_current stand in signoff/pending until then. Response and ripple
+records, mismatch samples included, stay within 38.5 mV with the worst-sample
+check (re-read from their runs).
 
 Numerical stops in the whole-filter benches
 -------------------------------------------

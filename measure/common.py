@@ -124,13 +124,9 @@ def alive(table, instants, idd_ma, cores=(1, 2)):
         positive, negative = outputs[core]
         cm = 0.5 * (sample(time, column(table, positive), instants)
                     + sample(time, column(table, negative), instants))
-        # The output common mode is judged by its mean over the record. The
-        # pseudodifferential sense pair lowers it with the square of the
-        # differential swing (up to 60 mV at the peaks of 0.6 Vppd, budgeted
-        # by the row cmfb_shift), which is not a sign of a dead core.
-        offset = np.mean(cm - vcmo)
-        if abs(offset) > CM_WINDOW_V:
-            reasons.append(f"core {core} output common mode {1e3 * offset:.1f} mV from VCMO on average")
+        worst = np.max(np.abs(cm - vcmo))
+        if worst > CM_WINDOW_V:
+            reasons.append(f"core {core} output common mode {1e3 * worst:.1f} mV from VCMO")
         for node in summing[core]:
             worst = np.max(np.abs(sample(time, column(table, node), instants) - vcmi))
             if worst > SUMMING_WINDOW_V:

@@ -309,21 +309,19 @@ def test_noise_script_needs_its_file(tmp_path):
     assert "vn_uvrms" not in result.stdout
 
 
-def test_alive_judges_mean_output_common_mode(tmp_path):
+def test_alive_judges_worst_output_common_mode(tmp_path):
     response_record(str(tmp_path))
     params = common.read_params(str(tmp_path / "params.txt"))
     instants = common.sample_instants(params, 128, 20)
     table = common.read_table(str(tmp_path / "response.dat"))
     time = table["time"]
-    # a square-law dip of up to 60 mV that averages 30 mV: alive
-    dip = -0.03 * (1 - np.cos(2 * np.pi * 8e6 * time))
-    table["outp"] = table["outp"] + dip
-    table["outn"] = table["outn"] + dip
     assert common.alive(table, instants, 1.8) == []
-    # a mean offset of 60 mV either way: not alive
-    for shift in (0.06, -0.06):
+    # a dip that reaches 60 mV at its peaks fails, though it averages 30 mV,
+    # and so does a shift of 60 mV either way
+    dip = -0.03 * (1 - np.cos(2 * np.pi * 8e6 * time))
+    for change in (dip, 0.06 + 0 * time, -0.06 + 0 * time):
         shifted = dict(table)
-        shifted["outp"] = table["outp"] - dip + shift
-        shifted["outn"] = table["outn"] - dip + shift
+        shifted["outp"] = table["outp"] + change
+        shifted["outn"] = table["outn"] + change
         reasons = common.alive(shifted, instants, 1.8)
         assert any("core 2 output common mode" in reason for reason in reasons)

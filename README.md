@@ -75,7 +75,10 @@ Figures from the sign-off run of CI on a clean clone of commit 38985af (bash .ci
 | Core output common mode against VCMO, fixed-seed mismatch | >= -50, <= 50 | mV | -21.6 .. 20.15 (10 runs) | -21.24 .. 19.74 (10 runs) | -22.55 .. 23.95 (10 runs) | met on the schematic |
 <!-- RESULTS END -->
 
-That run ended SIGNOFF FAIL for two reasons, both since handled in this
+In that run the alive check judged the mean output common mode; that eased a
+gate and was withdrawn after the run, so the THD and supply-current rows above
+now stand in signoff/pending (the tone bench's worst sampled common mode is
+52 to 61 mV from VCMO, doc/failures.rst). That run ended SIGNOFF FAIL for two reasons, both since handled in this
 commit and not yet shown by a whole run: the three clkgen rows (settling
 windows and non-overlap) stopped with an error because their bench sets only
 {vddd}, and their rows now give that reason; and the planted fault's start-up
