@@ -1,7 +1,8 @@
 * suitebiquad cmstep: 10 uA into every output with the clock held in each phase
 .include ip/biquad.sp
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* this bench's figures need far less than that accuracy. Ripple and tone keep 1e-4.
+* the settling times read 4.24, 4.80 and 3.81 ns at typ, slow and fast against
+* 4.27, 4.77 and 3.81 ns with 1e-4 in earlier runs (schematic). Ripple and tone keep 1e-4.
 .option method=gear reltol=1e-3
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).

@@ -1,7 +1,8 @@
 * suitebiquad startup: supplies ramped from 0 V in 10 ns and in 10 us, from uic
 .include ip/biquad.sp
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* this bench's figures need far less than that accuracy. Ripple and tone keep 1e-4.
+* its alive windows are 30 and 50 mV; the comparison with 1e-4 was not run.
+* Ripple and tone keep 1e-4.
 * Trapezoidal integration: before the clock input of clkgen was changed, this
 * bench stopped with "timestep too small" at clock edges at every corner with
 * gear, and got further with trap (doc/failures.rst).
