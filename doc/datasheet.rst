@@ -4,8 +4,8 @@ suitebiquad datasheet
 Fully differential switched-capacitor bandpass biquad, IHP SG13G2, sg13_lv
 devices, 1.2 V. Centre 4 MHz at a 32 MHz clock (one eighth of the clock), Q 5,
 0 dB centre gain. Each core is a folded-cascode OTA with a continuous-time
-common-mode feedback loop that senses the outputs with a pseudodifferential
-NMOS pair, and its own self-biased references.
+common-mode feedback loop that senses the outputs with a source-degenerated
+pseudodifferential NMOS pair, and its own self-biased references.
 
 Every figure in this sheet is from the **schematic** (transistor level, with
 junction areas and estimated wire loads). No figure is from an extracted layout
@@ -62,11 +62,6 @@ signoff/pending.
 
 .. include:: results.rst
 
-In that run the alive check judged the mean output common mode, which was
-withdrawn afterwards as an eased gate; with the worst-sample check the tone
-bench is not alive (52 to 61 mV from VCMO), so THD and supply current stand in
-signoff/pending with the figures above.
-
 Response at typical
 -------------------
 
@@ -87,18 +82,19 @@ start-up, summing-node hold) come from block benches on the schematic and
 stand in the table above at every corner.
 
 Output common mode under mismatch (``tb/blocks/core_offset.sp``, row
-cm_offset_mismatch, ten fixed-seed samples, one core, ``signoff sim``):
--22 to +20 mV from VCMO at typical, -21 to
-+20 mV at slow and -23 to +24 mV at fast.
+cm_offset_mismatch, ten fixed-seed samples, one core, ``signoff sim``,
+schematic): -20.5 to +7.4 mV from VCMO at typical, -18.0 to +9.2 mV at slow and
+-23.6 to +6.0 mV at fast.
 
 Supply current
 --------------
 
 The design budget is 1.8 mA for the whole filter (the specification allows
 3.6 mA at typical): two OTAs of about 670 uA with their gain boosters, two CMFBs
-of about 77 uA, two bias generators and the clock generator with the switch
-drivers and bootstraps. The measured total is the tone bench's idd_ma in the
-table above.
+of about 148 uA, two bias generators and the clock generator with the switch
+drivers and bootstraps. The boosters and the CMFB's doubled sense current take
+the filter above that budget (doc/error_budget.rst). The measured total is the
+tone bench's idd_ma in the table above.
 
 Known limits of this version
 ----------------------------
@@ -116,8 +112,9 @@ Known limits of this version
   with an overshoot, standing about 15 mV above its quiet value at the sample
   instant (tone bench, typical).
 - The output common mode falls with the square of the differential swing, by
-  up to about 45 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift); this is
-  the pseudodifferential sense pair's own behaviour.
+  up to about 13 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift). This is
+  the pseudodifferential sense pair's own behaviour, which the resistors in its
+  sources reduce.
 - Mismatch has been run at typical only (ten fixed-seed samples in the sign-off
   run); the same samples at slow and fast are the make target
   ``make mismatch-corners`` and have not been run yet.

@@ -60,12 +60,13 @@ Findings
      - a short CMFB sense device at slow is in weak inversion and dips the
        common mode by 120 mV
      - margin
-     - sense pair 1/2 um, 0.28 V overdrive at ss and 0 C, peak shift budgeted
+     - sense pair 8/2.5 um with 7.8 kohm in each source, 0.15 V above the
+       source drop at ss and 0 C; peak shift budgeted
      - ``tb/blocks/cmfb_shift.sp``, row cmfb_shift (60 mV); tone at slow; loop
-       at fast
-     - 36.7, 44.6 and 30.4 mV at typ, slow and fast with the sense pair now
-       2/4 um (``signoff sim ... cmshift``); THD at slow -69.9 dBc; CM phase
-       margin at fast 70.4 degrees (``signoff sim ... loop``)
+       at every corner
+     - 10.6, 12.6 and 9.6 mV at typ, slow and fast (``signoff sim ...
+       cmshift``); THD at slow -68.6 dBc (``signoff sim ... tone``); CM phase
+       margin 74.5, 74.3 and 72.2 degrees (``signoff sim ... loop``)
    * - 6
      - start-up read as 0 under uic, and a dead core still shows 36 dB of CM
        rejection

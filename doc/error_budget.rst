@@ -90,17 +90,24 @@ Power budget
 Block                                    Design current  Measured at typical (schematic, block bench)
 =======================================  ==============  ===========================================
 OTA, two (tail 260 uA, branches 160 uA)  2 x 580 uA      2 x 670 uA (gain boosters included)
-CMFB, two                                2 x 80 uA       2 x 77 uA
+CMFB, two                                2 x 150 uA      2 x 148 uA
 bias, references and VCMO buffer, two    2 x 60 uA       see the datasheet
 clkgen, switch drivers and bootstraps    180 uA          see the datasheet
-reserve                                  180 uA
+reserve                                  40 uA
 design budget                            1.8 mA          the specification's limit is 3.6 mA
 =======================================  ==============  ===========================================
 
 The OTA needs cascode gain boosters because the kit's short NMOS devices have
 an intrinsic gain of only 15 to 25 at 0.2 to 0.3 V of drain voltage, which left
 a plain folded cascode at 42 dB. The boosters and the tail's margin over the
-design split cost about 90 uA per OTA, which the reserve carries.
+design split cost about 90 uA per OTA. The CMFB's sense and reference branches
+were then doubled to 18 uA a device, so that the source degeneration that
+linearises them does not widen the common-mode offset under mismatch
+(doc/failures.rst). Together these take the whole filter above the 1.8 mA
+design budget. The core alone draws 924.6 uA at typical against 854.0 uA before
+the CMFB change (operating point of the core with its block-bench load,
+schematic), and the whole filter's current is the tone bench's idd_ma, against
+the specification's 3.6 mA.
 
 Switches at the slow corner
 ---------------------------

@@ -7,10 +7,11 @@ centre sits at one eighth of the clock. Each of its two folded-cascode OTAs has
 a continuous-time common-mode feedback loop that senses the outputs with a
 pseudodifferential NMOS pair, after Hernandez-Garduno and Silva-Martinez
 (Continuous-Time Common-Mode Feedback for High-Speed Switched-Capacitor
-Networks, IEEE JSSC, 2005, Section III). The sense gates load the outputs far
-less than a switched-capacitor CMFB, and the loop keeps supply ripple out of the
-output common mode, which is the figure that matters beside the beamforming
-logic.
+Networks, IEEE JSSC, 2005, Section III), with a resistor in each source of the
+pair to reduce its square-law common-mode shift. The sense gates load the
+outputs far less than a switched-capacitor CMFB, and the loop keeps supply
+ripple out of the output common mode, which is the figure that matters beside
+the beamforming logic.
 
 ```
  CLK, RSTN --> clkgen --> PHI1 PHI1D PHI2 PHI2D RST (and complements)
