@@ -89,12 +89,19 @@ set wr_singlescale
 set wr_vecnames
 
 * phase 2 held: core 1 sees K4 transfer (lower feedback factor)
-alter vclk dc=0
 op
 let s1_offset = 1000 * (v(s1p) - v(vcmi1))
 let s2_offset = 1000 * (v(s2p) - v(vcmi2))
 echo "summing1_offset_mv = $&s1_offset"
 echo "summing2_offset_mv = $&s2_offset"
+
+* Each analysis starts from reset. At slow, every ac analysis that followed a
+* converged operating point failed its own operating point, and the same
+* analysis from reset converged. Probe settings are still set and cleared
+* around each analysis.
+
+* differential, core 1, phase 2
+reset
 alter vpr1p acmag=1
 alter vpr1n acmag=1
 alter vpr1n acphase=180
@@ -102,6 +109,8 @@ ac dec 40 10k 10g
 wrdata loop_dm_core1_phase2_v.dat v(a1p) v(b1p) i(vpr1p)
 alter vpr1p acmag=0
 alter vpr1n acmag=0
+
+reset
 alter ipr1p acmag=1
 alter ipr1n acmag=1
 alter ipr1n acphase=180
@@ -110,6 +119,8 @@ wrdata loop_dm_core1_phase2_i.dat v(a1p) v(b1p) i(vpr1p)
 alter ipr1p acmag=0
 alter ipr1n acmag=0
 
+* common mode, core 1, phase 2
+reset
 alter vpr1p acmag=1
 alter vpr1n acmag=1
 alter vpr1n acphase=0
@@ -117,6 +128,8 @@ ac dec 40 10k 10g
 wrdata loop_cm_core1_phase2_v.dat v(a1p) v(b1p) i(vpr1p)
 alter vpr1p acmag=0
 alter vpr1n acmag=0
+
+reset
 alter ipr1p acmag=1
 alter ipr1n acmag=1
 alter ipr1n acphase=0
@@ -126,6 +139,8 @@ alter ipr1p acmag=0
 alter ipr1n acmag=0
 
 * phase 1 held: core 1 holds (feedback factor about 0.70), core 2 transfers
+* differential, core 1, phase 1
+reset
 alter vclk dc=$&vddd_level
 alter vpr1p acmag=1
 alter vpr1n acmag=1
@@ -134,6 +149,9 @@ ac dec 40 10k 10g
 wrdata loop_dm_core1_phase1_v.dat v(a1p) v(b1p) i(vpr1p)
 alter vpr1p acmag=0
 alter vpr1n acmag=0
+
+reset
+alter vclk dc=$&vddd_level
 alter ipr1p acmag=1
 alter ipr1n acmag=1
 alter ipr1n acphase=180
@@ -142,6 +160,9 @@ wrdata loop_dm_core1_phase1_i.dat v(a1p) v(b1p) i(vpr1p)
 alter ipr1p acmag=0
 alter ipr1n acmag=0
 
+* differential, core 2, phase 1
+reset
+alter vclk dc=$&vddd_level
 alter vpr2p acmag=1
 alter vpr2n acmag=1
 alter vpr2n acphase=180
@@ -149,6 +170,9 @@ ac dec 40 10k 10g
 wrdata loop_dm_core2_phase1_v.dat v(a2p) v(b2p) i(vpr2p)
 alter vpr2p acmag=0
 alter vpr2n acmag=0
+
+reset
+alter vclk dc=$&vddd_level
 alter ipr2p acmag=1
 alter ipr2n acmag=1
 alter ipr2n acphase=180
@@ -157,6 +181,9 @@ wrdata loop_dm_core2_phase1_i.dat v(a2p) v(b2p) i(vpr2p)
 alter ipr2p acmag=0
 alter ipr2n acmag=0
 
+* common mode, core 1, phase 1
+reset
+alter vclk dc=$&vddd_level
 alter vpr1p acmag=1
 alter vpr1n acmag=1
 alter vpr1n acphase=0
@@ -164,6 +191,9 @@ ac dec 40 10k 10g
 wrdata loop_cm_core1_phase1_v.dat v(a1p) v(b1p) i(vpr1p)
 alter vpr1p acmag=0
 alter vpr1n acmag=0
+
+reset
+alter vclk dc=$&vddd_level
 alter ipr1p acmag=1
 alter ipr1n acmag=1
 alter ipr1n acphase=0
@@ -171,6 +201,5 @@ ac dec 40 10k 10g
 wrdata loop_cm_core1_phase1_i.dat v(a1p) v(b1p) i(vpr1p)
 alter ipr1p acmag=0
 alter ipr1n acmag=0
-
 .endc
 .end
