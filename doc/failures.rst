@@ -151,11 +151,24 @@ common mode with the square of the differential swing (at typical the fit was
 at the sample instant, still recovering with an overshoot from the 20 mV dip
 that the plates' charge gives it at the start of each cycle. For a while the
 check was changed to the mean over the record, which let THD print; that eased
-a gate and was withdrawn. The fix belongs in the circuit: a VCMO buffer that
-settles within the cycle and a smaller square-law shift. The rows thd and
-supply_current stand in signoff/pending until then. Response and ripple
-records, mismatch samples included, stay within 38.5 mV with the worst-sample
-check (re-read from their runs).
+a gate and was withdrawn.
+
+The sense pair and the reference pair now have a 7.8 kohm rppd resistor in each
+source (gm R about 1.4 at typical), which cuts the shift at 0.6 Vppd from 36.6,
+44.5 and 30.4 mV to 10.6, 12.6 and 9.6 mV at typ, slow and fast (cmshift bench,
+``signoff sim``, schematic). With the same current the degeneration cut the
+loop's transconductance by a third, and the core's output common mode under
+mismatch widened from about +-23 mV to -49 mV in one of ten samples (sigma
+17.6 mV at typical). The sense and reference branches therefore carry twice the
+current (18 uA a device, about 70 uA more for each CMFB), which brought the ten
+samples to -20.5 to +7.4 mV at typical (sigma 9.0 mV), -18.0 to +9.2 mV at
+slow and -23.6 to +6.0 mV at fast. The larger devices lowered the CM phase
+margin at typical to 61.5 degrees, and feed-forward capacitors of 200 fF in
+place of 128 fF raised it to 74.5 degrees (loop bench). VCMO's overshoot is
+unchanged. With these changes the tone bench is alive at every corner, its
+worst sampled output common mode 25.7, 22.1 and 29.3 mV from VCMO and its THD
+-81.2, -68.6 and -82.5 dBc at typ, slow and fast (``signoff sim ... tone``,
+schematic).
 
 Numerical stops in the whole-filter benches
 -------------------------------------------
@@ -204,11 +217,16 @@ In the CI run the planted dead-start-up fault left the filter dead at the end
 of every start-up record, but the start-up post-script refuses such a record
 and prints no start time, so the sign-off tool counted the row as an error in
 the faulted copy rather than a failed figure, and the fault's start-up entry
-was not a catch. The start-up measurement has to report a figure that fails
-the row for a record that never comes alive. A record that ends dead bounds
-the start time from below by its span after VDDA reaches 95 %, so the
-fast-ramp run (now 8 us) must reach past 10 us after that point for the bound
-to fail the row; until then the entry stands in signoff/pending.
+was not a catch. The start-up measurement has to report a figure that fails the
+row for a record that never comes alive. A record that ends dead bounds the
+start time from below by its span after VDDA reaches 95 %. Both records now
+reach more than 10.3 us past that point (the fast ramp to 10.4 us, the slow
+ramp to 20 us), and a record that ends dead gives that bound as its figure,
+with a line saying that it is a bound. The bench states the span it guarantees
+(min_dead_span, 10.2 us), and a shorter dead record is still an error. With the
+fault applied to a copy, the start-up bench at fast now prints 10.34 and 10.45
+us for the two ramps and misses the row (``signoff sim ... startup``,
+schematic).
 
 Clock rows without a reason for the missing supply
 --------------------------------------------------
@@ -218,3 +236,16 @@ stopped the three clkgen rows with an error because the rows did not say why
 {vdd} is not used. The rows now give the reason (clkgen runs from VDDD alone,
 which follows VDDA at every corner); a run of those rows alone then met them at
 the three corners.
+
+Loop bench lost its slow corner
+-------------------------------
+
+The loop bench at slow first solves the phase-2 operating point and then runs
+eight ac analyses, each of which solves its own. In a sign-off run the first
+operating point converged (through source stepping) and the four phase-2 ac
+analyses after it all failed theirs, with NaN on the clock input, so the slow
+run gave no margin. The same ac analysis converged when it was the first
+analysis of a run, or when it followed the operating point after a ``reset``.
+Every analysis in the bench now starts from ``reset``. At slow the margins are
+88.2 degrees differential and 74.3 degrees common mode, and at typical the
+figures are unchanged by the reset (``signoff sim ... loop``, schematic).

@@ -14,8 +14,11 @@
 * timing, read back by the post-script; RSTN rises 1 us after the ramp ends
 .param tclk=31.25n tdclk=10n tramp=10n clock_off_cycles=0
 .param trelease={tramp + 1u}
+* a record that ends dead must reach past the 10 us limit to bound the start-up
+.param min_dead_span=10.2u
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
+.csparam min_dead_span={min_dead_span}
 
 * ramped supplies, each with a meter and a source resistance
 vdda_meter vdda_src 0 pwl(0 0 {tramp} {vdd})
@@ -50,11 +53,12 @@ set wr_singlescale
 set wr_vecnames
 echo "tclk = $&tclk" > params.txt
 echo "tdclk = $&tdclk" >> params.txt
+echo "min_dead_span = $&min_dead_span" >> params.txt
 save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 
-* 10 ns ramp, record 5 us beyond the expected start
-tran 0.1n 8u 0 0.5n uic
+* 10 ns ramp, 10.4 us record
+tran 0.1n 10.4u 0 0.5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -71,11 +75,11 @@ let outn = v(outn)
 wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
 destroy all
 
-* 10 us ramp
+* 10 us ramp, 95 % at 9.5 us, 20 us record
 alterparam tramp=10u
 alterparam clock_off_cycles=256
 reset
-tran 0.1n 18u 0 0.5n uic
+tran 0.1n 20u 0 0.5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

@@ -269,22 +269,39 @@ def test_start_time_lost_and_regained():
     supply = np.clip(time / 1e-6, 0, 1) * 1.2
     flags = np.ones(100, dtype=bool)
     flags[10:30] = False
-    value = startup.start_time(time, supply, 1.2, instants, flags)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
     t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
     assert value == pytest.approx(instants[29] - t95, rel=1e-6)
+    assert not dead
     flags[60] = False
-    assert startup.start_time(time, supply, 1.2, instants, flags) == pytest.approx(instants[60] - t95, rel=1e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    assert value == pytest.approx(instants[60] - t95, rel=1e-6)
+    assert not dead
 
 
-def test_start_time_never_alive_fails():
+def test_start_time_dead_record_gives_lower_bound():
+    instants = np.arange(1, 101) * 100e-9
+    time = np.linspace(0, 10.1e-6, 1011)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    flags = np.ones(100, dtype=bool)
+    flags[90:] = False
+    t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    assert dead
+    assert value == pytest.approx(instants[-1] - t95, rel=1e-6)
+    # a record too short to bound the start-up beyond the span must fail
+    with pytest.raises(common.MeasureError):
+        startup.start_time(time, supply, 1.2, instants, flags, 9.5e-6)
+
+
+def test_start_time_never_failing_fails():
     instants = np.arange(1, 11) * 100e-9
     time = np.linspace(0, 1.1e-6, 111)
     supply = np.ones_like(time) * 1.2
-    flags = np.zeros(10, dtype=bool)
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, flags)
+        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool))
+        startup.start_time(time, supply * 0.5, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
 
 
 # noise
