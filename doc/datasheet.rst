@@ -62,6 +62,13 @@ signoff/pending.
 
 .. include:: results.rst
 
+The three mismatch rows print no figure in that run because sample 4 is not
+alive (a summing node 30.6 mV from VCMI against 30 mV) and sample 5 of the
+response bench finds no operating point. The live samples gave 4.0134 to
+4.0214 MHz, Q 5.023 to 5.057 and 50.5 to 66.7 dB of differential ripple
+rejection. The noise estimate was 220.9 uV at typ and 236.3 uV at fast, and
+the slow run found no operating point (doc/failures.rst).
+
 Response at typical
 -------------------
 

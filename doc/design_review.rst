@@ -71,18 +71,18 @@ Findings
      - start-up read as 0 under uic, and a dead core still shows 36 dB of CM
        rejection
      - blocks
-     - start_us from VDDA at 95 % to the last failure of the alive check, run
-       5 us beyond; no figure from a dead circuit
+     - start_us from VDDA at 95 % to the last failure of the alive check; both
+       records reach more than 10.3 us past the 95 % point, and one that ends
+       dead gives that span as a lower bound, which misses the 10 us row
      - ``tests/test_measure.py`` (a record alive at t = 0, lost and regained);
        planted fault ``tests/faults/dead_startup.patch`` against startup and
        psrr_common_mode
      - measurement tests pass. The ripple entry fails at fast only (3.1 mA, not
        alive): the ripple bench starts from an operating point, which finds the
-       live bias without the start-up device at typical and slow. In the CI run the
-       ripple entry was caught; the startup entry was not: the faulted start-up
-       runs ended dead at all three corners, but the post-script prints no
-       figure for a record that never comes alive and the tool counts that as
-       an error (signoff/pending)
+       live bias without the start-up device at typical and slow. In the CI
+       run of bf2a6cb both entries were caught: with the fault every start-up
+       record ended dead and gave a lower bound of 10.34 to 10.45 us at all
+       three corners
    * - 7
      - summing nodes float with the clock held and reach 0.5 V after a uic ramp
      - blocks
@@ -157,9 +157,9 @@ Second reading
      - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
-     - test passes. The tone bench prints no THD: its worst sampled output
-       common mode is 52 to 61 mV from VCMO (signoff/pending, row thd); read
-       past that check the CI run of 38985af gave -80.8, -69.4 and -76.9 dBc
+     - test passes; THD -81.2, -68.6 and -82.5 dBc at typ, slow and fast
+       (``signoff sim ... tone``, schematic, after the CMFB's sense pair was
+       degenerated so that the tone bench is alive)
    * - S3
      - reset shorts C_I, so the outputs carry the summing nodes to 0.5 V after
        release

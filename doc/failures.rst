@@ -249,3 +249,35 @@ analysis of a run, or when it followed the operating point after a ``reset``.
 Every analysis in the bench now starts from ``reset``. At slow the margins are
 88.2 degrees differential and 74.3 degrees common mode, and at typical the
 figures are unchanged by the reset (``signoff sim ... loop``, schematic).
+
+Mismatch samples lost after the CMFB change
+-------------------------------------------
+
+The CI run after the CMFB change lost two of the ten mismatch samples of the
+response bench at typical and one of the ripple bench, so the mismatch rows of
+f0, Q and differential supply rejection give no figure.
+Adding devices to the CMFB also changed which random draw each device gets, so
+these ten samples are not the ten of earlier runs.
+
+Sample 4 is not alive. Core 1's summing nodes sit 28.2 to 30.6 mV above VCMI1
+against the 30 mV window, and the same sample of the ripple bench is not alive
+for the same reason (30.8 mV). A least-squares fit over the nominal run and the
+nine live samples (records of that run, mean over cycles 20 to 38) gives core
+1's summing-node common mode as VCMI1 + 0.95 x off2 + 14 mV and core 2's as
+VCMI2 - 0.99 x off1 - 15 mV, with residuals of 0.4 mV, where off is a core's
+output common mode less its own VCMO in the running filter. K4 samples core 2's
+outputs and rests on VCMO2, so it carries core 2's common-mode offset into core
+1's summing nodes every cycle, and K5 does the same the other way. The offset
+is -12 mV in both cores at typical without mismatch, where the two constants
+nearly cancel it, and ranges from -34.5 to +16.1 mV over the samples. The fix
+is a smaller common-mode offset in the running filter, nominal and under
+mismatch, and its check is this run's samples.
+
+Sample 5 never starts: the transient's operating point fails (gmin and source
+stepping, then the transient operating point, with NaN on every node). Run
+alone, the same operating point with SPARSE fails in the same way and with
+``.option klu`` converges (VCMO1 0.540 V, s1p 0.245 V). The whole response
+run of that sample with ``.option klu`` added to the CI's deck ran through and
+measured 4.0167 MHz, Q 5.035 and -0.25 dB (ngspice alone, schematic). The
+benches have not been changed to KLU yet, because KLU has not been checked
+against the transient figures of the other runs.
