@@ -105,7 +105,7 @@ were then doubled to 18 uA a device, so that the source degeneration that
 linearises them does not widen the common-mode offset under mismatch
 (doc/failures.rst). Together these take the whole filter above the 1.8 mA
 design budget. The core alone draws 924.6 uA at typical against 854.0 uA before
-the CMFB change (operating point of the core with its block-bench load,
+the CMFB change (ngspice operating point of the cmshift deck, with its load,
 schematic), and the whole filter's current is the tone bench's idd_ma, against
 the specification's 3.6 mA.
 

@@ -3,7 +3,7 @@
 
 * sense pair on the outputs, reference pair on VCMR
 * Each device has its own source resistor. The degeneration cuts the square-law
-* common-mode shift at 0.6 Vppd from 36.6 to 10.8 mV at typical (cmshift bench),
+* common-mode shift at 0.6 Vppd from 36.6 to 10.6 mV at typical (cmshift bench),
 * and the doubled current keeps the loop transconductance that sets the CM offset.
 xms1 SENSE OUTP SS1 VSS sg13_lv_nmos w=8u l=2.5u ng=2 $ W/L 3.2 at 18 uA, Vgt 0.15 V at ss 0 C above the source drop; 20 um2 against Vth mismatch
 xms2 SENSE OUTN SS2 VSS sg13_lv_nmos w=8u l=2.5u ng=2 $ same
