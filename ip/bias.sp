@@ -4,14 +4,7 @@
 * beta multiplier, 2.7 uA per branch
 xm1 vbn vbn VSS VSS sg13_lv_nmos w=10u l=2u $ unit NMOS, weak inversion at 2.7 uA, vbn 0.22 V
 xm1c vbnx vbnx vbn VSS sg13_lv_nmos w=2u l=2u $ 5x density lifts vbnx so xm2 keeps 0.26 V of VDS
-xm2_1 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ K = 8, 71 mV across xrs
-xm2_2 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_3 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_4 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_5 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_6 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_7 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
-xm2_8 n2 vbn ns VSS sg13_lv_nmos w=10u l=2u $ same
+xm2 n2 vbn ns VSS sg13_lv_nmos w=80u l=2u ng=8 $ K = 8, 71 mV across xrs
 * xrs is rsil because its +3100 ppm/K nearly cancels the PTAT rise of the current.
 * Over rppd the outputs fell to 8 uA at slow and rose to 13.6 uA at fast.
 xm2c vbp vbnx n2 VSS sg13_lv_nmos w=10u l=2u $ single unit on purpose, see below
@@ -46,38 +39,14 @@ xmpncc vbnc vbpc nnc VDDA sg13_lv_pmos w=4u l=1u $ cascode
 xmnc vbnc vbnc VSS VSS sg13_lv_nmos w=1u l=2u $ 10x density, nn1 at 0.18 V
 
 * output currents, 10.7 uA each at typ
-xmp1_1 np1 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ 4 units
-xmp1_2 np1 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp1_3 np1 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp1_4 np1 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp1c_1 IBP1 vbpc np1 VDDA sg13_lv_pmos w=4u l=1u $ cascode, 0.1 % change from 0.3 to 0.65 V out
-xmp1c_2 IBP1 vbpc np1 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmp1c_3 IBP1 vbpc np1 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmp1c_4 IBP1 vbpc np1 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmp2_1 np2 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ 4 units
-xmp2_2 np2 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp2_3 np2 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp2_4 np2 vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmp2c_1 IBP2 vbpc np2 VDDA sg13_lv_pmos w=4u l=1u $ cascode
-xmp2c_2 IBP2 vbpc np2 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmp2c_3 IBP2 vbpc np2 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmp2c_4 IBP2 vbpc np2 VDDA sg13_lv_pmos w=4u l=1u $ same
-xmn1_1 nn1 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ 4 units
-xmn1_2 nn1 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn1_3 nn1 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn1_4 nn1 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn1c_1 IBN1 vbnc nn1 VSS sg13_lv_nmos w=10u l=1u $ cascode, 1.2 % lower at 0.28 V out at slow
-xmn1c_2 IBN1 vbnc nn1 VSS sg13_lv_nmos w=10u l=1u $ same
-xmn1c_3 IBN1 vbnc nn1 VSS sg13_lv_nmos w=10u l=1u $ same
-xmn1c_4 IBN1 vbnc nn1 VSS sg13_lv_nmos w=10u l=1u $ same
-xmn2_1 nn2 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ 4 units
-xmn2_2 nn2 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn2_3 nn2 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn2_4 nn2 vbnf VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmn2c_1 IBN2 vbnc nn2 VSS sg13_lv_nmos w=10u l=1u $ cascode
-xmn2c_2 IBN2 vbnc nn2 VSS sg13_lv_nmos w=10u l=1u $ same
-xmn2c_3 IBN2 vbnc nn2 VSS sg13_lv_nmos w=10u l=1u $ same
-xmn2c_4 IBN2 vbnc nn2 VSS sg13_lv_nmos w=10u l=1u $ same
+xmp1 np1 vbpf VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 $ 4 units
+xmp1c IBP1 vbpc np1 VDDA sg13_lv_pmos w=16u l=1u ng=4 $ cascode, 0.1 % change from 0.3 to 0.65 V out
+xmp2 np2 vbpf VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 $ 4 units
+xmp2c IBP2 vbpc np2 VDDA sg13_lv_pmos w=16u l=1u ng=4 $ cascode
+xmn1 nn1 vbnf VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ 4 units
+xmn1c IBN1 vbnc nn1 VSS sg13_lv_nmos w=40u l=1u ng=4 $ cascode, 1.2 % lower at 0.28 V out at slow
+xmn2 nn2 vbnf VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ 4 units
+xmn2c IBN2 vbnc nn2 VSS sg13_lv_nmos w=40u l=1u ng=4 $ cascode
 
 * reference stack, 2.7 uA
 xmr nr vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit source
@@ -93,73 +62,28 @@ xcr VCMR VSS cap_cmim w=42u l=42u $ 2.6 pF, 0.3 MHz ripple filter
 xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 
 * VCMO buffer
-xmot_1 vot vbn VSS VSS sg13_lv_nmos w=10u l=2u $ 5 uA tail
-xmot_2 vot vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
+xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
 xmoa vox VCMR vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
 xmob voy VCMO vot VSS sg13_lv_nmos w=20u l=2u $ matches xmoa
 xmopa vox voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load, 8 um2 for matching
 xmopb voy voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load
-xmoo_1 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ 8x the load, 20 uA, no systematic offset
-xmoo_2 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_3 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_4 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_5 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_6 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_7 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmoo_8 VCMO vox VDDA VDDA sg13_lv_pmos w=8u l=1u $ same
-xmos_1 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ 20 uA sink
-xmos_2 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_3 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_4 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_5 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_6 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_7 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmos_8 nos vbn VSS VSS sg13_lv_nmos w=10u l=2u $ same
-xmosc_1 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ cascode
-xmosc_2 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_3 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_4 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_5 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_6 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_7 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
-xmosc_8 VCMO vbnc nos VSS sg13_lv_nmos w=10u l=1u $ same
+xmoo VCMO vox VDDA VDDA sg13_lv_pmos w=64u l=1u ng=8 $ 8x the load, 20 uA, no systematic offset
+xmos nos vbn VSS VSS sg13_lv_nmos w=80u l=2u ng=8 $ 20 uA sink
+xmosc VCMO vbnc nos VSS sg13_lv_nmos w=80u l=1u ng=8 $ cascode
 xcoc vox voz cap_cmim w=14u l=14u $ 0.3 pF Miller
 xroz voz VCMO VSS rppd w=0.5u l=60u $ 31 kohm, zero damps the peak above 10 MHz
 xcod VCMO VSS cap_cmim w=50u l=50u $ 3.75 pF, takes the plate charge kicks
 
 * VCMI buffer
-xmit_1 nit vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ 5 uA tail
-xmit_2 nit vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmitc_1 vit vbpc nit VDDA sg13_lv_pmos w=4u l=1u $ cascode
-xmitc_2 vit vbpc nit VDDA sg13_lv_pmos w=4u l=1u $ same
+xmit nit vbp VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 $ 5 uA tail
+xmitc vit vbpc nit VDDA sg13_lv_pmos w=8u l=1u ng=2 $ cascode
 xmia vix vcmiref vit VDDA sg13_lv_pmos w=20u l=2u $ PMOS pair for a 0.25 V input, 40 um2 for matching
 xmib viy VCMI vit VDDA sg13_lv_pmos w=20u l=2u $ matches xmia
 xmina vix viy VSS VSS sg13_lv_nmos w=4u l=2u $ mirror load, 8 um2 for 1.4 mV sigma
 xminb viy viy VSS VSS sg13_lv_nmos w=4u l=2u $ mirror load
-xmio_1 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ 8x the load, 20 uA
-xmio_2 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_3 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_4 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_5 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_6 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_7 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmio_8 VCMI vix VSS VSS sg13_lv_nmos w=4u l=2u $ same
-xmis_1 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ 20 uA source
-xmis_2 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_3 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_4 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_5 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_6 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_7 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmis_8 nis vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ same
-xmisc_1 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ cascode
-xmisc_2 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_3 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_4 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_5 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_6 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_7 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
-xmisc_8 VCMI vbpc nis VDDA sg13_lv_pmos w=4u l=1u $ same
+xmio VCMI vix VSS VSS sg13_lv_nmos w=32u l=2u ng=8 $ 8x the load, 20 uA
+xmis nis vbp VDDA VDDA sg13_lv_pmos w=32u l=2u ng=8 $ 20 uA source
+xmisc VCMI vbpc nis VDDA sg13_lv_pmos w=32u l=1u ng=8 $ cascode
 xcic vix viz cap_cmim w=14u l=14u $ 0.3 pF Miller
 xriz viz VCMI VSS rppd w=0.5u l=60u $ 31 kohm
 xcid VCMI VSS cap_cmim w=50u l=50u $ 3.75 pF
