@@ -1,46 +1,105 @@
-"""Centre frequency, Q and centre gain from the differenced step response."""
+"""Centre frequency, Q and centre gain from a fit of the sampled step response.
+
+We fit H(z) = (b1 z + b0) / (z^2 + a1 z + a2), two poles and a zero, to the
+output samples by least squares, trying the step at each of a few sample
+instants around the one where the sampled input moved. A pure delay does not
+change |H|, so a step that the filter sees a cycle late gives the same figures.
+"""
 
 import os
 
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import brentq, least_squares, minimize_scalar
+from scipy.signal import lfilter
 
 from measure import common
 
-
-def magnitude(impulse, frequency, sample_rate):
-    index = np.arange(len(impulse))
-    return abs(np.dot(impulse, np.exp(-2j * np.pi * np.outer(frequency, index) / sample_rate).T))
+# a fit that leaves more than this share of the response unexplained is refused
+RESIDUAL_LIMIT = 0.02
 
 
-def bandpass_figures(impulse, sample_rate):
-    """Peak frequency, Q (peak over -3 dB width) and peak gain in dB of an impulse response."""
-    impulse = np.asarray(impulse, dtype=float)
-    if len(impulse) < 16 or not np.all(np.isfinite(impulse)):
-        raise common.MeasureError("impulse response too short or not finite")
+def magnitude(numerator, denominator, frequency, sample_rate):
+    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / sample_rate)
+    return np.abs(np.polyval(numerator, z) / np.polyval(denominator, z))
+
+
+def bandpass_figures(numerator, denominator, sample_rate):
+    """Peak frequency, Q (peak over -3 dB width) and peak gain in dB of H(z)."""
+    def curve(f):
+        return magnitude(numerator, denominator, f, sample_rate)
+
     nyquist = sample_rate / 2
     grid = np.linspace(nyquist * 1e-3, nyquist * 0.999, 4000)
-    curve = magnitude(impulse, grid, sample_rate)
-    top = int(np.argmax(curve))
+    values = curve(grid)
+    if not np.all(np.isfinite(values)):
+        raise common.MeasureError("fitted response is not finite")
+    top = int(np.argmax(values))
     if top == 0 or top == len(grid) - 1:
         raise common.MeasureError("response has no interior peak")
-    best = minimize_scalar(lambda f: -magnitude(impulse, [f], sample_rate)[0],
-                           bounds=(grid[top - 1], grid[top + 1]), method="bounded",
-                           options={"xatol": 1e-6 * sample_rate})
+    best = minimize_scalar(lambda f: -curve(f), bounds=(grid[top - 1], grid[top + 1]),
+                           method="bounded", options={"xatol": 1e-7 * sample_rate})
     centre = best.x
-    peak = magnitude(impulse, [centre], sample_rate)[0]
+    peak = curve(centre)
     level = peak / np.sqrt(2)
-
-    def excess(f):
-        return magnitude(impulse, [f], sample_rate)[0] - level
-
-    below = np.nonzero(curve[:top] < level)[0]
-    above = np.nonzero(curve[top:] < level)[0]
+    below = np.nonzero(values[:top] < level)[0]
+    above = np.nonzero(values[top:] < level)[0]
     if len(below) == 0 or len(above) == 0:
         raise common.MeasureError("no -3 dB point on one side of the peak")
-    low = brentq(excess, grid[below[-1]], grid[below[-1] + 1])
-    high = brentq(excess, grid[top + above[0] - 1], grid[top + above[0]])
+    low = brentq(lambda f: curve(f) - level, grid[below[-1]], grid[below[-1] + 1])
+    high = brentq(lambda f: curve(f) - level, grid[top + above[0] - 1], grid[top + above[0]])
     return centre, centre / (high - low), 20 * np.log10(peak)
+
+
+def step_model(parameters, drive):
+    a1, a2, b1, b0 = parameters
+    return lfilter([0.0, b1, b0], [1.0, a1, a2], drive)
+
+
+def fit_at(output, start):
+    """Fit of the normalised output to a unit step at sample `start`; parameters and residual."""
+    count = len(output)
+    drive = (np.arange(count) >= start).astype(float)
+    # equation-error estimate as the starting point
+    rows = np.column_stack([-output[1:-1], -output[:-2], drive[1:-1], drive[:-2]])
+    guess, *_ = np.linalg.lstsq(rows, output[2:], rcond=None)
+    result = least_squares(lambda p: step_model(p, drive) - output, guess, method="lm",
+                           xtol=1e-12, ftol=1e-12)
+    return result.x, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def fit_step(inputs, output):
+    """Two-pole, one-zero fit of a sampled step response.
+
+    inputs and output are sampled at the same instants, the first of them before
+    the step. Returns the numerator, the denominator and the residual share.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if len(inputs) != len(output) or len(output) < 24:
+        raise common.MeasureError("step record too short")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(output))):
+        raise common.MeasureError("step record not finite")
+    step = inputs[-1] - inputs[0]
+    if abs(step) < 1e-4:
+        raise common.MeasureError("input step not found")
+    moved = np.nonzero(np.abs(inputs - inputs[0]) > 0.5 * abs(step))[0]
+    first = int(moved[0])
+    if first < 1 or first > len(output) - 20:
+        raise common.MeasureError("input step lies outside the record")
+    normalised = (output - output[0]) / step
+    scale = np.sqrt(np.mean(normalised[first:] ** 2))
+    if scale == 0:
+        raise common.MeasureError("output does not respond to the step")
+    fits = [fit_at(normalised, start) for start in range(max(first - 1, 1), first + 3)]
+    parameters, residual = min(fits, key=lambda fit: fit[1])
+    share = residual / scale
+    if share > RESIDUAL_LIMIT:
+        raise common.MeasureError(f"two-pole fit leaves {100 * share:.2g} % of the response")
+    a1, a2, b1, b0 = parameters
+    poles = np.roots([1.0, a1, a2])
+    if np.any(np.abs(poles) >= 1) or np.all(np.isreal(poles)):
+        raise common.MeasureError("fitted poles are not a stable complex pair")
+    return np.array([b1, b0]), np.array([1.0, a1, a2]), share
 
 
 def measure(table, params):
@@ -48,12 +107,10 @@ def measure(table, params):
     period = common.need(params, "tclk")
     count = int(common.need(params, "nsamples"))
     step_cycle = int(common.need(params, "step_cycle"))
-    first = step_cycle - 1
-    instants = common.sample_instants(params, count + 1, first)
+    instants = common.sample_instants(params, count + 1, step_cycle - 1)
 
-    start = instants[0] - 2 * period
-    stop = instants[-1]
-    idd = common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"], start, stop)
+    idd = common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"],
+                                 instants[0] - 2 * period, instants[-1])
     reasons = common.alive(table, instants, idd)
     if reasons:
         return None, reasons
@@ -62,12 +119,10 @@ def measure(table, params):
               - common.sample(time, common.column(table, "outn"), instants))
     inputs = (common.sample(time, common.column(table, "inp"), instants)
               - common.sample(time, common.column(table, "inn"), instants))
-    step = inputs[-1] - inputs[0]
-    if abs(step) < 1e-4:
-        raise common.MeasureError("input step not found")
-    impulse = np.diff(output) / step
-    centre, quality, gain = bandpass_figures(impulse, 1.0 / period)
-    return {"f0_mhz": centre / 1e6, "q": quality, "gain_db": gain, "idd_ma": idd}, []
+    numerator, denominator, share = fit_step(inputs, output)
+    centre, quality, gain = bandpass_figures(numerator, denominator, 1.0 / period)
+    return {"f0_mhz": centre / 1e6, "q": quality, "gain_db": gain, "idd_ma": idd,
+            "fit_residual_pct": 100 * share}, []
 
 
 def run():

@@ -34,8 +34,6 @@ module clkgen (
     wire chain_two_b;
     wire late_one;
     wire late_two;
-    wire early_one_n;
-    wire early_two_n;
     wire late_one_n;
     wire late_two_n;
 
@@ -65,21 +63,22 @@ module clkgen (
     sg13g2_dlygate4sd1_1 delay_two_c (.A(chain_two_b), .X(late_two));
 
     // complements
-    sg13g2_inv_1 early_one_inverter (.A(early_one), .Y(early_one_n));
-    sg13g2_inv_1 early_two_inverter (.A(early_two), .Y(early_two_n));
+    // The switch network reads none of PHI1B, PHI2B, PHI1D and PHI2D, so they get
+    // no buffer of their own. PHI1B and PHI2B come straight from unit inverters.
+    sg13g2_inv_1 early_one_inverter (.A(early_one), .Y(PHI1B));
+    sg13g2_inv_1 early_two_inverter (.A(early_two), .Y(PHI2B));
     sg13g2_inv_1 late_one_inverter (.A(late_one), .Y(late_one_n));
     sg13g2_inv_1 late_two_inverter (.A(late_two), .Y(late_two_n));
 
     // output drivers
     sg13g2_buf_8 phi1_driver (.A(early_one), .X(PHI1));
-    sg13g2_buf_8 phi1b_driver (.A(early_one_n), .X(PHI1B));
-    sg13g2_buf_8 phi1d_driver (.A(late_one), .X(PHI1D));
     sg13g2_buf_8 phi1db_driver (.A(late_one_n), .X(PHI1DB));
     sg13g2_buf_8 phi2_driver (.A(early_two), .X(PHI2));
-    sg13g2_buf_8 phi2b_driver (.A(early_two_n), .X(PHI2B));
-    sg13g2_buf_8 phi2d_driver (.A(late_two), .X(PHI2D));
     sg13g2_buf_8 phi2db_driver (.A(late_two_n), .X(PHI2DB));
     sg13g2_buf_4 rst_driver (.A(hold), .X(RST));
     sg13g2_buf_4 rstb_driver (.A(running), .X(RSTB));
+
+    assign PHI1D = late_one;
+    assign PHI2D = late_two;
 
 endmodule

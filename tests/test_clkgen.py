@@ -30,6 +30,7 @@ def test_first_line_names_generator():
 
 def test_instances_match_kit_pin_lists(pins):
     source = clkgen_spice.parse_instances(clkgen_spice.SOURCE.read_text())
+    aliases = clkgen_spice.parse_aliases(clkgen_spice.SOURCE.read_text())
     by_name = {f"x{name}": (cell, connections) for cell, name, connections in source}
     lines = [l for l in clkgen_spice.TARGET.read_text().splitlines() if l.startswith("x")]
     assert len(lines) == len(source)
@@ -44,7 +45,7 @@ def test_instances_match_kit_pin_lists(pins):
             if pin in clkgen_spice.SUPPLIES:
                 assert node == clkgen_spice.SUPPLIES[pin], line
             elif connections[pin]:
-                assert node == connections[pin], f"{line}: {pin}"
+                assert node == aliases.get(connections[pin], connections[pin]), f"{line}: {pin}"
 
 
 def test_subckt_ports():
@@ -70,6 +71,26 @@ def test_swapped_pin_order_is_caught(pins):
 def test_garbled_source_fails(pins, text):
     with pytest.raises(ValueError):
         clkgen_spice.netlist(text, pins)
+
+
+def test_unused_phases_have_no_drivers():
+    text = clkgen_spice.TARGET.read_text()
+    outputs = {line.split()[1] for line in text.splitlines() if line.startswith("x")}
+    aliases = clkgen_spice.parse_aliases(clkgen_spice.SOURCE.read_text())
+    assert aliases == {"late_one": "PHI1D", "late_two": "PHI2D"}
+    assert "PHI1D" in outputs and "PHI2D" in outputs
+    assert text.count("sg13g2_buf_8") == 4
+
+
+@pytest.mark.parametrize("line", [
+    "assign PHI1D = PHI1;",
+    "assign late_one = early_one;",
+    "assign PHI1D = floating_net;",
+])
+def test_bad_assign_fails(pins, line):
+    source = clkgen_spice.SOURCE.read_text().replace("assign PHI1D = late_one;", line)
+    with pytest.raises(ValueError):
+        clkgen_spice.netlist(source, pins)
 
 
 def test_chain_length_matches_tables():

@@ -14,14 +14,12 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 CLOCK = 32e6
 
 
-def design_impulse(count=128, scale=1.0):
+def design_filter(scale=1.0):
     # poles placed for a 4.000 MHz peak with Q 5.000 at a 32 MHz clock
     k2, k4, k5, k6 = 0.182, 0.736, 0.736, 0.197
-    numerator = [0, k2 * k5, -k2 * k5]
+    numerator = [scale * k2 * k5, -scale * k2 * k5]
     denominator = [1, k4 * k5 + k5 * k6 - 2, 1 - k5 * k6]
-    step = np.ones(count + 1)
-    output = lfilter(numerator, denominator, step)
-    return scale * np.diff(np.concatenate([[0.0], output]))[:count]
+    return numerator, denominator
 
 
 def write_table(path, columns):
@@ -36,16 +34,16 @@ def write_table(path, columns):
 # response
 
 def test_bandpass_figures_design():
-    centre, quality, gain = response.bandpass_figures(design_impulse(), CLOCK)
+    centre, quality, gain = response.bandpass_figures(*design_filter(), CLOCK)
     assert centre == pytest.approx(4.000e6, rel=2e-3)
     assert quality == pytest.approx(5.0, rel=1e-2)
     assert gain == pytest.approx(0.0, abs=0.1)
 
 
 def test_bandpass_gain_catches_factor_two():
-    _, _, gain = response.bandpass_figures(design_impulse(scale=2.0), CLOCK)
+    _, _, gain = response.bandpass_figures(*design_filter(scale=2.0), CLOCK)
     assert gain == pytest.approx(6.02, abs=0.1)
-    _, _, inverted = response.bandpass_figures(-design_impulse(), CLOCK)
+    _, _, inverted = response.bandpass_figures(*design_filter(scale=-1.0), CLOCK)
     assert inverted == pytest.approx(0.0, abs=0.1)
 
 
@@ -53,8 +51,7 @@ def test_bandpass_other_centre():
     # a filter at 3 MHz must not read as 4 MHz
     theta = 2 * np.pi * 3e6 / CLOCK
     radius = 0.93
-    impulse = lfilter([0, 1, -1], [1, -2 * radius * np.cos(theta), radius ** 2], np.r_[1, np.zeros(127)])
-    centre, _, _ = response.bandpass_figures(impulse, CLOCK)
+    centre, _, _ = response.bandpass_figures([1, -1], [1, -2 * radius * np.cos(theta), radius ** 2], CLOCK)
     assert centre == pytest.approx(3e6, rel=0.03)
 
 
@@ -342,3 +339,38 @@ def test_alive_judges_worst_output_common_mode(tmp_path):
         shifted["outn"] = table["outn"] + change
         reasons = common.alive(shifted, instants, 1.8)
         assert any("core 2 output common mode" in reason for reason in reasons)
+
+
+def sampled_step(first, late):
+    # the design's H(z) driven by a unit step; the sampled input moves at
+    # sample `first` and the filter sees it `late` samples later
+    numerator, denominator = design_filter()
+    count = 64
+    inputs = (np.arange(count) >= first).astype(float)
+    drive = (np.arange(count) >= first + late).astype(float)
+    return inputs, lfilter(np.r_[0.0, numerator], denominator, drive)
+
+
+def test_fit_step_between_instants_and_a_cycle_late():
+    # a step that lands between two sample instants is seen at the next one
+    # (late 0 or 1 against the instant where the sampled input moved); one a
+    # whole cycle late more must give the same figures
+    for late in (0, 1, 2):
+        inputs, output = sampled_step(10, late)
+        numerator, denominator, share = response.fit_step(0.2 * inputs + 0.1, 0.2 * output)
+        centre, quality, gain = response.bandpass_figures(numerator, denominator, CLOCK)
+        assert share < 1e-6, late
+        assert centre == pytest.approx(4.000e6, rel=2e-3), late
+        assert quality == pytest.approx(5.0, rel=1e-2), late
+        assert gain == pytest.approx(0.0, abs=0.05), late
+
+
+def test_fit_step_refuses_a_response_it_cannot_explain():
+    inputs, output = sampled_step(10, 0)
+    noisy = output + 0.2 * np.sin(np.arange(len(output)) * 2.1)
+    with pytest.raises(common.MeasureError):
+        response.fit_step(inputs, noisy)
+    with pytest.raises(common.MeasureError):
+        response.fit_step(inputs[:20], output[:20])
+    with pytest.raises(common.MeasureError):
+        response.fit_step(np.zeros_like(inputs), output)
