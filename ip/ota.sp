@@ -15,15 +15,10 @@ xmbn  BNX IBP1 VSS VSS sg13_lv_nmos w=5u l=0.5u        $ unit sink, gm/ID 17 at 
 * tail
 xmt TAIL IBN1 VDDA VDDA sg13_lv_pmos w=280u l=1u ng=56 $ 28 units, 280 uA
 
-* input pair
-xm1a FOLDN INP TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ gm/ID 20 at 35 uA at ss (pmos_ss L=0.18)
-xm1b FOLDN INP TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm1c FOLDN INP TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm1d FOLDN INP TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm2a FOLDP INN TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm2b FOLDP INN TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm2c FOLDP INN TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
-xm2d FOLDP INN TAIL TAIL sg13_lv_pmos w=30u l=0.18u ng=6 $ same
+* input pair, each side one device of four 30 um units (24 fingers); one
+* device costs one model evaluation in place of four
+xm1 FOLDN INP TAIL TAIL sg13_lv_pmos w=120u l=0.18u ng=24 $ gm/ID 20 at 35 uA a unit at ss (pmos_ss L=0.18)
+xm2 FOLDP INN TAIL TAIL sg13_lv_pmos w=120u l=0.18u ng=24 $ same
 
 * folding sinks
 xm3p FOLDP IBP1 VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16     $ 16 units, 160 uA, Vdsat 0.12 V
