@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 TYP := typ_1p20V_27C
 
-.PHONY: sim test pytest signoff pending tables clkgen lock clean mismatch-corners
+.PHONY: sim test pytest signoff pending tables clkgen lock clean mismatch-corners layout
 
 # response at typical, its figures and a plot of |H|
 sim:
@@ -38,6 +38,10 @@ mismatch-corners:
 	  cat build/signoff/suitebiquad-mismatch-corners/spec/table.md; echo; \
 	  echo "Verdict: \`$$(tail -n 1 build/mismatch_corners.log)\`"; } > doc/runs/mismatch_corners.md; \
 	cat doc/runs/mismatch_corners.md; exit $$status
+
+# drawn core, from the sizes in ip/
+layout:
+	$(PYTHON) layout/core.py
 
 pending:
 	@echo "== signoff/pending"
