@@ -195,10 +195,15 @@ class Drawing:
 
 def geometry(cell):
     """Stripe boxes, gate fingers and Activ top of a kit MOS cell, read from its shapes."""
-    boxes = {}
+    shapes = {}
     for polygon in cell.polygons:
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        boxes.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    # the PMOS cells repeat some shapes, so each layer is merged first
+    boxes = {}
+    for key, polygons in shapes.items():
+        for merged in gdstk.boolean(polygons, [], "or"):
+            (x0, y0), (x1, y1) = merged.bounding_box()
+            boxes.setdefault(key, []).append((x0, y0, x1, y1))
     stripes = sorted(boxes[METAL[1]])
     fingers = sorted(boxes[GATPOLY])
     activ_top = max(box[3] for box in boxes[ACTIV])
@@ -242,7 +247,7 @@ def draw_mos(drawing, cells, unit, x, y):
     middle_y = snap(y + activ_top / 2)
     drains = centres[1::2]
     for centre in drains:
-        drawing.rect(METAL[1], centre - 0.145, middle_y - 0.145, centre + 0.145, middle_y + 0.145)
+        drawing.rect(METAL[1], centre - 0.145, middle_y - 0.165, centre + 0.145, middle_y + 0.165)
         drawing.via(1, centre, middle_y)
     drawing.rect(METAL[2], drains[0] - 0.15, middle_y - 0.15, drains[-1] + 0.15, middle_y + 0.15)
     drawing.stubs.append((drain, drains[len(drains) // 2], middle_y))
@@ -472,7 +477,7 @@ def pin_heights(cell, length):
 def draw_caps(drawing, cells, devices, y, reserve):
     """MIM capacitors in a band above their channel, each plate brought down on Metal4."""
     x = 0.0
-    base = y + reserve + 3.6
+    base = snap(y + reserve + 3.6)
     for name, device in devices.items():
         if device["model"] != "cap_cmim":
             continue
