@@ -412,15 +412,16 @@ def main():
         y = snap(channel_base + 0.5 + TRACK_PITCH * len(nets) + ROW_GAP)
 
     width = max(max(span[1] for span in spans.values()) for _, spans in channels)
-    cap_channel_base = y
+    # the capacitors hang over the upper rows, with their channel above them
+    cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
                            for net in device["pins"][:2]})
-    draw_caps(drawing, cells, devices, y, 0.5 + TRACK_PITCH * len(nets_of_caps) + 1.0)
+    draw_caps(drawing, cells, devices, y)
     cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * index for index, net in enumerate(nets_of_caps)}
     spans = {}
     for net, sx, sy in drawing.cap_stubs:
         ty = cap_tracks[net]
-        drawing.rect(METAL[4], sx - 0.2, ty - 0.2, sx + 0.2, sy + 0.2)
+        drawing.rect(METAL[4], sx - 0.2, min(sy, ty) - 0.2, sx + 0.2, max(sy, ty) + 0.2)
         drawing.via(3, sx, ty)
         low, high = spans.get(net, (sx, sx))
         spans[net] = (min(low, sx), max(high, sx))
@@ -474,29 +475,28 @@ def pin_heights(cell, length):
     raise ValueError(f"no Metal1 head in {cell.name}")
 
 
-def draw_caps(drawing, cells, devices, y, reserve):
-    """MIM capacitors in a band above their channel, each plate brought down on Metal4."""
+def draw_caps(drawing, cells, devices, top):
+    """MIM capacitors hung below a common top edge over the rows, each plate brought up on Metal4."""
     x = 0.0
-    base = snap(y + reserve + 3.6)
-    for name, device in devices.items():
-        if device["model"] != "cap_cmim":
-            continue
+    caps = sorted((device for device in devices.values() if device["model"] == "cap_cmim"),
+                  key=lambda device: -device["w"])
+    for device in caps:
         width, length = device["w"], device["l"]
         top_net, bottom_net = device["pins"][:2]
         left = snap(x + 0.6)
-        drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, base)))
+        drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, snap(top - length))))
 
-        # top plate tab down to its own Metal5 patch
-        drawing.rect(METAL["top1"], left + 0.5, base - 3.4, left + 2.5, base + 1.0)
-        drawing.rect(METAL[5], left + 0.5, base - 3.4, left + 2.5, base - 1.6)
-        drawing.via("top1", left + 1.5, base - 2.0, size=0.42)
-        drawing.via(4, left + 1.5, base - 3.0)
-        drawing.cap_stubs.append((top_net, left + 1.5, base - 3.0))
+        # top plate tab up to its own Metal5 patch
+        drawing.rect(METAL["top1"], left + 0.5, top - 1.0, left + 2.5, top + 3.4)
+        drawing.rect(METAL[5], left + 0.5, top + 1.6, left + 2.5, top + 3.4)
+        drawing.via("top1", left + 1.5, top + 2.0, size=0.42)
+        drawing.via(4, left + 1.5, top + 3.0)
+        drawing.cap_stubs.append((top_net, left + 1.5, top + 3.0))
 
         # bottom plate tab
-        drawing.rect(METAL[5], left + width - 0.6, base - 3.4, left + width + 0.6, base - 0.6)
-        drawing.via(4, left + width, base - 3.0)
-        drawing.cap_stubs.append((bottom_net, left + width, base - 3.0))
+        drawing.rect(METAL[5], left + width - 0.6, top + 0.6, left + width + 0.6, top + 3.4)
+        drawing.via(4, left + width, top + 3.0)
+        drawing.cap_stubs.append((bottom_net, left + width, top + 3.0))
         x = left + width + 0.6 + CAP_GAP
     return x
 
