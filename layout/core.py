@@ -1,12 +1,13 @@
-"""Draw the core (OTA, CMFB and bias) of suitebiquad as build/layout/core.gds.
+"""Draw the core (OTA, CMFB and bias) as build/layout/core.gds.
 
-Devices come from the kit's PCells, made by KLayout's Python from the sizes in
-ip/ota.sp, ip/cmfb.sp and ip/bias.sp. The devices sit in rows inside their own
-guard rings, and every terminal goes up on Metal2 to a Metal3 track of its net in
-the channel above its row. Metal4 columns at the left join each net's tracks
-across the channels, and the MIM capacitors form a band of their own on top.
+The devices are the kit's PCells, made by KLayout's Python at the sizes in ip/,
+and sit in rows, each inside its own tie ring. Every terminal goes up on Metal2 to
+a Metal3 track of its net in the channel above its row, and Metal4 columns at the
+left join a net's tracks across the channels. The MIM capacitors hang over the
+upper rows and bring their plates up to a channel of their own.
 """
 
+import argparse
 import json
 import os
 import re
@@ -22,7 +23,7 @@ OUT = os.path.join(ROOT, "build", "layout")
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "top1": (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), "top1": (125, 0)}
-PIN3, TEXT3 = (30, 2), (30, 25)
+PIN3 = (30, 2)
 
 # pitches and clearances, um
 STUB = 0.30
@@ -140,22 +141,48 @@ layout.write(sys.argv[2])
 """
 
 
+RENDER_SCRIPT = r"""
+import sys
+import pya
+view = pya.LayoutView()
+view.load_layout(sys.argv[1], 0)
+view.load_layer_props(sys.argv[2])
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.save_image_with_options(sys.argv[3], int(sys.argv[4]), int(sys.argv[5]), 0, 0, 0, pya.DBox(), False)
+"""
+
+
+def klayout(script, name, *arguments):
+    """Run a script in KLayout's Python, which carries the kit's PCell library."""
+    path = os.path.join(OUT, name)
+    with open(path, "w") as handle:
+        handle.write(script)
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, path, *arguments], check=True)
+
+
+def render(path):
+    """A small picture of the drawn core, in the kit's layer colours."""
+    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    klayout(RENDER_SCRIPT, "render_klayout.py", os.path.join(OUT, "core.gds"), properties, path, "800", "640")
+
+
 def make_pcells(requests):
     os.makedirs(OUT, exist_ok=True)
     request_path = os.path.join(OUT, "pcells.json")
-    script_path = os.path.join(OUT, "pcells_klayout.py")
     gds_path = os.path.join(OUT, "pcells.gds")
     with open(request_path, "w") as handle:
         json.dump(requests, handle, indent=1)
-    with open(script_path, "w") as handle:
-        handle.write(PCELL_SCRIPT)
-    python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, script_path, request_path, gds_path], check=True)
+    klayout(PCELL_SCRIPT, "pcells_klayout.py", request_path, gds_path)
     library = gdstk.read_gds(gds_path)
     return {cell.name: cell for cell in library.cells}
 
 
-def fmt(value):
+def microns(value):
     return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -169,8 +196,8 @@ def snap(value):
 class Drawing:
     def __init__(self):
         self.cell = gdstk.Cell("core")
-        self.stubs = []     # (net, x, y_from, row)
-        self.cap_stubs = []  # (net, x, y_from)
+        self.stubs = []
+        self.cap_stubs = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
@@ -264,7 +291,6 @@ def draw_resistor(drawing, cells, unit, x, y):
     length = unit["segment_length"]
     for index in range(count):
         drawing.cell.add(gdstk.Reference(cell, (x + 0.7 + index * pitch, y)))
-    ends = []
     for index in range(count - 1):
         x0 = x + 0.7 + index * pitch + 0.02
         x1 = x + 0.7 + (index + 1) * pitch + width - 0.02
@@ -330,6 +356,15 @@ def unit_of(device, count):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--png", help="also write a picture of the layout here")
+    arguments = parser.parse_args()
+    draw()
+    if arguments.png:
+        render(arguments.png)
+
+
+def draw():
     devices = flatten()
     placed = {name for row in ROWS for entry in row[3] for name in re.findall(r"[\w.]+(?=:|$|\s|\])", entry)}
     missing = sorted(name for name, device in devices.items()
@@ -348,27 +383,26 @@ def main():
             if model.startswith("sg13_lv_"):
                 pcell = "nmos" if model.endswith("nmos") else "pmos"
                 key = f"{pcell}_w{unit['w']:.3f}_l{unit['l']:.3f}_ng{unit['ng']}".replace(".", "p")
-                requests[key] = [pcell, {"w": fmt(unit["w"]), "l": fmt(unit["l"]), "ng": unit["ng"]}]
+                requests[key] = [pcell, {"w": microns(unit["w"]), "l": microns(unit["l"]), "ng": unit["ng"]}]
             else:
                 count = max(1, round(unit["l"] / SEGMENT_LENGTH[model]))
                 unit["segments"] = count
                 unit["segment_length"] = snap(unit["l"] / count)
                 unit["pitch"] = SEGMENT_PITCH[model] + unit["w"] - 0.5
                 key = f"{model}_w{unit['w']:.3f}_l{unit['segment_length']:.3f}".replace(".", "p")
-                requests[key] = [model, {"w": fmt(unit["w"]), "l": fmt(unit["segment_length"]), "b": 0}]
+                requests[key] = [model, {"w": microns(unit["w"]), "l": microns(unit["segment_length"]), "b": 0}]
             unit["cell"] = key
         plan.append((row, units))
     for device in devices.values():
         if device["model"] == "cap_cmim":
             key = f"cmim_w{device['w']:.3f}_l{device['l']:.3f}".replace(".", "p")
-            requests[key] = ["cmim", {"w": fmt(device["w"]), "l": fmt(device["l"])}]
+            requests[key] = ["cmim", {"w": microns(device["w"]), "l": microns(device["l"])}]
             device["cell"] = key
     cells = make_pcells(requests)
 
     drawing = Drawing()
     channels = []
     y = 0.0
-    left_edge = 0.0
     for (name, kind, well, _), units in plan:
         # device heights decide the row's height
         heights = []
@@ -379,25 +413,24 @@ def main():
                 heights.append(unit["w"] / unit["ng"])
         height = max(heights)
         base = snap(y + RING + RING_MARGIN + 0.7)
-        x = left_edge + RING + RING_MARGIN + 0.7
+        x = RING + RING_MARGIN + 0.7
         first_stub = len(drawing.stubs)
         for (_, unit) in units:
             if "segments" in unit:
-                unit["head_low"], unit["head_high"] = pin_heights(cells[unit["cell"]], unit["segment_length"])
+                unit["head_low"], unit["head_high"] = pin_heights(cells[unit["cell"]])
                 x = draw_resistor(drawing, cells, unit, x, base + 0.7)
             else:
                 x = draw_mos(drawing, cells, unit, x, base)
             x = snap(x + DEVICE_GAP)
         top = snap(base + height + 2.2)
         right = snap(x - DEVICE_GAP + RING_MARGIN)
-        ring_box = (left_edge, y, right + RING, top + RING)
-        ring(drawing, kind, *ring_box)
+        ring(drawing, kind, 0.0, y, right + RING, top + RING)
         tie_net = "VSS" if kind == "n" else well
-        drawing.stubs.append((tie_net, left_edge + RING / 2 + 0.0, top + RING / 2))
-        drawing.via(1, left_edge + RING / 2 + 0.0, top + RING / 2)
+        drawing.stubs.append((tie_net, RING / 2, top + RING / 2))
+        drawing.via(1, RING / 2, top + RING / 2)
         if kind == "p":
-            drawing.rect(NWELL, left_edge - 0.4, y - 0.4, right + RING + 0.4, top + RING + 0.4)
-            drawing.rect(PSD, left_edge + RING + 0.5, y + RING + 0.5, right - 0.5, top - 0.5)
+            drawing.rect(NWELL, -0.4, y - 0.4, right + RING + 0.4, top + RING + 0.4)
+            drawing.rect(PSD, RING + 0.5, y + RING + 0.5, right - 0.5, top - 0.5)
         row_stubs = drawing.stubs[first_stub:]
         channel_base = snap(top + RING + 1.5)
         nets = sorted({net for net, _, _ in row_stubs}, key=lambda n: min(s[1] for s in row_stubs if s[0] == n))
@@ -411,7 +444,6 @@ def main():
         channels.append((tracks, spans))
         y = snap(channel_base + 0.5 + TRACK_PITCH * len(nets) + ROW_GAP)
 
-    width = max(max(span[1] for span in spans.values()) for _, spans in channels)
     # the capacitors hang over the upper rows, with their channel above them
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
@@ -448,7 +480,7 @@ def main():
         bottom, top = extents[net]
         drawing.rect(METAL[4], x - 0.2, bottom - 0.2, x + 0.2, top + 0.2)
 
-    # port labels on the Metal3 track nearest the column
+    # port labels on a Metal3 stub left of each port's column
     for net in PORTS:
         for tracks, spans in channels:
             if net in tracks:
@@ -465,7 +497,7 @@ def main():
     print(f"core: {len(drawing.stubs)} stubs, {len(joined)} columns, written to build/layout/core.gds")
 
 
-def pin_heights(cell, length):
+def pin_heights(cell):
     """Heights of a resistor segment's Metal1 heads below its body, from the PCell."""
     for polygon in cell.polygons:
         if (polygon.layer, polygon.datatype) == METAL[1]:
