@@ -35,8 +35,15 @@ RING = 0.50
 RING_MARGIN = 1.20
 ROW_GAP = 1.50
 CAP_GAP = 4.0
-SEGMENT_LENGTH = {"rsil": 40.0, "rppd": 40.0, "rhigh": 36.0}
+SEGMENT_LENGTH = {"rsil": 80.0, "rppd": 80.0, "rhigh": 80.0}
 SEGMENT_PITCH = {"rsil": 1.2, "rppd": 1.8, "rhigh": 1.8}
+# Each segment added in series brings two more contact heads, which the kit's
+# models count as this much more body length (typical corner), so the segments
+# are shortened by it to keep the schematic's resistance. LVS allows 1 % on the
+# summed length, so the correction stops at 0.9 %, which leaves xrs about 0.75 %
+# high in 25 segments.
+HEAD_LENGTH = {"rsil": 1.34, "rppd": 0.27, "rhigh": 0.11}
+HEAD_SHARE = 0.009
 
 # floorplan: one list per row, each entry a device, or a matched group in brackets
 # of units written as device:unit-count, with a dummy at each end
@@ -387,7 +394,8 @@ def draw():
             else:
                 count = max(1, round(unit["l"] / SEGMENT_LENGTH[model]))
                 unit["segments"] = count
-                unit["segment_length"] = snap(unit["l"] / count)
+                heads = min((count - 1) * HEAD_LENGTH[model], HEAD_SHARE * unit["l"])
+                unit["segment_length"] = snap((unit["l"] - heads) / count)
                 unit["pitch"] = SEGMENT_PITCH[model] + unit["w"] - 0.5
                 key = f"{model}_w{unit['w']:.3f}_l{unit['segment_length']:.3f}".replace(".", "p")
                 requests[key] = [model, {"w": microns(unit["w"]), "l": microns(unit["segment_length"]), "b": 0}]
