@@ -48,33 +48,38 @@ HEAD_SHARE = 0.009
 # floorplan: one list per row, each entry a device, or a matched group in brackets
 # of units written as device:unit-count, with a dummy at each end
 ROWS = [
-    ("ota_n", "n", "VSS", ["xota.xmbnc", "xota.xmbnx", "xota.xmbn",
-                           "[xota.xm3p:2 xota.xm3n:2]", "[xota.xm4p:1 xota.xm4n:1]",
-                           "xota.xm5p", "xota.xm5n", "xota.xmgp", "xota.xmgn", "xota.xmcp", "xota.xmcn"]),
-    ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
-    ("ota_p", "p", "VDDA", ["xota.xmbp", "xota.xmbpc", "xota.xmt",
-                            "xota.xm6p", "xota.xm6n", "xota.xm7p", "xota.xm7n",
-                            "xota.xmsp", "xota.xmsn", "xota.xmlp", "xota.xmln"]),
-    ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
-    ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
-    ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
-                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
-    ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
-    ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrs2", "xcmfb.xrr2",
-                         "xbias.xrs", "xbias.xrfp", "xbias.xrfn", "xbias.xra1", "xbias.xra2",
-                         "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
                             "[xbias.xmn1:2 xbias.xmn2:2]", "[xbias.xmn1c:2 xbias.xmn2c:2]",
-                            "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos", "xbias.xmosc",
-                            "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
+                            "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos",
+                            "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
     ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xmpc",
                              "xbias.xmpnc", "xbias.xmpncc", "[xbias.xmp1:2 xbias.xmp2:2]",
                              "[xbias.xmp1c:2 xbias.xmp2c:2]", "xbias.xmr", "xbias.xmrc",
-                             "[xbias.xmopa:1 xbias.xmopb:1]", "xbias.xmoo", "xbias.xmit", "xbias.xmitc",
-                             "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis", "xbias.xmisc"]),
+                             "[xbias.xmopa:1 xbias.xmopb:1]", "xbias.xmoo", "xbias.xmit",
+                             "xbias.xmitc", "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis",
+                             "xbias.xmisc"]),
+    ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrs2", "xcmfb.xrr2", "xbias.xrs",
+                         "xbias.xrfp", "xbias.xrfn", "xbias.xra1", "xbias.xra2", "xbias.xrb1",
+                         "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
+    ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
+                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
+    ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
+    ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
+    ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
+    ("ota_n", "n", "VSS", ["xota.xmbnc", "xota.xmbnx", "xota.xmbn", "[xota.xm3p:2 xota.xm3n:2]",
+                           "[xota.xm4p:1 xota.xm4n:1]", "xota.xm5p", "xota.xm5n", "xota.xmgp",
+                           "xota.xmgn", "xota.xmcp", "xota.xmcn"]),
+    ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
+    ("ota_p", "p", "VDDA", ["xota.xmbp", "xota.xmbpc", "xota.xmt", "xota.xm6p", "xota.xm6n",
+                            "xota.xm7p", "xota.xm7n", "xota.xmsp", "xota.xmsn", "xota.xmlp",
+                            "xota.xmln"]),
 ]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
+# The signal nets keep an empty slot on each side of their tracks and columns,
+# because the coupling between the two outputs counts twice in the differential
+# load.
+SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN"}
 
 
 # netlist
@@ -442,7 +447,7 @@ def draw():
         row_stubs = drawing.stubs[first_stub:]
         channel_base = snap(top + RING + 1.5)
         nets = sorted({net for net, _, _ in row_stubs}, key=lambda n: min(s[1] for s in row_stubs if s[0] == n))
-        tracks = {net: channel_base + 0.5 + TRACK_PITCH * index for index, net in enumerate(nets)}
+        tracks = {net: channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets).items()}
         for net, sx, sy in row_stubs:
             ty = tracks[net]
             drawing.rect(METAL[2], sx - STUB / 2, sy - STUB / 2, sx + STUB / 2, ty + STUB / 2)
@@ -450,14 +455,14 @@ def draw():
         spans = {net: (min(s[1] for s in row_stubs if s[0] == net), max(s[1] for s in row_stubs if s[0] == net))
                  for net in nets}
         channels.append((tracks, spans))
-        y = snap(channel_base + 0.5 + TRACK_PITCH * len(nets) + ROW_GAP)
+        y = snap(channel_base + 0.5 + TRACK_PITCH * (max(slots(nets).values()) + 2) + ROW_GAP)
 
     # the capacitors hang over the upper rows, with their channel above them
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
                            for net in device["pins"][:2]})
     draw_caps(drawing, cells, devices, y)
-    cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * index for index, net in enumerate(nets_of_caps)}
+    cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets_of_caps).items()}
     spans = {}
     for net, sx, sy in drawing.cap_stubs:
         ty = cap_tracks[net]
@@ -473,7 +478,7 @@ def draw():
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     joined = sorted(net for net in count if count[net] > 1 or net in PORTS)
-    columns = {net: -2.0 - COLUMN_PITCH * index for index, net in enumerate(joined)}
+    columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
         for net, ty in tracks.items():
@@ -503,6 +508,18 @@ def draw():
     library.add(drawing.cell, *drawing.cell.dependencies(True))
     library.write_gds(os.path.join(OUT, "core.gds"))
     print(f"core: {len(drawing.stubs)} stubs, {len(joined)} columns, written to build/layout/core.gds")
+
+
+def slots(nets):
+    """Track or column slot of each net in order, with a free slot each side of a spaced net."""
+    result = {}
+    slot = 0
+    for net in nets:
+        if net in SPACED:
+            slot += 1
+        result[net] = slot
+        slot += 2 if net in SPACED else 1
+    return result
 
 
 def pin_heights(cell):
