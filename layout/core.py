@@ -34,6 +34,7 @@ DEVICE_GAP = 1.60
 RING = 0.50
 RING_MARGIN = 1.20
 ROW_GAP = 1.50
+BAND_GAP = 4.0
 CAP_GAP = 4.0
 SEGMENT_LENGTH = {"rsil": 80.0, "rppd": 80.0, "rhigh": 80.0}
 SEGMENT_PITCH = {"rsil": 1.2, "rppd": 1.8, "rhigh": 1.8}
@@ -75,6 +76,8 @@ ROWS = [
                             "xota.xm7p", "xota.xm7n", "xota.xmsp", "xota.xmsn", "xota.xmlp",
                             "xota.xmln"]),
 ]
+BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_fn"],
+         ["ota_n"], ["ota_in"], ["ota_p"]]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two outputs counts twice in the differential
@@ -210,6 +213,7 @@ class Drawing:
         self.cell = gdstk.Cell("core")
         self.stubs = []
         self.cap_stubs = []
+        self.tops = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
@@ -416,46 +420,29 @@ def draw():
     drawing = Drawing()
     channels = []
     y = 0.0
-    for (name, kind, well, _), units in plan:
-        # device heights decide the row's height
-        heights = []
-        for _, unit in units:
-            if "segments" in unit:
-                heights.append(unit["segment_length"])
-            else:
-                heights.append(unit["w"] / unit["ng"])
-        height = max(heights)
-        base = snap(y + RING + RING_MARGIN + 0.7)
-        x = RING + RING_MARGIN + 0.7
-        first_stub = len(drawing.stubs)
-        for (_, unit) in units:
-            if "segments" in unit:
-                unit["head_low"], unit["head_high"] = pin_heights(cells[unit["cell"]])
-                x = draw_resistor(drawing, cells, unit, x, base + 0.7)
-            else:
-                x = draw_mos(drawing, cells, unit, x, base)
-            x = snap(x + DEVICE_GAP)
-        top = snap(base + height + 2.2)
-        right = snap(x - DEVICE_GAP + RING_MARGIN)
-        ring(drawing, kind, 0.0, y, right + RING, top + RING)
-        tie_net = "VSS" if kind == "n" else well
-        drawing.stubs.append((tie_net, RING / 2, top + RING / 2))
-        drawing.via(1, RING / 2, top + RING / 2)
-        if kind == "p":
-            drawing.rect(NWELL, -0.4, y - 0.4, right + RING + 0.4, top + RING + 0.4)
-            drawing.rect(PSD, RING + 0.5, y + RING + 0.5, right - 0.5, top - 0.5)
-        row_stubs = drawing.stubs[first_stub:]
-        channel_base = snap(top + RING + 1.5)
-        nets = sorted({net for net, _, _ in row_stubs}, key=lambda n: min(s[1] for s in row_stubs if s[0] == n))
-        tracks = {net: channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets).items()}
-        for net, sx, sy in row_stubs:
-            ty = tracks[net]
-            drawing.rect(METAL[2], sx - STUB / 2, sy - STUB / 2, sx + STUB / 2, ty + STUB / 2)
-            drawing.via(2, sx, ty)
-        spans = {net: (min(s[1] for s in row_stubs if s[0] == net), max(s[1] for s in row_stubs if s[0] == net))
-                 for net in nets}
-        channels.append((tracks, spans))
-        y = snap(channel_base + 0.5 + TRACK_PITCH * (max(slots(nets).values()) + 2) + ROW_GAP)
+    rows = {row[0]: (row, units) for row, units in plan}
+    for band in BANDS:
+        # rows of a band sit side by side, and their channels are stacked above
+        # the band in the same order, so that no track crosses another row's stubs
+        x = 0.0
+        drawn = []
+        for name in band:
+            right, top, stubs = draw_row(drawing, cells, *rows[name], x, y)
+            drawn.append(stubs)
+            x = snap(right + BAND_GAP)
+        channel_base = snap(max(top for top in drawing.tops[-len(band):]) + 1.5)
+        for stubs in drawn:
+            nets = sorted({net for net, _, _ in stubs}, key=lambda n: min(s[1] for s in stubs if s[0] == n))
+            tracks = {net: channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets).items()}
+            for net, sx, sy in stubs:
+                ty = tracks[net]
+                drawing.rect(METAL[2], sx - STUB / 2, sy - STUB / 2, sx + STUB / 2, ty + STUB / 2)
+                drawing.via(2, sx, ty)
+            spans = {net: (min(s[1] for s in stubs if s[0] == net), max(s[1] for s in stubs if s[0] == net))
+                     for net in nets}
+            channels.append((tracks, spans))
+            channel_base = snap(channel_base + 0.5 + TRACK_PITCH * (max(slots(nets).values()) + 1))
+        y = snap(channel_base + ROW_GAP)
 
     # the capacitors hang over the upper rows, with their channel above them
     cap_channel_base = snap(y + 3.4 + 1.5)
@@ -508,6 +495,35 @@ def draw():
     library.add(drawing.cell, *drawing.cell.dependencies(True))
     library.write_gds(os.path.join(OUT, "core.gds"))
     print(f"core: {len(drawing.stubs)} stubs, {len(joined)} columns, written to build/layout/core.gds")
+
+
+def draw_row(drawing, cells, row, units, left, y):
+    """Devices of one row from (left, y) inside their tie ring; gives its right edge, top and stubs."""
+    name, kind, well, _ = row
+    height = max(unit["segment_length"] if "segments" in unit else unit["w"] / unit["ng"] for _, unit in units)
+    base = snap(y + RING + RING_MARGIN + 0.7)
+    x = left + RING + RING_MARGIN + 0.7
+    first_stub = len(drawing.stubs)
+    for _, unit in units:
+        if "segments" in unit:
+            unit["head_low"], unit["head_high"] = pin_heights(cells[unit["cell"]])
+            x = draw_resistor(drawing, cells, unit, x, base + 0.7)
+        else:
+            x = draw_mos(drawing, cells, unit, x, base)
+        x = snap(x + DEVICE_GAP)
+    top = snap(base + height + 2.2)
+    right = snap(x - DEVICE_GAP + RING_MARGIN)
+
+    # tie ring, its stub, and the well of a PMOS row
+    ring(drawing, kind, left, y, right + RING, top + RING)
+    tie_net = "VSS" if kind == "n" else well
+    drawing.stubs.append((tie_net, left + RING / 2, top + RING / 2))
+    drawing.via(1, left + RING / 2, top + RING / 2)
+    if kind == "p":
+        drawing.rect(NWELL, left - 0.4, y - 0.4, right + RING + 0.4, top + RING + 0.4)
+        drawing.rect(PSD, left + RING + 0.5, y + RING + 0.5, right - 0.5, top - 0.5)
+    drawing.tops.append(top + RING)
+    return right + RING, top + RING, drawing.stubs[first_stub:]
 
 
 def slots(nets):
