@@ -59,3 +59,11 @@ def test_unit_split_keeps_the_total_width():
     assert unit["ng"] == 12 and unit["w"] == pytest.approx(60.0)
     odd = core.unit_of(dict(device, w=20.0, ng=1), 2)
     assert odd["ng"] == 1 and odd["w"] == pytest.approx(10.0)
+
+
+def test_planted_fault_still_applies():
+    patch = ROOT / "tests" / "faults" / "layout_wide_metal2_spacing.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
