@@ -183,7 +183,7 @@ def klayout(script, name, *arguments):
 def render(path):
     """A small picture of the drawn core, in the kit's layer colours."""
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    klayout(RENDER_SCRIPT, "render_klayout.py", os.path.join(OUT, "core.gds"), properties, path, "800", "640")
+    klayout(RENDER_SCRIPT, "render_klayout.py", os.path.join(OUT, "core.gds"), properties, path, "720", "600")
 
 
 def make_pcells(requests):
