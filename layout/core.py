@@ -47,7 +47,9 @@ HEAD_LENGTH = {"rsil": 1.34, "rppd": 0.27, "rhigh": 0.11}
 HEAD_SHARE = 0.009
 
 # floorplan: one list per row, each entry a device, or a matched group in brackets
-# of units written as device:unit-count, with a dummy at each end
+# of units written as device:unit-count, with a dummy at each end. The booster
+# devices come first in the OTA rows, next to the columns, because the wiring
+# on their slow nodes costs more loop bandwidth than any other.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
@@ -68,13 +70,13 @@ ROWS = [
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
-    ("ota_n", "n", "VSS", ["xota.xmbnc", "xota.xmbnx", "xota.xmbn", "[xota.xm3p:2 xota.xm3n:2]",
-                           "[xota.xm4p:1 xota.xm4n:1]", "xota.xm5p", "xota.xm5n", "xota.xmgp",
-                           "xota.xmgn", "xota.xmcp", "xota.xmcn"]),
+    ("ota_n", "n", "VSS", ["xota.xmgp", "xota.xmgn", "xota.xmcp", "xota.xmcn", "xota.xm5p",
+                           "xota.xm5n", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
+                           "xota.xmbnc", "xota.xmbnx", "xota.xmbn"]),
     ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
-    ("ota_p", "p", "VDDA", ["xota.xmbp", "xota.xmbpc", "xota.xmt", "xota.xm6p", "xota.xm6n",
-                            "xota.xm7p", "xota.xm7n", "xota.xmsp", "xota.xmsn", "xota.xmlp",
-                            "xota.xmln"]),
+    ("ota_p", "p", "VDDA", ["xota.xmlp", "xota.xmln", "xota.xmsp", "xota.xmsn", "xota.xm7p",
+                            "xota.xm7n", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
+                            "xota.xmbpc"]),
 ]
 BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_fn"],
          ["ota_n"], ["ota_in"], ["ota_p"]]

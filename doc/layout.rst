@@ -1,0 +1,197 @@
+Core layout
+===========
+
+The core (OTA, CMFB and bias) is drawn by ``layout/core.py``, and ``make
+layout`` writes it to ``build/layout/core.gds``. The script reads every device
+and its size from ``ip/core.sp`` and the three block netlists it includes, so a
+resize in ``ip/`` is drawn again on the next build. The transistors, resistors
+and MIM capacitors are the kit's own PCells, made through KLayout's Python
+(``$PYTHON_EXE``), and gdstk places and wires them. The script stops with an
+error if a device of the netlists has no place in the floorplan, or if a
+transistor's body is not on the tie of the row it is placed in.
+
+.. image:: core_layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+The devices sit in rows, and each row has its own tie ring: a p+ ring on VSS
+around an NMOS or resistor row, and an n+ ring in a well of its own around a
+PMOS row. Every source, drain and gate is brought up on a Metal2 stub to a
+Metal3 track of its net in the channel above the row. Rows can share a band,
+in which case their channels are stacked above the band in the same order, so
+that a track never passes over another row's stubs. Metal4 columns on the left
+join the tracks of a net across the channels. The fingers of a transistor are
+joined by a poly bar above the Activ (gate), a Metal1 bar below it (source) and
+a Metal2 bar across its middle (drain).
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Row
+     - Tie
+     - Contents
+   * - bias_n
+     - VSS
+     - bias NMOS: beta multiplier, start-up, cascode biases, output sinks, VCMO
+       and VCMI buffer NMOS
+   * - bias_p
+     - VDDA
+     - bias PMOS: beta multiplier, output sources, reference stack, buffer PMOS
+   * - res
+     - VSS
+     - all resistors (CMFB source resistors, rsil of the multiplier, gate line
+       filters, reference stack, buffer zeros)
+   * - cmfb_n, cmfb_p
+     - VSS, VDDA
+     - CMFB sense and reference pairs with their mirrors (one band)
+   * - ota_fp, ota_fn
+     - SHIFTP, SHIFTN
+     - the two booster followers, each in a well tied to its own source (one band)
+   * - ota_n
+     - VSS
+     - folding sinks, CMC sinks, NMOS cascodes, boosters, NMOS bias diodes
+   * - ota_in
+     - TAIL
+     - the input pair, in a well tied to the tail as in the schematic
+   * - ota_p
+     - VDDA
+     - tail source, PMOS loads and cascodes, booster loads, PMOS bias diodes
+
+The OTA rows are at the top, close together and under the capacitors, which
+keeps the output and folding nets short. The MIM capacitors hang from a common
+top edge over ota_p and ota_in, biggest first, so the two 3.75 pF capacitors
+with their bottom plates on VSS cover most of the OTA. Each plate is taken up
+on Metal4 to a channel of its own above the band: the top plate through a
+TopMetal1 tab and a Metal5 patch, the bottom plate through a Metal5 tab.
+
+The signal nets (INP, INN, OUTP, OUTN and the two folding nodes) keep an empty
+track on each side in every channel and an empty column on each side. The
+coupling between the two outputs counts twice in the differential load, and
+without the spacing it was 80 fF. It is now 16 fF.
+
+Matching
+--------
+
+A matched group is written in the floorplan as its devices with a unit count.
+Each device is split into that many units, by fingers where they divide
+evenly and by finger width otherwise. The units are mirrored about the group's
+centre, and a dummy of the same size stands at each end with its gate, source
+and drain on the row's tie, so LVS drops it. LVS merges the parallel units back
+into the schematic's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Group
+     - Order in the row (D is a dummy)
+   * - input pair xm1, xm2
+     - D xm1 xm2 xm2 xm1 D, 12 fingers a unit
+   * - folding sinks xm3p, xm3n
+     - D xm3p xm3n xm3n xm3p D
+   * - CMFB sense and reference pairs
+     - D xms1 xms2 xmr1 xmr2 xmr2 xmr1 xms2 xms1 D
+   * - CMFB PMOS diodes and mirrors
+     - D xmpa xmpr xmpas xmprs xmprs xmpas xmpr xmpa D
+   * - CMFB reference mirror xmnr, xmnrs
+     - D xmnr xmnrs xmnrs xmnr D
+   * - bias output mirrors and their cascodes
+     - D xmn1 xmn2 xmn2 xmn1 D, and the same for xmn1c, xmp1, xmp1c
+   * - VCMO buffer pair, VCMI buffer pair
+     - D xmoa xmob xmob xmoa D, D xmia xmib xmib xmia D
+   * - CMC sinks, buffer mirror loads
+     - side by side between dummies (xm4p has an odd finger count, and the
+       loads are single 8 um2 devices)
+
+Resistors
+---------
+
+The kit's PCells do not draw a usable bent rppd, rhigh or rsil, so every
+resistor is a column of straight segments of at most 80 um, joined end to end
+on Metal1. Each added segment brings two contact heads, which the kit's
+models count as extra body length (1.34 um for rsil, 0.27 um for rppd and
+0.11 um for rhigh at typical), so the segments are shortened by that amount.
+LVS compares the summed length to 1 %, so the correction stops at 0.9 %. Only
+xrs (rsil, 1945 um in 24 segments) reaches that cap. Its resistance in the
+kit's model is 0.68 % above the single device at res_typ, 0.94 % at res_bcs
+and 0.48 % at res_wcs (an ngspice operating point of the 24 segments against
+one device). The CMFB source resistors are placed xrs1 xrr1 xrs2 xrr2 side by
+side.
+
+Ports
+-----
+
+Every port is labelled in the top cell on a Metal3 stub (30/2) just left of
+its Metal4 column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - INP, INN
+     - OTA inputs (summing nodes)
+   * - OUTP, OUTN
+     - OTA outputs
+   * - VCMO, VCMI
+     - buffered output and input common-mode references
+   * - VDDA, VSS
+     - analog supply and ground, VSS also the substrate
+
+Results
+-------
+
+``signoff run signoff/core.toml`` at commit 7425fe5 passed (SIGNOFF PASS
+core). DRC found no error in the kit's KLayout deck, and LVS matched 109
+devices and 8 ports. The cell is 143,098 um2 and carries 3,833 fF of extracted
+wiring capacitance.
+
+The coreloop bench drives one core at the lower phase's feedback factor (0.46)
+with the filter's capacitors of phase 2 from ``ip/swcap.sp`` and reads the
+differential loop with a Tian probe at the core's outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, schematic
+     - Phase margin, extracted
+     - Crossing, schematic
+     - Crossing, extracted
+   * - typ_1p20V_27C
+     - 84.0 deg
+     - 76.8 deg
+     - 69.2 MHz
+     - 59.4 MHz
+   * - slow_1p08V_0C
+     - 84.5 deg
+     - 77.6 deg
+     - 62.6 MHz
+     - 54.1 MHz
+   * - fast_1p32V_70C
+     - 83.5 deg
+     - 76.1 deg
+     - 76.9 MHz
+     - 65.6 MHz
+
+The schematic figures are from ``signoff sim signoff/core.toml coreloop
+--schematic`` at commit 5454182, the extracted ones from the sign-off run at
+commit 7425fe5. The limit is 55 deg. The extracted loop crosses about 14 %
+lower than the schematic. Most of the difference is the junction capacitance
+of the drawn fingers, which the extracted netlist carries on every drain and
+source, and the rest is wiring (about 100 fF on each output and 68 fF on each
+folding node, summed from ``build/extracted/core.spice``).
+
+Planted fault
+-------------
+
+``tests/faults/layout_wide_metal2_spacing.patch`` adds a 1.6 um Metal2 strap
+along the left side of every tie ring, the kind of strap that lowers a tie's
+resistance. It leaves 0.2 um to the first source stub of the row, and DRC
+catches it (M2.b and M2.e). The ``[[fault]]`` entry in ``signoff/core.toml``
+rebuilds the layout with ``make layout`` and expects drc to fail.
