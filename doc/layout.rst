@@ -63,16 +63,19 @@ From the bottom up:
      - tail source, PMOS loads and cascodes, booster loads, PMOS bias diodes
 
 The OTA rows are at the top, close together and under the capacitors, which
-keeps the output and folding nets short. The MIM capacitors hang from a common
-top edge over ota_p and ota_in, biggest first, so the two 3.75 pF capacitors
-with their bottom plates on VSS cover most of the OTA. Each plate is taken up
+keeps the output and folding nets short. In ota_n and ota_p the booster devices
+come first, next to the columns, then the output cascodes, and the large
+current sources last. The MIM capacitors hang from a common top edge over the
+upper OTA rows, biggest first, so the two 3.75 pF capacitors with their bottom
+plates on VSS sit over the left part of the OTA. Each plate is taken up
 on Metal4 to a channel of its own above the band: the top plate through a
 TopMetal1 tab and a Metal5 patch, the bottom plate through a Metal5 tab.
 
 The signal nets (INP, INN, OUTP, OUTN and the two folding nodes) keep an empty
 track on each side in every channel and an empty column on each side. The
-coupling between the two outputs counts twice in the differential load, and
-without the spacing it was 80 fF. It is now 16 fF.
+coupling between the two outputs counts twice in the differential load. It
+was 80.8 fF without the spacing (commit c445c07) and is 10.6 fF now (commit
+1848a6d), summed from the capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
@@ -146,9 +149,9 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit 7425fe5 passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit 1848a6d passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 109
-devices and 8 ports. The cell is 143,098 um2 and carries 3,833 fF of extracted
+devices and 8 ports. The cell is 143,098 um2 and carries 3,679 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -165,27 +168,33 @@ differential loop with a Tian probe at the core's outputs.
      - Crossing, extracted
    * - typ_1p20V_27C
      - 84.0 deg
-     - 76.8 deg
+     - 77.8 deg
      - 69.2 MHz
-     - 59.4 MHz
+     - 68.2 MHz
    * - slow_1p08V_0C
      - 84.5 deg
-     - 77.6 deg
+     - 78.8 deg
      - 62.6 MHz
-     - 54.1 MHz
+     - 61.5 MHz
    * - fast_1p32V_70C
      - 83.5 deg
-     - 76.1 deg
+     - 76.6 deg
      - 76.9 MHz
-     - 65.6 MHz
+     - 75.9 MHz
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit 5454182, the extracted ones from the sign-off run at
-commit 7425fe5. The limit is 55 deg. The extracted loop crosses about 14 %
-lower than the schematic. Most of the difference is the junction capacitance
-of the drawn fingers, which the extracted netlist carries on every drain and
-source, and the rest is wiring (about 100 fF on each output and 68 fF on each
-folding node, summed from ``build/extracted/core.spice``).
+commit 1848a6d. The limit is 55 deg. The extracted loop crosses about 1.5 %
+lower than the schematic and loses 6 to 7 deg of margin to the wiring, which
+is now 76 and 82 fF on the outputs, 68 fF on each folding node and 37 to 52 fF
+on each booster node.
+
+The booster nodes were the costly ones. With the booster devices at the far
+end of the OTA rows (commit 7425fe5) their nets carried about 100 fF each, and
+the loop crossed at 59.4 MHz at typical. Deleting every wiring capacitor from
+that extracted netlist gave 69.5 MHz again, deleting only those on the GATE,
+SHIFT and BOOST nets 68.3 MHz, and deleting those on the outputs 61.1 MHz.
+The booster devices were then moved next to the columns.
 
 Planted fault
 -------------
