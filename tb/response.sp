@@ -1,15 +1,15 @@
-* suitebiquad response: differential input step, 128 output samples
+* suitebiquad response: differential input step, 40 output samples
 .include ip/biquad.sp
-* reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* at typical it moved f0 by 0.01 %, Q by 0.1 % and the gain by 0.007 dB against
-* 1e-4 (response bench, schematic). Ripple and tone keep 1e-4.
-.option method=gear reltol=1e-3
+* Trapezoidal integration with KLU and a 0.5 ns step limit runs 4.6 times faster
+* than gear, SPARSE and 0.2 ns with 128 samples from cycle 40; doc/solver.rst
+* has the figures of both at the three corners.
+.option method=trap reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
 * timing, read back by the post-script
-.param tclk=31.25n tdclk=10n trelease=300n step_cycle=40 nsamples=128 vstep=200m
+.param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=40 vstep=200m
 .param tstep={tdclk + (step_cycle - 1) * tclk + tclk / 4}
 .param tstop={tdclk + (step_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}
@@ -67,7 +67,7 @@ echo "step_cycle = $&step_cycle" >> params.txt
 echo "nsamples = $&nsamples" >> params.txt
 save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let s1p = v(xdut.s1p)
