@@ -249,6 +249,32 @@ def test_positive_feedback_refused(tmp_path):
         loop.phase_margin(frequency, gain)
 
 
+def test_one_pole_margin():
+    # A0 / (1 + s / p) crosses unity at p sqrt(A0^2 - 1), just short of 90 degrees of lag
+    frequency = np.logspace(2, 12, 4001)
+    gain, pole = 1000.0, 1e5
+    margin, unity = loop.phase_margin(frequency, gain / (1 + 1j * frequency / pole))
+    assert unity == pytest.approx(pole * np.sqrt(gain ** 2 - 1), rel=1e-4)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(gain ** 2 - 1))), abs=0.01)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_two_equal_poles_at_crossover():
+    # 2 / (1 + s / p)^2 has |T| = 1 and 45 degrees from each pole at p
+    frequency = np.logspace(2, 12, 4001)
+    pole = 1e8
+    margin, unity = loop.phase_margin(frequency, 2.0 / (1 + 1j * frequency / pole) ** 2)
+    assert unity == pytest.approx(pole, rel=1e-4)
+    assert margin == pytest.approx(90.0, abs=0.01)
+    # with a dominant pole at crossover / sqrt(3) and a gain of 4 the dominant
+    # pole adds 60 degrees, so 30 degrees remain
+    dominant = pole / np.sqrt(3)
+    gain = 4.0 / ((1 + 1j * frequency / dominant) * (1 + 1j * frequency / pole) ** 2)
+    margin, unity = loop.phase_margin(frequency, gain)
+    assert unity == pytest.approx(pole, rel=1e-4)
+    assert margin == pytest.approx(30.0, abs=0.01)
+
+
 def test_loop_picks_least_margin(monkeypatch, capsys):
     for order in ((70.0, 65.0), (65.0, 70.0)):
         values = {"cm_core1_phase1": order[0], "cm_core1_phase2": order[1]}
@@ -274,6 +300,20 @@ def test_start_time_lost_and_regained():
     value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
     assert value == pytest.approx(instants[60] - t95, rel=1e-6)
     assert not dead
+
+
+def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
+    (tmp_path / "params.txt").write_text("tclk = 31.25n\n")
+    for fast, slow in ((2.5e-6, 6.0e-6), (6.0e-6, 2.5e-6)):
+        values = {"fast": fast, "slow": slow}
+        monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
+        monkeypatch.setattr(common, "read_table", lambda path: os.path.basename(path).split("_")[1][:4])
+        monkeypatch.setattr(startup, "measure", lambda table, params: (values[table], False))
+        startup.run()
+        output = capsys.readouterr().out
+        assert f"start_fast_ramp_us = {1e6 * fast:g}" in output
+        assert f"start_slow_ramp_us = {1e6 * slow:g}" in output
+        assert "start_us = 6\n" in output
 
 
 def test_start_time_dead_record_gives_lower_bound():
