@@ -67,6 +67,7 @@ echo "step_cycle = $&step_cycle" >> params.txt
 echo "nsamples = $&nsamples" >> params.txt
 save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
++ v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 tran 0.1n $&tstop 0 0.2n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -82,6 +83,9 @@ let inp = v(inp)
 let inn = v(inn)
 let outp = v(outp)
 let outn = v(outn)
-wrdata response.dat inp inn outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
+let rst = v(xdut.rst)
+let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
+wrdata response.dat inp inn outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 .endc
 .end

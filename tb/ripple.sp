@@ -66,6 +66,7 @@ echo "record_cycle = $&record_cycle" >> params.txt
 echo "fripple = $&fripple" >> params.txt
 save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
++ v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 tran 0.1n $&tstop 0 0.2n
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
@@ -80,6 +81,9 @@ let vcmi1 = v(xdut.vcmi1)
 let vcmi2 = v(xdut.vcmi2)
 let outp = v(outp)
 let outn = v(outn)
-wrdata ripple.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
+let rst = v(xdut.rst)
+let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
+wrdata ripple.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 .endc
 .end
