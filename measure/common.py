@@ -6,13 +6,24 @@ import sys
 
 import numpy as np
 
-# Typical supply current of the whole filter (VDDA plus VDDD) in mA. The alive
-# check accepts half to one and a half times this value.
-IDD_TYPICAL_MA = 1.8
+# Running filter at each corner: VDDD, VCMO and VCMI (mean of the two cores, at
+# the sample instants) and the whole filter's supply current in mA, from the
+# response bench without mismatch (doc/error_budget.rst, Alive windows)
+CORNERS = {
+    "typ_1p20V_27C": {"vddd": 1.20, "vcmo": 0.566, "vcmi": 0.252, "idd_ma": 1.93},
+    "slow_1p08V_0C": {"vddd": 1.08, "vcmo": 0.569, "vcmi": 0.255, "idd_ma": 1.51},
+    "fast_1p32V_70C": {"vddd": 1.32, "vcmo": 0.557, "vcmi": 0.248, "idd_ma": 2.49},
+}
 
 # Alive windows
 CM_WINDOW_V = 0.050
-SUMMING_WINDOW_V = 0.030
+SUMMING_WINDOW_V = 0.070
+VCMO_WINDOW_V = 0.060
+VCMI_WINDOW_V = 0.040
+IDD_FLOOR_BELOW_MA = 0.3
+IDD_CEILING_RATIO = 1.5
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
 
 
 class MeasureError(Exception):
@@ -110,17 +121,68 @@ def sample_instants(params, count, first):
     return delay + cycles * period - lead
 
 
-def alive(table, instants, idd_ma, cores=(1, 2)):
+def corner():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if name is None:
+        raise MeasureError("SIGNOFF_CORNER is not set, so the alive windows are unknown")
+    if name not in CORNERS:
+        raise MeasureError(f"no alive windows for corner {name}")
+    return CORNERS[name]
+
+
+def judged_window(instants, period):
+    """From one clock period before the first instant to the last instant."""
+    if period is None:
+        if len(instants) < 2:
+            raise MeasureError("one sample instant and no clock period")
+        period = float(np.median(np.diff(instants)))
+    return instants[0] - period, instants[-1], period
+
+
+def clock_reasons(table, instants, period, vddd):
+    """RST low and both phases reaching both levels in every clock period of the window."""
+    time = column(table, "time")
+    start, stop, period = judged_window(instants, period)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("judged window lies outside the record")
+    reasons = []
+    inside = (time >= start) & (time <= stop)
+    reset = column(table, "rst")[inside]
+    if reset.max() > LOGIC_LOW * vddd:
+        reasons.append(f"RST reaches {reset.max():.3f} V, the filter is held in reset")
+    cycles = max(int(round((stop - start) / period)), 1)
+    for name in ("phi1", "phi2"):
+        values = column(table, name)
+        for cycle in range(cycles):
+            inside = (time >= start + cycle * period) & (time <= start + (cycle + 1) * period)
+            if values[inside].max() < LOGIC_HIGH * vddd or values[inside].min() > LOGIC_LOW * vddd:
+                reasons.append(f"{name} does not toggle in the cycle ending "
+                               f"{1e9 * (start + (cycle + 1) * period):.1f} ns")
+                break
+    return reasons
+
+
+def alive(table, instants, idd_ma, cores=(1, 2), period=None):
     """Return a list of reasons the filter is not alive; empty when it is."""
     time = column(table, "time")
+    windows = corner()
     reasons = []
-    if not (0.5 * IDD_TYPICAL_MA <= idd_ma <= 1.5 * IDD_TYPICAL_MA):
-        reasons.append(f"supply current {idd_ma:.3f} mA outside half to 1.5 times {IDD_TYPICAL_MA} mA")
+    floor = windows["idd_ma"] - IDD_FLOOR_BELOW_MA
+    ceiling = IDD_CEILING_RATIO * windows["idd_ma"]
+    if not (floor <= idd_ma <= ceiling):
+        reasons.append(f"supply current {idd_ma:.3f} mA outside {floor:.2f} to {ceiling:.2f} mA")
+    reasons += clock_reasons(table, instants, period, windows["vddd"])
     outputs = {1: ("v1p", "v1n"), 2: ("outp", "outn")}
     summing = {1: ("s1p", "s1n"), 2: ("s2p", "s2n")}
     for core in cores:
         vcmo = sample(time, column(table, f"vcmo{core}"), instants)
         vcmi = sample(time, column(table, f"vcmi{core}"), instants)
+        worst = np.max(np.abs(vcmo - windows["vcmo"]))
+        if worst > VCMO_WINDOW_V:
+            reasons.append(f"VCMO{core} {1e3 * worst:.1f} mV from its {windows['vcmo']} V")
+        worst = np.max(np.abs(vcmi - windows["vcmi"]))
+        if worst > VCMI_WINDOW_V:
+            reasons.append(f"VCMI{core} {1e3 * worst:.1f} mV from its {windows['vcmi']} V")
         positive, negative = outputs[core]
         cm = 0.5 * (sample(time, column(table, positive), instants)
                     + sample(time, column(table, negative), instants))

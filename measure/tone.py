@@ -8,6 +8,9 @@ from measure import common
 
 HARMONICS = range(2, 10)
 
+# THD is specified at 0.6 Vppd; a record outside this window gives no THD figure
+VOUT_PPD_RANGE = (0.57, 0.63)
+
 
 def harmonic_bins(cycles, count):
     """Bins of harmonics 2 to 9 after folding; they must differ from each other and the tone."""
@@ -61,6 +64,13 @@ def measure(table, params):
             "vout_min_v": least, "cm_shift_mv": 1e3 * np.max(np.abs(cm - vcmo))}, []
 
 
+def amplitude_reason(vout_ppd):
+    low, high = VOUT_PPD_RANGE
+    if low <= vout_ppd <= high:
+        return None
+    return f"output {vout_ppd:.4f} Vppd lies outside {low} to {high} Vppd"
+
+
 def run():
     folder = common.run_dir()
     table = common.read_table(os.path.join(folder, "tone.dat"))
@@ -69,6 +79,10 @@ def run():
     if reasons:
         print("not alive, no figure: " + "; ".join(reasons))
         return
+    reason = amplitude_reason(figures["vout_ppd"])
+    if reason:
+        print("no thd figure: " + reason)
+        del figures["thd_db"]
     common.report(figures)
 
 

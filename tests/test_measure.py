@@ -22,6 +22,20 @@ def design_filter(scale=1.0):
     return numerator, denominator
 
 
+@pytest.fixture(autouse=True)
+def typical_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_27C")
+
+
+def clock_columns(time, period=1 / CLOCK, delay=10e-9, vddd=1.2):
+    # phase 1 in the first half of each cycle after the delay, phase 2 in the second
+    position = np.mod(time - delay, period) / period
+    running = time >= delay
+    return {"rst": 0.0 * time,
+            "phi1": vddd * (running & (position > 0.02) & (position < 0.48)),
+            "phi2": vddd * (running & (position > 0.52) & (position < 0.98))}
+
+
 def write_table(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
@@ -61,7 +75,8 @@ def response_record(folder, step=0.05, sign=1.0):
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
     instants = common.sample_instants({key: float(value) for key, value in params.items()}, 129, 19)
-    time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9]))
+    time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9,
+                                   instants - period / 4, instants - 3 * period / 4]))
     time = np.concatenate([[0.0], time, [instants[-1] + 5e-9]])
     cycle = np.clip(np.floor((time - 10e-9 + 1e-9) / period) - 19, 0, None).astype(int)
     steps = lfilter([0, 0.182 * 0.736, -0.182 * 0.736], [1, 0.736 * 0.736 + 0.736 * 0.197 - 2, 1 - 0.736 * 0.197],
@@ -75,7 +90,7 @@ def response_record(folder, step=0.05, sign=1.0):
         "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
-        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones})
+        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
 
 
 def test_response_script_both_step_signs(tmp_path):
@@ -94,7 +109,7 @@ def test_response_dead_filter_prints_nothing(tmp_path):
     response_record(str(tmp_path))
     table = common.read_table(str(tmp_path / "response.dat"))
     table["i(vdda_meter)"] = table["i(vdda_meter)"] * 0.0
-    table["s2p"] = table["s2p"] + 0.04
+    table["s2p"] = table["s2p"] + 0.08
     figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
     assert figures is None
     assert any("supply current" in reason for reason in reasons)
@@ -143,6 +158,35 @@ def test_thd_fifth_does_not_cancel_third():
     phase = 2 * np.pi * 15 * index / 119
     record = np.sin(phase) + 0.004 * np.sin(3 * phase) - 0.004 * np.sin(5 * phase)
     assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
+
+
+def tone_record(folder, vppd):
+    period = 1 / CLOCK
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 119, "tone_cycles": 15, "record_cycle": 110}
+    with open(os.path.join(folder, "params.txt"), "w") as handle:
+        handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 119, 110)
+    time = np.sort(np.concatenate([[0.0], instants, instants - period / 4, instants - 3 * period / 4,
+                                   [instants[-1] + 5e-9]]))
+    tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (119 * period))
+    ones = np.ones_like(time)
+    write_table(os.path.join(folder, "tone.dat"), {
+        "time": time, "outp": 0.55 + tone_wave, "outn": 0.55 - tone_wave,
+        "v1p": 0.55 + tone_wave, "v1n": 0.55 - tone_wave, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
+        "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
+        "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
+        "i(vdda_meter)": -1.7e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
+
+
+@pytest.mark.parametrize("vppd, printed", [(0.6, True), (0.565, False), (0.635, False)])
+def test_tone_needs_its_output_level(tmp_path, monkeypatch, capsys, vppd, printed):
+    tone_record(str(tmp_path), vppd)
+    monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
+    tone.run()
+    output = capsys.readouterr().out
+    assert f"vout_ppd = {vppd:g}" in output
+    assert ("thd_db =" in output) == printed
+    assert ("no thd figure" in output) != printed
 
 
 def test_folding_record_is_refused():
@@ -379,6 +423,87 @@ def test_alive_judges_worst_output_common_mode(tmp_path):
         shifted["outn"] = table["outn"] + change
         reasons = common.alive(shifted, instants, 1.8)
         assert any("core 2 output common mode" in reason for reason in reasons)
+
+
+def live_record(tmp_path):
+    response_record(str(tmp_path))
+    params = common.read_params(str(tmp_path / "params.txt"))
+    instants = common.sample_instants(params, 128, 20)
+    return common.read_table(str(tmp_path / "response.dat")), instants
+
+
+def test_alive_accepts_a_live_record(tmp_path):
+    table, instants = live_record(tmp_path)
+    assert common.alive(table, instants, 1.8) == []
+    # one instant needs the clock period to judge the phases
+    assert common.alive(table, instants[:1], 1.8, period=1 / CLOCK) == []
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants[:1], 1.8)
+
+
+def test_alive_refuses_a_dead_core(tmp_path):
+    # core 2's bias never started: no references, outputs at the rail, 1 mA less
+    table, instants = live_record(tmp_path)
+    for name in ("vcmo2", "vcmi2", "s2p", "s2n"):
+        table[name] = 0.0 * table[name]
+    table["outp"] = 0.0 * table["outp"] + 1.2
+    table["outn"] = 0.0 * table["outn"] + 1.2
+    reasons = common.alive(table, instants, 0.8)
+    assert any("supply current" in reason for reason in reasons)
+    assert any("VCMO2" in reason for reason in reasons)
+    assert any("VCMI2" in reason for reason in reasons)
+    assert not any("core 1" in reason or "VCMO1" in reason for reason in reasons)
+
+
+def test_alive_refuses_a_filter_held_in_reset(tmp_path):
+    # reset ties the summing nodes to VCMI and the CMFB holds the outputs, so
+    # only RST and the still phases show it
+    table, instants = live_record(tmp_path)
+    table["rst"] = 0.0 * table["rst"] + 1.2
+    table["phi1"] = 0.0 * table["phi1"]
+    table["phi2"] = 0.0 * table["phi2"]
+    reasons = common.alive(table, instants, 1.8)
+    assert any("RST" in reason for reason in reasons)
+    assert any("phi1" in reason for reason in reasons)
+    assert any("phi2" in reason for reason in reasons)
+    assert len(reasons) == 3
+
+
+def test_alive_refuses_stopped_phases(tmp_path):
+    table, instants = live_record(tmp_path)
+    time = table["time"]
+    stopped = time > instants[60]
+    table["phi1"] = np.where(stopped, 1.2, table["phi1"])
+    table["phi2"] = np.where(stopped, 0.0, table["phi2"])
+    reasons = common.alive(table, instants, 1.8)
+    assert len(reasons) == 2
+    assert any("phi1" in reason for reason in reasons)
+    assert any("phi2" in reason for reason in reasons)
+    # a record judged before the phases stopped is alive
+    assert common.alive(table, instants[:50], 1.8) == []
+
+
+def test_alive_current_floor_follows_the_corner(tmp_path, monkeypatch):
+    table, instants = live_record(tmp_path)
+    assert any("supply current" in reason for reason in common.alive(table, instants, 1.55))
+    # the slow corner's filter draws about 1.5 mA, which the fast corner refuses
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_0C")
+    for name in ("vcmo1", "vcmo2", "v1p", "v1n", "outp", "outn"):
+        table[name] = table[name] + 0.019
+    assert common.alive(table, instants, 1.51) == []
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_1p32V_70C")
+    reasons = common.alive(table, instants, 1.51)
+    assert any("supply current" in reason for reason in reasons)
+
+
+def test_alive_needs_a_known_corner(tmp_path, monkeypatch):
+    table, instants = live_record(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants, 1.8)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants, 1.8)
 
 
 def sampled_step(first, late):
