@@ -162,8 +162,11 @@ def clock_reasons(table, instants, period, vddd):
     return reasons
 
 
-def alive(table, instants, idd_ma, cores=(1, 2), period=None):
-    """Return a list of reasons the filter is not alive; empty when it is."""
+def alive(table, instants, idd_ma, cores=(1, 2), period=None, clocked=True):
+    """Return a list of reasons the filter is not alive; empty when it is.
+
+    A record with the clock held (clocked False) is not judged on RST and the phases.
+    """
     time = column(table, "time")
     windows = corner()
     reasons = []
@@ -171,7 +174,8 @@ def alive(table, instants, idd_ma, cores=(1, 2), period=None):
     ceiling = IDD_CEILING_RATIO * windows["idd_ma"]
     if not (floor <= idd_ma <= ceiling):
         reasons.append(f"supply current {idd_ma:.3f} mA outside {floor:.2f} to {ceiling:.2f} mA")
-    reasons += clock_reasons(table, instants, period, windows["vddd"])
+    if clocked:
+        reasons += clock_reasons(table, instants, period, windows["vddd"])
     outputs = {1: ("v1p", "v1n"), 2: ("outp", "outn")}
     summing = {1: ("s1p", "s1n"), 2: ("s2p", "s2n")}
     for core in cores:
@@ -179,10 +183,10 @@ def alive(table, instants, idd_ma, cores=(1, 2), period=None):
         vcmi = sample(time, column(table, f"vcmi{core}"), instants)
         worst = np.max(np.abs(vcmo - windows["vcmo"]))
         if worst > VCMO_WINDOW_V:
-            reasons.append(f"VCMO{core} {1e3 * worst:.1f} mV from its {windows['vcmo']} V")
+            reasons.append(f"VCMO{core} {1e3 * worst:.1f} mV from {windows['vcmo']} V")
         worst = np.max(np.abs(vcmi - windows["vcmi"]))
         if worst > VCMI_WINDOW_V:
-            reasons.append(f"VCMI{core} {1e3 * worst:.1f} mV from its {windows['vcmi']} V")
+            reasons.append(f"VCMI{core} {1e3 * worst:.1f} mV from {windows['vcmi']} V")
         positive, negative = outputs[core]
         cm = 0.5 * (sample(time, column(table, positive), instants)
                     + sample(time, column(table, negative), instants))

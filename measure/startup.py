@@ -1,8 +1,11 @@
-"""Start-up time: from VDDA at 95 % to the last cycle at which the filter is not alive.
+"""Start-up time: from VDDA at 95 % to the first clock cycle from which the filter stays started.
 
-A record that ends dead bounds the start-up time from below by its last instant.
-That bound is given as the figure only when the record reaches at least
-min_dead_span past the 95 % point, which the bench sets beyond the limit.
+A cycle counts as started when every core's VCMO and VCMI and the supply current
+lie within a tight band of their values at the end of the record, and the filter
+passes the alive check there, which for the whole filter includes RST low and
+both phases toggling. A record that ends dead bounds the start-up time from below
+by its span past the 95 % point, and gives that bound as its figure only when the
+span reaches min_dead_span.
 """
 
 import os
@@ -11,58 +14,82 @@ import numpy as np
 
 from measure import common
 
+# bands around the final values
+REFERENCE_BAND_V = 0.003
+CURRENT_BAND = 0.03
+# span at the end of the record that sets the final values
+FINAL_SPAN = 1e-6
 
-def start_time(time, supply, target, instants, alive_flags, min_dead_span):
-    """Time from the supply's 95 % crossing to the last failing instant, and whether
-    it is only a lower bound because the record ends dead."""
+
+def start_time(time, supply, target, instants, started, min_dead_span, min_live_span):
+    """Time from the supply's 95 % crossing to the first instant from which every
+    instant is started, and whether it is only a lower bound because the record
+    ends dead."""
     crossing = np.nonzero(supply >= 0.95 * target)[0]
     if len(crossing) == 0:
         raise common.MeasureError("supply never reaches 95 %")
     t95 = time[crossing[0]]
-    flags = np.asarray(alive_flags, dtype=bool)
+    flags = np.asarray(started, dtype=bool)
     if not flags[-1]:
         bound = instants[-1] - t95
         if bound < min_dead_span:
-            raise common.MeasureError(f"filter is not alive at the end of a record only "
+            raise common.MeasureError(f"filter has not started at the end of a record only "
                                       f"{1e6 * bound:.3g} us past the 95 % point")
         return bound, True
     failing = np.nonzero(~flags)[0]
     if len(failing) == 0:
-        raise common.MeasureError("filter never failed the alive check, so the record starts too late")
-    return max(instants[failing[-1]] - t95, 0.0), False
+        raise common.MeasureError("filter never failed the start-up test, so the record starts too late")
+    start = instants[failing[-1] + 1]
+    if instants[-1] - start < min_live_span:
+        raise common.MeasureError(f"only {1e6 * (instants[-1] - start):.3g} us of started record, "
+                                  f"{1e6 * min_live_span:.3g} us needed")
+    return max(start - t95, 0.0), False
 
 
-def alive_per_cycle(table, params, instants):
-    period = common.need(params, "tclk")
+def cycle_currents(table, instants, period):
+    return np.array([common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"],
+                                            instant - period, instant) for instant in instants])
+
+
+def started_per_cycle(table, instants, period, clocked):
+    """One flag a cycle: references and current settled, and the filter alive."""
+    time = common.column(table, "time")
+    currents = cycle_currents(table, instants, period)
+    tail = instants >= instants[-1] - FINAL_SPAN
+    settled = np.abs(currents - currents[tail].mean()) <= CURRENT_BAND * abs(currents[tail].mean())
+    for core in (1, 2):
+        for name in (f"vcmo{core}", f"vcmi{core}"):
+            values = common.sample(time, common.column(table, name), instants)
+            settled &= np.abs(values - values[tail].mean()) <= REFERENCE_BAND_V
     flags = []
-    for instant in instants:
-        idd = common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"],
-                                     instant - period, instant)
-        flags.append(not common.alive(table, np.array([instant]), idd))
-    return flags
+    for index, instant in enumerate(instants):
+        reasons = common.alive(table, np.array([instant]), currents[index], period=period, clocked=clocked)
+        flags.append(bool(settled[index]) and not reasons)
+    return np.array(flags)
 
 
-def measure(table, params):
+def measure(table, params, clocked=True):
     time = common.column(table, "time")
     period = common.need(params, "tclk")
     delay = common.need(params, "tdclk")
     count = int((time[-1] - delay) / period) - 1
     instants = common.sample_instants(params, count, 1)
-    flags = alive_per_cycle(table, params, instants)
+    flags = started_per_cycle(table, instants, period, clocked)
     supply = common.column(table, "vdda")
-    span = common.need(params, "min_dead_span")
-    return start_time(time, supply, supply[-1], instants, flags, span)
+    return start_time(time, supply, supply[-1], instants, flags,
+                      common.need(params, "min_dead_span"), common.need(params, "min_live_span"))
 
 
 def run():
     folder = common.run_dir()
     params = common.read_params(os.path.join(folder, "params.txt"))
     times = []
-    for ramp in ("fast", "slow"):
+    # the slow ramp runs with the clock held, so only the cores and bias start
+    for ramp, clocked in (("fast", True), ("slow", False)):
         table = common.read_table(os.path.join(folder, f"startup_{ramp}.dat"))
-        value, dead = measure(table, params)
+        value, dead = measure(table, params, clocked)
         if dead:
-            print(f"{ramp} ramp: not alive at the end of the record, start-up at least "
+            print(f"{ramp} ramp: not started at the end of the record, start-up at least "
                   f"{1e6 * value:.6g} us")
         print(f"start_{ramp}_ramp_us = {1e6 * value:.6g}")
         times.append(value)

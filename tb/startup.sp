@@ -1,7 +1,7 @@
 * suitebiquad startup: supplies ramped from 0 V in 10 ns and in 10 us, from uic
 .include ip/biquad.sp
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* its alive windows are 30 and 50 mV; the comparison with 1e-4 was not run.
+* the start-up bands are 3 mV and 3 %, and the comparison with 1e-4 was not run.
 * Ripple and tone keep 1e-4.
 * Trapezoidal integration: before the clock input of clkgen was changed, this
 * bench stopped with "timestep too small" at clock edges at every corner with
@@ -11,14 +11,18 @@
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
-* timing, read back by the post-script; RSTN rises 1 us after the ramp ends
+* timing, read back by the post-script
+* RSTN rises 100 ns after the ramp ends, as from a power-on reset, so the figure
+* is the filter's own start-up rather than a long hold in reset.
 .param tclk=31.25n tdclk=10n tramp=10n clock_off_cycles=0
-.param trelease={tramp + 1u}
-* a record that ends dead must reach past the 10 us limit to bound the start-up
-.param min_dead_span=10.2u
+.param trelease={tramp + 100n}
+* a record that ends dead must reach past the 10 us limit to bound the start-up,
+* and a started one must run on for min_live_span
+.param min_dead_span=10.2u min_live_span=5u
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
 .csparam min_dead_span={min_dead_span}
+.csparam min_live_span={min_live_span}
 
 * ramped supplies, each with a meter and a source resistance
 vdda_meter vdda_src 0 pwl(0 0 {tramp} {vdd})
@@ -26,7 +30,7 @@ rdda vdda_src vdda 0.5
 vddd_meter vddd_src 0 pwl(0 0 {tramp} {vddd})
 rddd vddd_src vddd 0.5
 
-* clock on the sample grid, started during the slow ramp to save run time; reset
+* clock on the sample grid, and held off for the whole slow-ramp record; reset
 * through real source impedances and edges
 vclk clk_src 0 pulse(0 {vddd} {tdclk + clock_off_cycles * tclk} 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
 rclk clk_src clk 50
@@ -54,8 +58,10 @@ set wr_vecnames
 echo "tclk = $&tclk" > params.txt
 echo "tdclk = $&tdclk" >> params.txt
 echo "min_dead_span = $&min_dead_span" >> params.txt
+echo "min_live_span = $&min_live_span" >> params.txt
 save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
++ v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
 * 10 ns ramp, 10.4 us record
 tran 0.1n 10.4u 0 0.5n uic
@@ -72,14 +78,18 @@ let vcmi1 = v(xdut.vcmi1)
 let vcmi2 = v(xdut.vcmi2)
 let outp = v(outp)
 let outn = v(outn)
-wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
+let rst = v(xdut.rst)
+let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
+wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 destroy all
 
-* 10 us ramp, 95 % at 9.5 us, 20 us record
+* 10 us ramp, 95 % at 9.5 us, 20 us record. With the clock held off only the
+* cores and bias start, and the absence of clock edges lets the step grow to 2 ns.
 alterparam tramp=10u
-alterparam clock_off_cycles=256
+alterparam clock_off_cycles=1000
 reset
-tran 0.1n 20u 0 0.5n uic
+tran 1n 20u 0 2n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -93,6 +103,9 @@ let vcmi1 = v(xdut.vcmi1)
 let vcmi2 = v(xdut.vcmi2)
 let outp = v(outp)
 let outn = v(outn)
-wrdata startup_slow.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter)
+let rst = v(xdut.rst)
+let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
+wrdata startup_slow.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 .endc
 .end

@@ -336,14 +336,17 @@ def test_start_time_lost_and_regained():
     supply = np.clip(time / 1e-6, 0, 1) * 1.2
     flags = np.ones(100, dtype=bool)
     flags[10:30] = False
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
     t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
-    assert value == pytest.approx(instants[29] - t95, rel=1e-6)
+    assert value == pytest.approx(instants[30] - t95, rel=1e-6)
     assert not dead
+    # a later failure moves the start, and leaves 3.8 us of started record
     flags[60] = False
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
-    assert value == pytest.approx(instants[60] - t95, rel=1e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 3e-6)
+    assert value == pytest.approx(instants[61] - t95, rel=1e-6)
     assert not dead
+    with pytest.raises(common.MeasureError):
+        startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
 
 
 def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
@@ -352,7 +355,7 @@ def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
         values = {"fast": fast, "slow": slow}
         monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
         monkeypatch.setattr(common, "read_table", lambda path: os.path.basename(path).split("_")[1][:4])
-        monkeypatch.setattr(startup, "measure", lambda table, params: (values[table], False))
+        monkeypatch.setattr(startup, "measure", lambda table, params, clocked: (values[table], False))
         startup.run()
         output = capsys.readouterr().out
         assert f"start_fast_ramp_us = {1e6 * fast:g}" in output
@@ -367,12 +370,12 @@ def test_start_time_dead_record_gives_lower_bound():
     flags = np.ones(100, dtype=bool)
     flags[90:] = False
     t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
     assert dead
     assert value == pytest.approx(instants[-1] - t95, rel=1e-6)
     # a record too short to bound the start-up beyond the span must fail
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, flags, 9.5e-6)
+        startup.start_time(time, supply, 1.2, instants, flags, 9.5e-6, 5e-6)
 
 
 def test_start_time_never_failing_fails():
@@ -380,9 +383,78 @@ def test_start_time_never_failing_fails():
     time = np.linspace(0, 1.1e-6, 111)
     supply = np.ones_like(time) * 1.2
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
+        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6, 0.1e-6)
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply * 0.5, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
+        startup.start_time(time, supply * 0.5, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6, 0.1e-6)
+
+
+STARTUP_PARAMS = {"tclk": 31.25e-9, "tdclk": 10e-9, "min_dead_span": 10.2e-6, "min_live_span": 5e-6}
+
+
+def startup_record(stop=10.4e-6, tramp=10e-9, settle=1.0e-6, release=1.5e-6, clocked=True, dead=False):
+    # supplies ramp, the references and the current rise to their final values
+    # with a 50 ns time constant from `settle` on, and RST falls at `release`
+    time = np.arange(0, stop + 0.5e-9, 1e-9)
+    supply = 1.2 * np.clip(time / tramp, 0, 1)
+    rise = np.where(time > settle, 1 - np.exp(-(time - settle) / 50e-9), 0.0)
+    if dead:
+        rise = 0.0 * time
+    columns = {"time": time, "vdda": supply}
+    for core, (positive, negative), (plus, minus) in ((1, ("v1p", "v1n"), ("s1p", "s1n")),
+                                                      (2, ("outp", "outn"), ("s2p", "s2n"))):
+        columns[f"vcmo{core}"] = 0.566 * rise
+        columns[f"vcmi{core}"] = 0.252 * rise
+        for name in (positive, negative):
+            columns[name] = 0.556 * rise
+        for name in (plus, minus):
+            columns[name] = 0.252 * rise
+    columns["i(vdda_meter)"] = -1.75e-3 * rise
+    columns["i(vddd_meter)"] = -0.15e-3 * rise
+    clock = clock_columns(time)
+    if clocked:
+        clock["rst"] = np.where(time < release, 1.2, 0.0)
+    else:
+        clock = {"rst": 1.2 + 0 * time, "phi1": 0 * time, "phi2": 0 * time}
+    columns.update(clock)
+    return columns
+
+
+def test_start_up_waits_for_references_and_reset():
+    period = STARTUP_PARAMS["tclk"]
+    grid = STARTUP_PARAMS["tdclk"] + np.arange(1, 400) * period - 1e-9
+    t95 = 9.5e-9
+    # references settle last: within 3 mV of 0.566 V after 50 ns x ln(566 / 3)
+    value, dead = startup.measure(startup_record(settle=2e-6, release=1e-6), STARTUP_PARAMS)
+    settled = 2e-6 + 50e-9 * np.log(0.566 / 0.003)
+    assert not dead
+    assert value == pytest.approx(grid[grid >= settled][0] - t95, abs=1e-9)
+    # reset ends last: the first instant whose cycle has RST low from its start
+    value, dead = startup.measure(startup_record(settle=1e-6, release=3e-6), STARTUP_PARAMS)
+    assert value == pytest.approx(grid[grid - period >= 3e-6][0] - t95, abs=1e-9)
+
+
+def test_start_up_refuses_a_filter_held_in_reset():
+    # every reference settles but RST never falls, so the record ends not started
+    value, dead = startup.measure(startup_record(release=1.0), STARTUP_PARAMS)
+    assert dead
+    assert value > 10e-6
+    # the slow ramp runs with the clock held, and its record is judged on the cores alone
+    value, dead = startup.measure(startup_record(clocked=False, settle=2e-6), STARTUP_PARAMS, clocked=False)
+    assert not dead
+    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / 0.003) - 9.5e-9, abs=32e-9)
+
+
+def test_start_up_dead_and_short_records():
+    value, dead = startup.measure(startup_record(dead=True), STARTUP_PARAMS)
+    assert dead
+    assert value == pytest.approx(10.4e-6 - 32e-9 - 9.5e-9, abs=40e-9)
+    with pytest.raises(common.MeasureError):
+        startup.measure(startup_record(dead=True, stop=8e-6), STARTUP_PARAMS)
+    # started at 4 us with only 4 us of record after it
+    with pytest.raises(common.MeasureError):
+        startup.measure(startup_record(stop=8e-6, settle=4e-6), STARTUP_PARAMS)
+    value, dead = startup.measure(startup_record(stop=9.5e-6, settle=4e-6), STARTUP_PARAMS)
+    assert not dead
 
 
 # noise
