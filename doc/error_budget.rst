@@ -137,3 +137,80 @@ ff, 70 C, 1.08 V                   117          1.40
 
 The switch therefore conducts across the whole output swing at the slow corner
 with 40 % margin on its share.
+
+Alive windows
+-------------
+
+Every transient bench checks that the filter is alive before it prints a
+figure, so that a dead core or a filter held in reset gives no figure rather
+than a wrong one. The check reads the record at the bench's sample instants
+(the end of phase 2) and over one clock period before the first of them, and
+refuses it when any row below fails. The corner is taken from
+``SIGNOFF_CORNER``, and a record from an unknown corner is refused.
+
+==============================  ========================================  =============================
+Quantity                        Window                                    Refuses
+==============================  ========================================  =============================
+supply current, VDDA plus VDDD  nominal less 0.3 mA to 1.5 times nominal  a dead core (about 1 mA less)
+VCMO of each core               nominal ±60 mV                            a dead or misbiased reference
+VCMI of each core               nominal ±40 mV                            a dead or misbiased reference
+output common mode, each core   its VCMO ±50 mV                           a CMFB that does not hold
+each summing node               its core's VCMI ±70 mV                    an OTA that does not hold
+RST                             below 0.2 VDDD                            a filter held in reset
+PHI1 and PHI2                   above 0.8 and below 0.2 VDDD each cycle   a stopped clock
+==============================  ========================================  =============================
+
+Reset alone passes every analog row, because it ties the summing nodes to VCMI
+and the CMFB holds the shorted outputs at VCMO. Only RST and the phases show it.
+
+The nominal values are those of the running filter at the sample instants,
+from the response bench without mismatch (``signoff sim ... response``, commit
+070f75c, schematic). VCMI is the mean of the two cores, which differ by 3.5 to
+5 mV in the running filter. VCMO stands about 13 mV higher than in reset,
+because at the sample instant it is still recovering from the plates' charge
+(doc/failures.rst).
+
+===============  ======  ======  ========  ====
+Corner           VCMO    VCMI    current   VDDD
+===============  ======  ======  ========  ====
+typ_1p20V_27C    566 mV  252 mV  1.93 mA   1.20
+slow_1p08V_0C    569 mV  255 mV  1.51 mA   1.08
+fast_1p32V_70C   557 mV  248 mV  2.49 mA   1.32
+===============  ======  ======  ========  ====
+
+The summing-node window follows from the way the two cores share their
+common mode. K4 rests on VCMO2 and samples core 2's outputs, so every cycle it
+carries core 2's output common-mode offset (off2, its output common mode less
+VCMO2) into core 1's summing nodes, and K5 does the same the other way. The fit
+over the CI run of bf2a6cb (doc/failures.rst) gave
+
+- s1 - VCMI1 = 0.95 off2 + 14 mV
+- s2 - VCMI2 = -0.99 off1 - 15 mV
+
+The project's own row cm_offset_mismatch lets a core's offset reach 50 mV
+either way, so a summing node can sit 0.99 x 50 + 15 = 64.5 mV from its VCMI
+in a filter that works, and we take 70 mV. The earlier 30 mV window refused
+sample 4 of that run at 30.6 mV.
+
+A wider window must still keep the OTA in its input common-mode range. We
+moved the summing nodes of one core from VCMI in a DC sweep (the core in the
+servo of ``tb/blocks/core_offset.sp``, ngspice alone, commit 070f75c,
+schematic) and read where the tail device or the input pair leaves saturation
+(VDS at its VDSAT):
+
+===============  ======================  ======================
+Corner           upper edge, tail        lower edge, input pair
+===============  ======================  ======================
+typ_1p20V_27C    beyond +300 mV          beyond -300 mV
+slow_1p08V_0C    +188 mV                 beyond -300 mV
+fast_1p32V_70C   beyond +300 mV          -233 mV
+===============  ======================  ======================
+
+So 70 mV leaves at least 118 mV to the nearest edge, at the slow corner.
+
+The reference and current windows come from the spread under mismatch. Over
+ten fixed-seed samples of one core's operating point (the same servo, seeds 1
+to 10, typical) VCMO moved -14 to +25 mV and VCMI -9 to +12 mV from nominal,
+and the core's current 0.865 to 1.001 mA against 0.926 mA. VCMO and VCMI follow
+the reference stack's current through its resistors, which is why they move
+together.

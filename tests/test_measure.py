@@ -414,7 +414,7 @@ def startup_record(stop=10.4e-6, tramp=10e-9, settle=1.0e-6, release=1.5e-6, clo
     if clocked:
         clock["rst"] = np.where(time < release, 1.2, 0.0)
     else:
-        clock = {"rst": 1.2 + 0 * time, "phi1": 0 * time, "phi2": 0 * time}
+        clock = {"rst": 1.2 + 0 * time, "phi1": 1.2 + 0 * time, "phi2": 0 * time}
     columns.update(clock)
     return columns
 
@@ -531,8 +531,9 @@ def test_alive_refuses_a_filter_held_in_reset(tmp_path):
     # reset ties the summing nodes to VCMI and the CMFB holds the outputs, so
     # only RST and the still phases show it
     table, instants = live_record(tmp_path)
+    # the clock generator holds phase 1 in reset
     table["rst"] = 0.0 * table["rst"] + 1.2
-    table["phi1"] = 0.0 * table["phi1"]
+    table["phi1"] = 0.0 * table["phi1"] + 1.2
     table["phi2"] = 0.0 * table["phi2"]
     reasons = common.alive(table, instants, 1.8)
     assert any("RST" in reason for reason in reasons)

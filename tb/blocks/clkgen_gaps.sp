@@ -22,10 +22,19 @@ cl8 phi2db 0 0.3p
 cl9 rst 0 0.1p
 cl10 rstb 0 0.1p
 
+* one bootstrapped plate switch on each delayed complement, its signal at the
+* top of the output swing and its plate on a K4-sized capacitor
+vsig sig 0 0.69
+xrest1 plate1 sig phi1db vddd 0 swcap_bootsw
+cplate1 plate1 0 1.28p
+xsample2 plate2 sig phi2db vddd 0 swcap_bootsw
+cplate2 plate2 0 1.28p
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(clk) v(rstn) v(phi1) v(phi1d) v(phi2) v(phi2d) v(rst) i(vsup)
+save v(clk) v(rstn) v(phi1) v(phi1d) v(phi2) v(phi2d) v(phi1db) v(phi2db) v(rst) i(vsup)
++ v(xrest1.gate) v(xsample2.gate) v(sig)
 tran 5p 600n
 let half = vddd/2
 let low = 0.2*vddd
@@ -75,8 +84,28 @@ let phi1_width_ns = (t1f2 - t1r)*1e9
 let phi2_width_ns = (t2f - t2r)*1e9
 let phi1d_width_ns = (t1d2 - t1dr)*1e9
 let phi2d_width_ns = (t2df - t2dr)*1e9
-let settle1_ns = (t1f2 - t1dr)*1e9
-let settle2_ns = (t2f - t2dr)*1e9
+
+* Linear settling starts once the boosted plate gate reaches 90 % of its on
+* level, which lags PHI1D and PHI2D by the complement's driver and the boost,
+* and ends when PHI1 or PHI2 opens the summing-node switch.
+meas tran t1dbf when v(phi1db)=half fall=1 td=420n
+meas tran t2dbf when v(phi2db)=half fall=1 td=420n
+let on1_from = t1f2 - 3e-9
+let on1_to = t1f2 - 1e-9
+let on2_from = t2f - 3e-9
+let on2_to = t2f - 1e-9
+meas tran gate1_on avg v(xrest1.gate) from=$&on1_from to=$&on1_to
+meas tran gate2_on avg v(xsample2.gate) from=$&on2_from to=$&on2_to
+let gate1_level = 0.9*gate1_on
+let gate2_level = 0.9*gate2_on
+meas tran t1g when v(xrest1.gate)=$&gate1_level rise=1 td=$&t1dbf
+meas tran t2g when v(xsample2.gate)=$&gate2_level rise=1 td=$&t2dbf
+let boost1_ns = (t1g - t1dbf)*1e9
+let boost2_ns = (t2g - t2dbf)*1e9
+let settle1_ns = (t1f2 - t1g)*1e9
+let settle2_ns = (t2f - t2g)*1e9
+let settle1_from_phi1d_ns = (t1f2 - t1dr)*1e9
+let settle2_from_phi2d_ns = (t2f - t2dr)*1e9
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "gapd12_ns = $&gapd12_ns"
@@ -86,6 +115,10 @@ echo "phi1_width_ns = $&phi1_width_ns"
 echo "phi2_width_ns = $&phi2_width_ns"
 echo "phi1d_width_ns = $&phi1d_width_ns"
 echo "phi2d_width_ns = $&phi2d_width_ns"
+echo "boost1_ns = $&boost1_ns"
+echo "boost2_ns = $&boost2_ns"
+echo "settle1_from_phi1d_ns = $&settle1_from_phi1d_ns"
+echo "settle2_from_phi2d_ns = $&settle2_from_phi2d_ns"
 echo "settle1_ns = $&settle1_ns"
 echo "settle2_ns = $&settle2_ns"
 
