@@ -22,6 +22,20 @@ def design_filter(scale=1.0):
     return numerator, denominator
 
 
+@pytest.fixture(autouse=True)
+def typical_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_27C")
+
+
+def clock_columns(time, period=1 / CLOCK, delay=10e-9, vddd=1.2):
+    # phase 1 in the first half of each cycle after the delay, phase 2 in the second
+    position = np.mod(time - delay, period) / period
+    running = time >= delay
+    return {"rst": 0.0 * time,
+            "phi1": vddd * (running & (position > 0.02) & (position < 0.48)),
+            "phi2": vddd * (running & (position > 0.52) & (position < 0.98))}
+
+
 def write_table(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
@@ -61,7 +75,8 @@ def response_record(folder, step=0.05, sign=1.0):
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
     instants = common.sample_instants({key: float(value) for key, value in params.items()}, 129, 19)
-    time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9]))
+    time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9,
+                                   instants - period / 4, instants - 3 * period / 4]))
     time = np.concatenate([[0.0], time, [instants[-1] + 5e-9]])
     cycle = np.clip(np.floor((time - 10e-9 + 1e-9) / period) - 19, 0, None).astype(int)
     steps = lfilter([0, 0.182 * 0.736, -0.182 * 0.736], [1, 0.736 * 0.736 + 0.736 * 0.197 - 2, 1 - 0.736 * 0.197],
@@ -75,7 +90,7 @@ def response_record(folder, step=0.05, sign=1.0):
         "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
-        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones})
+        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
 
 
 def test_response_script_both_step_signs(tmp_path):
@@ -94,7 +109,7 @@ def test_response_dead_filter_prints_nothing(tmp_path):
     response_record(str(tmp_path))
     table = common.read_table(str(tmp_path / "response.dat"))
     table["i(vdda_meter)"] = table["i(vdda_meter)"] * 0.0
-    table["s2p"] = table["s2p"] + 0.04
+    table["s2p"] = table["s2p"] + 0.08
     figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
     assert figures is None
     assert any("supply current" in reason for reason in reasons)
@@ -143,6 +158,35 @@ def test_thd_fifth_does_not_cancel_third():
     phase = 2 * np.pi * 15 * index / 119
     record = np.sin(phase) + 0.004 * np.sin(3 * phase) - 0.004 * np.sin(5 * phase)
     assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
+
+
+def tone_record(folder, vppd):
+    period = 1 / CLOCK
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 119, "tone_cycles": 15, "record_cycle": 110}
+    with open(os.path.join(folder, "params.txt"), "w") as handle:
+        handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 119, 110)
+    time = np.sort(np.concatenate([[0.0], instants, instants - period / 4, instants - 3 * period / 4,
+                                   [instants[-1] + 5e-9]]))
+    tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (119 * period))
+    ones = np.ones_like(time)
+    write_table(os.path.join(folder, "tone.dat"), {
+        "time": time, "outp": 0.55 + tone_wave, "outn": 0.55 - tone_wave,
+        "v1p": 0.55 + tone_wave, "v1n": 0.55 - tone_wave, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
+        "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
+        "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
+        "i(vdda_meter)": -1.7e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
+
+
+@pytest.mark.parametrize("vppd, printed", [(0.6, True), (0.565, False), (0.635, False)])
+def test_tone_needs_its_output_level(tmp_path, monkeypatch, capsys, vppd, printed):
+    tone_record(str(tmp_path), vppd)
+    monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
+    tone.run()
+    output = capsys.readouterr().out
+    assert f"vout_ppd = {vppd:g}" in output
+    assert ("thd_db =" in output) == printed
+    assert ("no thd figure" in output) != printed
 
 
 def test_folding_record_is_refused():
@@ -249,6 +293,32 @@ def test_positive_feedback_refused(tmp_path):
         loop.phase_margin(frequency, gain)
 
 
+def test_one_pole_margin():
+    # A0 / (1 + s / p) crosses unity at p sqrt(A0^2 - 1), just short of 90 degrees of lag
+    frequency = np.logspace(2, 12, 4001)
+    gain, pole = 1000.0, 1e5
+    margin, unity = loop.phase_margin(frequency, gain / (1 + 1j * frequency / pole))
+    assert unity == pytest.approx(pole * np.sqrt(gain ** 2 - 1), rel=1e-4)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(gain ** 2 - 1))), abs=0.01)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_two_equal_poles_at_crossover():
+    # 2 / (1 + s / p)^2 has |T| = 1 and 45 degrees from each pole at p
+    frequency = np.logspace(2, 12, 4001)
+    pole = 1e8
+    margin, unity = loop.phase_margin(frequency, 2.0 / (1 + 1j * frequency / pole) ** 2)
+    assert unity == pytest.approx(pole, rel=1e-4)
+    assert margin == pytest.approx(90.0, abs=0.01)
+    # with a dominant pole at crossover / sqrt(3) and a gain of 4 the dominant
+    # pole adds 60 degrees, so 30 degrees remain
+    dominant = pole / np.sqrt(3)
+    gain = 4.0 / ((1 + 1j * frequency / dominant) * (1 + 1j * frequency / pole) ** 2)
+    margin, unity = loop.phase_margin(frequency, gain)
+    assert unity == pytest.approx(pole, rel=1e-4)
+    assert margin == pytest.approx(30.0, abs=0.01)
+
+
 def test_loop_picks_least_margin(monkeypatch, capsys):
     for order in ((70.0, 65.0), (65.0, 70.0)):
         values = {"cm_core1_phase1": order[0], "cm_core1_phase2": order[1]}
@@ -266,14 +336,31 @@ def test_start_time_lost_and_regained():
     supply = np.clip(time / 1e-6, 0, 1) * 1.2
     flags = np.ones(100, dtype=bool)
     flags[10:30] = False
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
     t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
-    assert value == pytest.approx(instants[29] - t95, rel=1e-6)
+    assert value == pytest.approx(instants[30] - t95, rel=1e-6)
     assert not dead
+    # a later failure moves the start, and leaves 3.8 us of started record
     flags[60] = False
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
-    assert value == pytest.approx(instants[60] - t95, rel=1e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 3e-6)
+    assert value == pytest.approx(instants[61] - t95, rel=1e-6)
     assert not dead
+    with pytest.raises(common.MeasureError):
+        startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
+
+
+def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
+    (tmp_path / "params.txt").write_text("tclk = 31.25n\n")
+    for fast, slow in ((2.5e-6, 6.0e-6), (6.0e-6, 2.5e-6)):
+        values = {"fast": fast, "slow": slow}
+        monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
+        monkeypatch.setattr(common, "read_table", lambda path: os.path.basename(path).split("_")[1][:4])
+        monkeypatch.setattr(startup, "measure", lambda table, params, clocked: (values[table], False))
+        startup.run()
+        output = capsys.readouterr().out
+        assert f"start_fast_ramp_us = {1e6 * fast:g}" in output
+        assert f"start_slow_ramp_us = {1e6 * slow:g}" in output
+        assert "start_us = 6\n" in output
 
 
 def test_start_time_dead_record_gives_lower_bound():
@@ -283,12 +370,12 @@ def test_start_time_dead_record_gives_lower_bound():
     flags = np.ones(100, dtype=bool)
     flags[90:] = False
     t95 = time[np.nonzero(supply >= 0.95 * 1.2)[0][0]]
-    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6)
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
     assert dead
     assert value == pytest.approx(instants[-1] - t95, rel=1e-6)
     # a record too short to bound the start-up beyond the span must fail
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, flags, 9.5e-6)
+        startup.start_time(time, supply, 1.2, instants, flags, 9.5e-6, 5e-6)
 
 
 def test_start_time_never_failing_fails():
@@ -296,9 +383,78 @@ def test_start_time_never_failing_fails():
     time = np.linspace(0, 1.1e-6, 111)
     supply = np.ones_like(time) * 1.2
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
+        startup.start_time(time, supply, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6, 0.1e-6)
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply * 0.5, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6)
+        startup.start_time(time, supply * 0.5, 1.2, instants, np.ones(10, dtype=bool), 0.5e-6, 0.1e-6)
+
+
+STARTUP_PARAMS = {"tclk": 31.25e-9, "tdclk": 10e-9, "min_dead_span": 10.2e-6, "min_live_span": 5e-6}
+
+
+def startup_record(stop=10.4e-6, tramp=10e-9, settle=1.0e-6, release=1.5e-6, clocked=True, dead=False):
+    # supplies ramp, the references and the current rise to their final values
+    # with a 50 ns time constant from `settle` on, and RST falls at `release`
+    time = np.arange(0, stop + 0.5e-9, 1e-9)
+    supply = 1.2 * np.clip(time / tramp, 0, 1)
+    rise = np.where(time > settle, 1 - np.exp(-(time - settle) / 50e-9), 0.0)
+    if dead:
+        rise = 0.0 * time
+    columns = {"time": time, "vdda": supply}
+    for core, (positive, negative), (plus, minus) in ((1, ("v1p", "v1n"), ("s1p", "s1n")),
+                                                      (2, ("outp", "outn"), ("s2p", "s2n"))):
+        columns[f"vcmo{core}"] = 0.566 * rise
+        columns[f"vcmi{core}"] = 0.252 * rise
+        for name in (positive, negative):
+            columns[name] = 0.556 * rise
+        for name in (plus, minus):
+            columns[name] = 0.252 * rise
+    columns["i(vdda_meter)"] = -1.75e-3 * rise
+    columns["i(vddd_meter)"] = -0.15e-3 * rise
+    clock = clock_columns(time)
+    if clocked:
+        clock["rst"] = np.where(time < release, 1.2, 0.0)
+    else:
+        clock = {"rst": 1.2 + 0 * time, "phi1": 1.2 + 0 * time, "phi2": 0 * time}
+    columns.update(clock)
+    return columns
+
+
+def test_start_up_waits_for_references_and_reset():
+    period = STARTUP_PARAMS["tclk"]
+    grid = STARTUP_PARAMS["tdclk"] + np.arange(1, 400) * period - 1e-9
+    t95 = 9.5e-9
+    # references settle last: within 3 mV of 0.566 V after 50 ns x ln(566 / 3)
+    value, dead = startup.measure(startup_record(settle=2e-6, release=1e-6), STARTUP_PARAMS)
+    settled = 2e-6 + 50e-9 * np.log(0.566 / 0.003)
+    assert not dead
+    assert value == pytest.approx(grid[grid >= settled][0] - t95, abs=1e-9)
+    # reset ends last: the first instant whose cycle has RST low from its start
+    value, dead = startup.measure(startup_record(settle=1e-6, release=3e-6), STARTUP_PARAMS)
+    assert value == pytest.approx(grid[grid - period >= 3e-6][0] - t95, abs=1e-9)
+
+
+def test_start_up_refuses_a_filter_held_in_reset():
+    # every reference settles but RST never falls, so the record ends not started
+    value, dead = startup.measure(startup_record(release=1.0), STARTUP_PARAMS)
+    assert dead
+    assert value > 10e-6
+    # the slow ramp runs with the clock held, and its record is judged on the cores alone
+    value, dead = startup.measure(startup_record(clocked=False, settle=2e-6), STARTUP_PARAMS, clocked=False)
+    assert not dead
+    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / 0.003) - 9.5e-9, abs=32e-9)
+
+
+def test_start_up_dead_and_short_records():
+    value, dead = startup.measure(startup_record(dead=True), STARTUP_PARAMS)
+    assert dead
+    assert value == pytest.approx(10.4e-6 - 32e-9 - 9.5e-9, abs=40e-9)
+    with pytest.raises(common.MeasureError):
+        startup.measure(startup_record(dead=True, stop=8e-6), STARTUP_PARAMS)
+    # started at 4 us with only 4 us of record after it
+    with pytest.raises(common.MeasureError):
+        startup.measure(startup_record(stop=8e-6, settle=4e-6), STARTUP_PARAMS)
+    value, dead = startup.measure(startup_record(stop=9.5e-6, settle=4e-6), STARTUP_PARAMS)
+    assert not dead
 
 
 # noise
@@ -339,6 +495,88 @@ def test_alive_judges_worst_output_common_mode(tmp_path):
         shifted["outn"] = table["outn"] + change
         reasons = common.alive(shifted, instants, 1.8)
         assert any("core 2 output common mode" in reason for reason in reasons)
+
+
+def live_record(tmp_path):
+    response_record(str(tmp_path))
+    params = common.read_params(str(tmp_path / "params.txt"))
+    instants = common.sample_instants(params, 128, 20)
+    return common.read_table(str(tmp_path / "response.dat")), instants
+
+
+def test_alive_accepts_a_live_record(tmp_path):
+    table, instants = live_record(tmp_path)
+    assert common.alive(table, instants, 1.8) == []
+    # one instant needs the clock period to judge the phases
+    assert common.alive(table, instants[:1], 1.8, period=1 / CLOCK) == []
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants[:1], 1.8)
+
+
+def test_alive_refuses_a_dead_core(tmp_path):
+    # core 2's bias never started: no references, outputs at the rail, 1 mA less
+    table, instants = live_record(tmp_path)
+    for name in ("vcmo2", "vcmi2", "s2p", "s2n"):
+        table[name] = 0.0 * table[name]
+    table["outp"] = 0.0 * table["outp"] + 1.2
+    table["outn"] = 0.0 * table["outn"] + 1.2
+    reasons = common.alive(table, instants, 0.8)
+    assert any("supply current" in reason for reason in reasons)
+    assert any("VCMO2" in reason for reason in reasons)
+    assert any("VCMI2" in reason for reason in reasons)
+    assert not any("core 1" in reason or "VCMO1" in reason for reason in reasons)
+
+
+def test_alive_refuses_a_filter_held_in_reset(tmp_path):
+    # reset ties the summing nodes to VCMI and the CMFB holds the outputs, so
+    # only RST and the still phases show it
+    table, instants = live_record(tmp_path)
+    # the clock generator holds phase 1 in reset
+    table["rst"] = 0.0 * table["rst"] + 1.2
+    table["phi1"] = 0.0 * table["phi1"] + 1.2
+    table["phi2"] = 0.0 * table["phi2"]
+    reasons = common.alive(table, instants, 1.8)
+    assert any("RST" in reason for reason in reasons)
+    assert any("phi1" in reason for reason in reasons)
+    assert any("phi2" in reason for reason in reasons)
+    assert len(reasons) == 3
+
+
+def test_alive_refuses_stopped_phases(tmp_path):
+    table, instants = live_record(tmp_path)
+    time = table["time"]
+    stopped = time > instants[60]
+    table["phi1"] = np.where(stopped, 1.2, table["phi1"])
+    table["phi2"] = np.where(stopped, 0.0, table["phi2"])
+    reasons = common.alive(table, instants, 1.8)
+    assert len(reasons) == 2
+    assert any("phi1" in reason for reason in reasons)
+    assert any("phi2" in reason for reason in reasons)
+    # a record judged before the phases stopped is alive
+    assert common.alive(table, instants[:50], 1.8) == []
+
+
+def test_alive_current_floor_follows_the_corner(tmp_path, monkeypatch):
+    table, instants = live_record(tmp_path)
+    assert any("supply current" in reason for reason in common.alive(table, instants, 1.55))
+    # the slow corner's filter draws about 1.5 mA, which the fast corner refuses
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_0C")
+    for name in ("vcmo1", "vcmo2", "v1p", "v1n", "outp", "outn"):
+        table[name] = table[name] + 0.019
+    assert common.alive(table, instants, 1.51) == []
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_1p32V_70C")
+    reasons = common.alive(table, instants, 1.51)
+    assert any("supply current" in reason for reason in reasons)
+
+
+def test_alive_needs_a_known_corner(tmp_path, monkeypatch):
+    table, instants = live_record(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants, 1.8)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(common.MeasureError):
+        common.alive(table, instants, 1.8)
 
 
 def sampled_step(first, late):
