@@ -114,9 +114,9 @@ into the schematic's devices.
 Resistors
 ---------
 
-The kit's PCells do not draw a usable bent rppd, rhigh or rsil, so every
-resistor is a column of straight segments of at most 80 um, joined end to end
-on Metal1. Each added segment brings two contact heads, which the kit's
+The rsil PCell has no bends, and the kit's LVS deck counts a bent rppd or
+rhigh at least one width longer than drawn, so every resistor is a column of
+straight segments of at most 80 um, joined end to end on Metal1. Each added segment brings two contact heads, which the kit's
 models count as extra body length (1.34 um for rsil, 0.27 um for rppd and
 0.11 um for rhigh at typical), so the segments are shortened by that amount.
 LVS compares the summed length to 1 %, so the correction stops at 0.9 %. Only
