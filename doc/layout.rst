@@ -51,7 +51,8 @@ From the bottom up:
      - CMFB sense and reference pairs with their mirrors (one band)
    * - ota_fp, ota_fn
      - SHIFTP, SHIFTN
-     - the two booster followers, each in a well tied to its own source (one band)
+     - the two booster followers, each in a well of its own on its output node
+       (one band)
    * - ota_n
      - VSS
      - folding sinks, CMC sinks, NMOS cascodes, boosters, NMOS bias diodes
@@ -123,8 +124,8 @@ LVS compares the summed length to 1 %, so the correction stops at 0.9 %. Only
 xrs (rsil, 1945 um in 24 segments) reaches that cap. Its resistance in the
 kit's model is 0.68 % above the single device at res_typ, 0.94 % at res_bcs
 and 0.48 % at res_wcs (an ngspice operating point of the 24 segments against
-one device). The CMFB source resistors are placed xrs1 xrr1 xrs2 xrr2 side by
-side.
+one device). The CMFB source resistors are placed xrs1 xrr1 xrr2 xrs2, so the
+sense pair's resistors and the reference pair's share a centroid.
 
 Ports
 -----
