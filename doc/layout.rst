@@ -76,7 +76,7 @@ The signal nets (INP, INN, OUTP, OUTN and the two folding nodes) keep an empty
 track on each side in every channel and an empty column on each side. The
 coupling between the two outputs counts twice in the differential load. It
 was 80.8 fF without the spacing (commit c445c07) and is 10.6 fF now (commit
-1848a6d), summed from the capacitors of ``build/extracted/core.spice``.
+c0e0138), summed from the capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
@@ -150,7 +150,7 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit 1848a6d passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit c0e0138 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 109
 devices and 8 ports. The cell is 143,098 um2 and carries 3,679 fF of extracted
 wiring capacitance.
@@ -169,24 +169,24 @@ differential loop with a Tian probe at the core's outputs.
      - Crossing, extracted
    * - typ_1p20V_27C
      - 84.0 deg
-     - 77.8 deg
+     - 78.0 deg
      - 69.2 MHz
-     - 68.2 MHz
+     - 68.3 MHz
    * - slow_1p08V_0C
      - 84.5 deg
-     - 78.8 deg
+     - 79.1 deg
      - 62.6 MHz
-     - 61.5 MHz
+     - 61.6 MHz
    * - fast_1p32V_70C
      - 83.5 deg
-     - 76.6 deg
+     - 76.9 deg
      - 76.9 MHz
-     - 75.9 MHz
+     - 76.1 MHz
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit 5454182, the extracted ones from the sign-off run at
-commit 1848a6d. The limit is 55 deg. The extracted loop crosses about 1.5 %
-lower than the schematic and loses 6 to 7 deg of margin to the wiring, which
+commit c0e0138. The limit is 55 deg. The extracted loop crosses about 1.3 %
+lower than the schematic and loses 5.5 to 6.6 deg of margin to the wiring, which
 is now 76 and 82 fF on the outputs, 68 fF on each folding node and 37 to 52 fF
 on each booster node.
 
