@@ -185,8 +185,8 @@ differential loop with a Tian probe at the core's outputs.
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit 5454182, the extracted ones from the sign-off run at
-commit c0e0138. The limit is 55 deg. The extracted loop crosses about 1.3 %
-lower than the schematic and loses 5.5 to 6.6 deg of margin to the wiring, which
+commit c0e0138. The limit is 55 deg. The extracted loop crosses 1.0 to 1.6 %
+lower than the schematic and loses 5.4 to 6.6 deg of margin to the wiring, which
 is now 76 and 82 fF on the outputs, 68 fF on each folding node and 37 to 52 fF
 on each booster node.
 
