@@ -117,15 +117,16 @@ Resistors
 
 The rsil PCell has no bends, and the kit's LVS deck counts a bent rppd or
 rhigh at least one width longer than drawn, so every resistor is a column of
-straight segments of at most 80 um, joined end to end on Metal1. Each added segment brings two contact heads, which the kit's
-models count as extra body length (1.34 um for rsil, 0.27 um for rppd and
-0.11 um for rhigh at typical), so the segments are shortened by that amount.
-LVS compares the summed length to 1 %, so the correction stops at 0.9 %. Only
-xrs (rsil, 1945 um in 24 segments) reaches that cap. Its resistance in the
-kit's model is 0.68 % above the single device at res_typ, 0.94 % at res_bcs
-and 0.48 % at res_wcs (an ngspice operating point of the 24 segments against
-one device). The CMFB source resistors are placed xrs1 xrr1 xrr2 xrs2, so the
-sense pair's resistors and the reference pair's share a centroid.
+straight segments of at most 80 um, joined end to end on Metal1. Each added
+segment brings two contact heads, which the kit's models count as extra body
+length (1.34 um for rsil, 0.27 um for rppd and 0.11 um for rhigh at typical),
+so the segments are shortened by that amount. LVS compares the summed length
+to 1 %, so the correction stops at 0.9 %. Only xrs (rsil, 1945 um in 24
+segments) reaches that cap. Its resistance in the kit's model is 0.68 % above
+the single device at res_typ, 0.94 % at res_bcs and 0.48 % at res_wcs (an
+ngspice operating point of the 24 segments against one device). The CMFB
+source resistors are placed xrs1 xrr1 xrr2 xrs2, so the sense pair's resistors
+and the reference pair's share a centroid.
 
 Ports
 -----
