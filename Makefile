@@ -27,7 +27,7 @@ test: pytest signoff pending
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
