@@ -57,18 +57,31 @@ rbench2p s2p vcmi2 10meg
 rbench2n s2n vcmi2 10meg
 
 * bench resistors: with the clock held the boot capacitors' charge has no DC
-* solution, and the operating point failed at slow. These hold each boot_top at
-* VDDD, where its recharge device holds it while the switch is off; a switch
-* held on then has VDDD on its gate, less than its running boost, so its
-* resistance is higher than in operation.
-rboot_b4p_rest xsc.xb4p_rest.boot_top vddd 100meg
-rboot_b4n_rest xsc.xb4n_rest.boot_top vddd 100meg
-rboot_b4p_sample xsc.xb4p_sample.boot_top vddd 100meg
-rboot_b4n_sample xsc.xb4n_sample.boot_top vddd 100meg
-rboot_b5p_sample xsc.xb5p_sample.boot_top vddd 100meg
-rboot_b5n_sample xsc.xb5n_sample.boot_top vddd 100meg
-rboot_b5p_rest xsc.xb5p_rest.boot_top vddd 100meg
-rboot_b5n_rest xsc.xb5n_rest.boot_top vddd 100meg
+* solution, and the operating point failed at slow. Each boot_top is held through
+* 100 Mohm, at VDDD while its switch is off (where its recharge device holds it)
+* and at the running gate voltage while it is on. Held at VDDD, the switch that is
+* on had 1.08 V on its gate at slow in place of about 1.28 V, K5's switch was
+* nearly off and C5 hung off the OTA through kilohms.
+* The running gate is 0.787 (VDDD + plate), the boot capacitor's charge shared with
+* the gate, within 3 mV of the switch bench's gate at 0.39 to 0.69 V and all three
+* corners.
+.param boost_share=0.787
+bhold_b4p_rest hold_b4p_rest 0 v = v(vddd) + (1 - v(phi1db) / v(vddd)) * (boost_share * (v(vddd) + v(vcmo2)) - v(vddd))
+bhold_b4n_rest hold_b4n_rest 0 v = v(vddd) + (1 - v(phi1db) / v(vddd)) * (boost_share * (v(vddd) + v(vcmo2)) - v(vddd))
+bhold_b4p_sample hold_b4p_sample 0 v = v(vddd) + (1 - v(phi2db) / v(vddd)) * (boost_share * (v(vddd) + v(b2p)) - v(vddd))
+bhold_b4n_sample hold_b4n_sample 0 v = v(vddd) + (1 - v(phi2db) / v(vddd)) * (boost_share * (v(vddd) + v(b2n)) - v(vddd))
+bhold_b5p_sample hold_b5p_sample 0 v = v(vddd) + (1 - v(phi2db) / v(vddd)) * (boost_share * (v(vddd) + v(b1p)) - v(vddd))
+bhold_b5n_sample hold_b5n_sample 0 v = v(vddd) + (1 - v(phi2db) / v(vddd)) * (boost_share * (v(vddd) + v(b1n)) - v(vddd))
+bhold_b5p_rest hold_b5p_rest 0 v = v(vddd) + (1 - v(phi1db) / v(vddd)) * (boost_share * (v(vddd) + v(vcmo1)) - v(vddd))
+bhold_b5n_rest hold_b5n_rest 0 v = v(vddd) + (1 - v(phi1db) / v(vddd)) * (boost_share * (v(vddd) + v(vcmo1)) - v(vddd))
+rboot_b4p_rest xsc.xb4p_rest.boot_top hold_b4p_rest 100meg
+rboot_b4n_rest xsc.xb4n_rest.boot_top hold_b4n_rest 100meg
+rboot_b4p_sample xsc.xb4p_sample.boot_top hold_b4p_sample 100meg
+rboot_b4n_sample xsc.xb4n_sample.boot_top hold_b4n_sample 100meg
+rboot_b5p_sample xsc.xb5p_sample.boot_top hold_b5p_sample 100meg
+rboot_b5n_sample xsc.xb5n_sample.boot_top hold_b5n_sample 100meg
+rboot_b5p_rest xsc.xb5p_rest.boot_top hold_b5p_rest 100meg
+rboot_b5n_rest xsc.xb5n_rest.boot_top hold_b5n_rest 100meg
 
 * bench resistors: with the clock held the integrators have no DC feedback, and
 * the phase-2 operating point failed at slow. 1 Gohm across each integrating

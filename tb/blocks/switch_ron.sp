@@ -44,7 +44,11 @@ foreach start 240.25n 334n 427.75n 521.5n 615.25n
   let t_end = $start + 8.5n
   meas tran v_load find drop at=$&t_end
   let ron = (v_load - v_ref) / 20u
-  echo "ron at $start: $&ron ohm"
+  let v_gate = 0
+  let v_plate = 0
+  meas tran v_gate find v(xdut.gate) at=$start
+  meas tran v_plate find v(sig) at=$start
+  echo "ron at $start: $&ron ohm, plate $&v_plate V, gate $&v_gate V"
   if ron > ron_max
     let ron_max = ron
   end
