@@ -50,20 +50,28 @@ xmn2c IBN2 vbnc nn2 VSS sg13_lv_nmos w=40u l=1u ng=4 $ cascode
 
 * reference stack, 2.7 uA
 xmr nr vbpf VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit source
-xmrc VCMR vbpc nr VDDA sg13_lv_pmos w=4u l=1u $ cascode
+xmrc vcmr_stack vbpc nr VDDA sg13_lv_pmos w=4u l=1u $ cascode
 * The stack current is PTAT over rsil. About 45 % of each stack segment is rhigh,
 * whose negative tempco and wide spread cancel the current's remaining rise at fast
 * and fall at slow. The resistors are 1 um wide to halve their mismatch.
-xra1 VCMR na VSS rhigh w=1u l=35.1u $ 49.7 kohm
+xra1 vcmr_stack na VSS rhigh w=1u l=35.1u $ 49.7 kohm
 xra2 na vcmiref VSS rppd w=1u l=236.5u $ 61.5 kohm
 xrb1 vcmiref nb VSS rhigh w=1u l=29.2u $ 41.4 kohm
 xrb2 nb VSS VSS rppd w=1u l=196.9u $ 51.2 kohm, VCMI tap at 0.25 V
-xcr VCMR VSS cap_cmim w=42u l=42u $ 2.6 pF, 0.3 MHz ripple filter
+xcr vcmr_stack VSS cap_cmim w=42u l=42u $ 2.6 pF, 0.3 MHz ripple filter
 xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
+
+* VCMR filter
+* The stack current carries 0.07 % of the VDDA ripple at 1 MHz, from the VSG ripple on
+* vbpf, and the output common mode follows VCMR. A second pole at 0.16 MHz cuts VCMR's
+* ripple from 0.21 to 0.03 mV (biasripple, typ). The VCMO buffer takes its input from
+* vcmr_stack, because the ripple on its input pair's drain couples back into its gate.
+xrvf vcmr_stack VCMR VSS rhigh w=0.5u l=340u $ about 1 Mohm, no DC current
+xcvf VCMR VSS cap_cmim w=26u l=26u $ 1 pF
 
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
-xmoa vox VCMR vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
+xmoa vox vcmr_stack vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
 xmob voy VCMO vot VSS sg13_lv_nmos w=20u l=2u $ matches xmoa
 xmopa vox voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load, 8 um2 for matching
 xmopb voy voy VDDA VDDA sg13_lv_pmos w=8u l=1u $ mirror load

@@ -33,6 +33,11 @@ foreach node vcmr vcmo vcmi
   set name = {$node}_ripple_mv
   echo "$name = $&amp"
 end
+foreach node vcmr vcmo vcmi
+  let level = mean(v($node)[3000,5999])
+  set name = {$node}_v
+  echo "$name = $&level"
+end
 foreach out p1 p2 n1 n2
   let x = i(v$out)[3000,5999]
   let amp = 2*sqrt(mean(x*s)^2 + mean(x*c)^2)/abs(mean(x))*100
