@@ -62,12 +62,13 @@ xcr vcmr_stack VSS cap_cmim w=42u l=42u $ 2.6 pF, 0.3 MHz ripple filter
 xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 
 * VCMR filter
-* The stack current carries 0.07 % of the VDDA ripple at 1 MHz, from the VSG ripple on
-* vbpf, and the output common mode follows VCMR. A second pole at 0.16 MHz cuts VCMR's
-* ripple from 0.21 to 0.03 mV (biasripple, typ). The VCMO buffer takes its input from
-* vcmr_stack, because the ripple on its input pair's drain couples back into its gate.
-xrvf vcmr_stack VCMR VSS rhigh w=0.5u l=340u $ about 1 Mohm, no DC current
-xcvf VCMR VSS cap_cmim w=26u l=26u $ 1 pF
+* The stack current carries 0.07 % of the VDDA ripple at 1 MHz, and the CMFB
+* forces the output common mode to VCMR. A second pole at 0.1 MHz removes most of
+* that. What is left is the ripple that the CMFB's reference pair couples back
+* from its diode drains, which is why the capacitor is large. The VCMO buffer
+* takes vcmr_stack, because its own input pair couples as much again.
+xrvf vcmr_stack VCMR VSS rhigh w=0.5u l=170u $ about 0.5 Mohm, no DC current
+xcvf VCMR VSS cap_cmim w=45u l=45u $ 3 pF
 
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
