@@ -88,6 +88,7 @@ echo "first_cycle = $&first_cycle" >> params.txt
 echo "stretched_cycles = $&stretched_cycles" >> params.txt
 echo "hold_cycles = $&hold_cycles" >> params.txt
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.phi1) v(xdut.phi2)
++ v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmi1) v(xdut.vcmi2)
 tran 0.1n $&tstop 0 0.2n
 let clk = v(clk)
 let inp = v(inp)
@@ -98,6 +99,12 @@ let outp = v(outp)
 let outn = v(outn)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
-wrdata settle.dat clk inp inn outp outn v1p v1n phi1 phi2
+let s1p = v(xdut.s1p)
+let s1n = v(xdut.s1n)
+let s2p = v(xdut.s2p)
+let s2n = v(xdut.s2n)
+let vcmi1 = v(xdut.vcmi1)
+let vcmi2 = v(xdut.vcmi2)
+wrdata settle.dat clk inp inn outp outn v1p v1n phi1 phi2 s1p s1n s2p s2n vcmi1 vcmi2
 .endc
 .end

@@ -1,0 +1,90 @@
+Supply rejection
+================
+
+Each core makes its own references from VDDA, and the CMFB holds the core's
+output common mode on VCMR. Whatever ripple VCMR carries therefore appears
+on the output common mode almost one to one, and the specification's row for
+common-mode rejection (``ripple.psrr_cm_db``, 10 mV at 1 MHz on both supplies)
+is in practice a row on VCMR. The differential output rejects the ripple by
+more than 100 dB, because both halves of each core see the same supply.
+
+Ripple path
+-----------
+
+VCMR is the top of a resistor stack fed by the bias cell's PTAT current
+(``xmr`` and its cascode ``xmrc``). At 1 MHz that current carries about 0.07 %
+of the VDDA ripple (``ip1_ripple_pct`` of the biasripple bench), which is
+0.4 mV at the top of the stack before any filtering. The 2.6 pF capacitor on
+the stack (``xcr``) makes a pole near 0.3 MHz, which leaves about 0.2 mV.
+A filter on the cascode gate or on the source's gate does not help, because
+the source's gate already rides on VDDA through ``xcfp``. Holding it to VDDA
+completely raised the stack's ripple from 22 to 51 mV per volt of ripple in a
+small-signal run at fast.
+
+Two further paths couple VDDA straight into VCMR by capacitance. The CMFB's
+reference pair has its drains on a PMOS diode, which moves with VDDA, and its
+gate-to-drain capacitance injects that into VCMR. The VCMO buffer's input
+device does the same from its mirror node. Each of these adds about as much as
+the filtered stack current when VCMR has 1 pF on it.
+
+The fix
+-------
+
+VCMR is now a filtered copy of the stack top (``vcmr_stack``). A 0.5 Mohm rhigh
+resistor (``xrvf``) and a 3 pF capacitor (``xcvf``) add a pole near 0.1 MHz.
+The resistor carries no DC current, because only gates hang on VCMR, so it
+costs no accuracy. The capacitor is large because of the reference pair's
+coupling, which only a larger capacitance on VCMR dilutes. The VCMO buffer
+takes its input from ``vcmr_stack`` rather than from VCMR, because its input
+device's coupling doubled the output ripple when it sat on the filtered node.
+VCMO and VCMR still agree at DC, since no current flows in ``xrvf``.
+
+The filter's time constant is about 1.5 us at typical. At start-up VCMR lags
+VCMO by that time constant, and the output common mode follows VCMR, so the
+start-up time of the whole filter grows by a few microseconds against the
+10 us row. The start-up bench has not been rerun since this change.
+
+Results
+-------
+
+The block benches are ``tb/blocks/bias_psrr.sp`` (bench ``biasripple``, the
+bias cell alone with diode loads) and ``tb/blocks/core_psrr.sp`` (bench
+``corepsrr``, one core with its capacitors and a DC servo, small signal at
+1 MHz). Both are schematic runs with ``signoff sim``.
+
+====================================  ==========  ==========  ==========  ==================
+Figure                                slow        typical     fast        run
+====================================  ==========  ==========  ==========  ==================
+VCMR ripple before, mV                0.197       0.212       0.233       biasripple, 67501fb
+VCMR ripple after, mV                 0.012       0.019       0.033       biasripple, 456d4d3
+output CM rejection after, dB         52.1        49.4        46.0        corepsrr, 456d4d3
+====================================  ==========  ==========  ==========  ==================
+
+The small-signal bench agrees with the clocked ripple bench where both were
+run on the same netlist. With the first version of the filter (1 Mohm and
+1 pF, f0fa340) the ripple bench gave 46.4 dB at slow and 39.3 dB at fast, and
+``corepsrr`` gave 43.0 and 39.3 dB. The ripple bench at fast on 456d4d3 gave
+45.9 dB (``signoff sim ... ripple --samples 0``, schematic).
+
+Reference levels over temperature
+---------------------------------
+
+An earlier version of the bias cell, with the beta multiplier's resistor in
+rppd, left VCMR 87 mV high at ss and 70 C and 83 mV low at ff and 0 C. Since
+that resistor was changed to rsil the crossings are much closer. The DC levels
+below are from the biasripple bench at each corner with the temperature moved
+(``--at temp=0,27,70``, 67501fb, schematic).
+
+===========  ===========  ===========  ===========
+Process      0 C          27 C         70 C
+===========  ===========  ===========  ===========
+ss, 1.08 V   0.559 V      0.547 V      0.531 V
+tt, 1.20 V   0.565 V      0.553 V      0.538 V
+ff, 1.32 V   0.565 V      0.554 V      0.543 V
+===========  ===========  ===========  ===========
+
+VCMR now spans 0.531 to 0.565 V, and VCMI 0.243 to 0.258 V. The remaining
+drift is a falling slope of 0.3 to 0.4 mV per kelvin at every process corner,
+so the stack wants a small PTAT term rather than a CTAT one. Moving part of
+the stack from rhigh to rppd would flatten the slope but widen the process
+spread by about as much, so the stack is unchanged for now.
