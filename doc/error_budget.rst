@@ -138,6 +138,64 @@ ff, 70 C, 1.08 V                   117          1.40
 The switch therefore conducts across the whole output swing at the slow corner
 with 40 % margin on its share.
 
+Settling in the running filter
+------------------------------
+
+The settle bench (``tb/settle.sp``, ``measure/settle.py``) runs the filter with
+the tone bench's 0.6 Vppd tone and then holds four phase 1 and four phase 2
+periods for six clocks each, with the input frozen over each held phase. A
+held phase ends where its transfer settles, and nothing before the normal end
+of the phase sees the hold, so the difference between the two is the settling
+error at the sampling edge. The sampling edge is the fall of the phase that
+opens the summing-node switches, about 1 ns after the clock edge.
+
+At the slow corner core 1 is the core that does not settle. It transfers in
+phase 2 with the lower feedback factor and the K5 sampling capacitor on its
+outputs. Its residue decays with one time constant from the sampling edge out
+to 50 ns, so what is left at the sampling edge is one slow mode and not a small
+separate tail (settle bench at slow_1p08V_0C, 456d4d3, schematic):
+
+=====================================  ==========  ==========
+Figure                                 core 1      core 2
+=====================================  ==========  ==========
+transfer phase                         phase 2     phase 1
+largest step in a held phase, mV       201         222
+error at the sampling edge, mV         9.46        0.68
+largest error over step                6.6 %       0.31 %
+time constant of the residue, ns       3.68        1.83
+=====================================  ==========  ==========
+
+The filter output, which core 2 holds in phase 2 while K4 samples it, is
+1.26 mV from its final value at the phase-2 sampling edge.
+
+The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
+crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
+two poles, one zero and a high pole to it (1e5 to 1.5e9 Hz, 0.02 rms in log)
+puts a doublet with its zero at 94 MHz and its pole at 165 MHz. The lead of the
+doublet lifts the crossing and the margin, while the closed loop keeps a pole
+at 42 MHz (3.8 ns), which is the time constant seen in the transient. A step
+through the fitted loop leaves 4 % after 11 ns. The margin above 90 degrees is
+therefore not a reserve. The settling row of this budget should be read from
+the closed-loop pole, or from the settle bench, and not from the crossing.
+
+The settling share above is 0.4 %, so at slow core 1 is more than ten times
+outside it. Its error is proportional to the step and acts mostly as a gain
+and phase error of the first integrator, which is what holds f0 low at slow
+(3.953 MHz, and 3.938 MHz at ss, 1.08 V and 70 C). Raising the OTA's currents
+is limited by the supply current at fast, where the filter already draws
+2.49 mA (response bench at fast_1p32V_70C, 456d4d3).
+
+Alive windows
+-------------
+
+Every transient bench checks that the filter is alive before it prints a
+figure, so that a dead core or a filter held in reset gives no figure rather
+than a wrong one. The check reads the record at the bench's sample instants
+(the end of phase 2) and over one clock period before the first of them, and
+refuses it when any row below fails. The corner is taken from
+``SIGNOFF_CORNER``, and a record from an unknown corner is refused.
+
+==============================  ========================================  =============================
 Quantity                        Window                                    Refuses
 ==============================  ========================================  =============================
 supply current, VDDA plus VDDD  nominal less 0.3 mA to 1.5 times nominal  a dead core (about 1 mA less)
@@ -203,62 +261,3 @@ to 10, typical) VCMO moved -14 to +25 mV and VCMI -9 to +12 mV from nominal,
 and the core's current 0.865 to 1.001 mA against 0.926 mA. VCMO and VCMI follow
 the reference stack's current through its resistors, which is why they move
 together.
-=======
-Settling in the running filter
-------------------------------
-
-The settle bench (``tb/settle.sp``, ``measure/settle.py``) runs the filter with
-the tone bench's 0.6 Vppd tone and then holds four phase 1 and four phase 2
-periods for six clocks each, with the input frozen over each held phase. A
-held phase ends where its transfer settles, and nothing before the normal end
-of the phase sees the hold, so the difference between the two is the settling
-error at the sampling edge. The sampling edge is the fall of the phase that
-opens the summing-node switches, about 1 ns after the clock edge.
-
-At the slow corner core 1 is the core that does not settle. It transfers in
-phase 2 with the lower feedback factor and the K5 sampling capacitor on its
-outputs. Its residue decays with one time constant from the sampling edge out
-to 50 ns, so what is left at the sampling edge is one slow mode and not a small
-separate tail (settle bench at slow_1p08V_0C, 456d4d3, schematic):
-
-=====================================  ==========  ==========
-Figure                                 core 1      core 2
-=====================================  ==========  ==========
-transfer phase                         phase 2     phase 1
-largest step in a held phase, mV       201         222
-error at the sampling edge, mV         9.46        0.68
-largest error over step                6.6 %       0.31 %
-time constant of the residue, ns       3.68        1.83
-=====================================  ==========  ==========
-
-The filter output, which core 2 holds in phase 2 while K4 samples it, is
-1.26 mV from its final value at the phase-2 sampling edge.
-
-The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
-crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
-two poles, one zero and a high pole to it (1e5 to 1.5e9 Hz, 0.02 rms in log)
-puts a doublet with its zero at 94 MHz and its pole at 165 MHz. The lead of the
-doublet lifts the crossing and the margin, while the closed loop keeps a pole
-at 42 MHz (3.8 ns), which is the time constant seen in the transient. A step
-through the fitted loop leaves 4 % after 11 ns. The margin above 90 degrees is
-therefore not a reserve. The settling row of this budget should be read from
-the closed-loop pole, or from the settle bench, and not from the crossing.
-
-The settling share above is 0.4 %, so at slow core 1 is more than ten times
-outside it. Its error is proportional to the step and acts mostly as a gain
-and phase error of the first integrator, which is what holds f0 low at slow
-(3.953 MHz, and 3.938 MHz at ss, 1.08 V and 70 C). Raising the OTA's currents
-is limited by the supply current at fast, where the filter already draws
-2.49 mA (response bench at fast_1p32V_70C, 456d4d3).
-
-Alive windows
--------------
-
-Every transient bench checks that the filter is alive before it prints a
-figure, so that a dead core or a filter held in reset gives no figure rather
-than a wrong one. The check reads the record at the bench's sample instants
-(the end of phase 2) and over one clock period before the first of them, and
-refuses it when any row below fails. The corner is taken from
-``SIGNOFF_CORNER``, and a record from an unknown corner is refused.
-
-==============================  ========================================  ======================
