@@ -1,9 +1,8 @@
 * suitebiquad ripple: 10 mV at 1 MHz on both supplies, no input
 .include ip/biquad.sp
-* Trapezoidal integration with KLU, reltol 1e-3 and a 0.5 ns step limit, and one
-* ripple period in place of two, run 6 times faster than gear, SPARSE, 1e-4 and
-* 0.2 ns; doc/solver.rst has the figures of both at the three corners.
-.option method=trap reltol=1e-3 klu
+* KLU, reltol 1e-3 and one ripple period in place of SPARSE, 1e-4 and two;
+* doc/solver.rst has the figures of both at the three corners.
+.option method=gear reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -70,7 +69,7 @@ echo "fripple = $&fripple" >> params.txt
 save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.1n $&tstop 0 0.5n
+tran 0.1n $&tstop 0 0.2n
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

@@ -1,6 +1,9 @@
 * suitebiquad tone: 15 cycles in 119 clocks (4.034 MHz) for 0.6 Vppd out
 .include ip/biquad.sp
-.option method=gear reltol=1e-4
+* Trapezoidal integration with KLU and a 0.5 ns step limit in place of gear,
+* SPARSE and 0.2 ns; doc/solver.rst has the figures of both at the three
+* corners. At reltol 1e-3 the THD read 10 dB worse, so it stays at 1e-4.
+.option method=trap reltol=1e-4 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -67,7 +70,7 @@ echo "record_cycle = $&record_cycle" >> params.txt
 save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let s1p = v(xdut.s1p)
