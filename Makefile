@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff pending tables clkgen lock clean layout
+.PHONY: sim test pytest signoff pending tables clkgen lock clean layout extracted
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -27,7 +27,7 @@ test: pytest signoff pending
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready extracted
 	mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -38,6 +38,12 @@ signoff: $(VENV)/ready layout
 # drawn core, from the sizes in ip/
 layout: $(VENV)/ready
 	$(PYTHON) layout/core.py
+
+# the drawn core extracted by Magic, with its fingers merged for the filter's benches
+extracted: layout
+	signoff extract $(CONFIG) core -D core_extracted= --to build/magic
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_devices.py build/magic/core.spice build/extracted/core_merged.spice
 
 pending:
 	@echo "== signoff/pending"
