@@ -1,7 +1,7 @@
 """Merge the parallel transistors of an extracted netlist into one device each.
 
 Magic lists every drawn finger of a transistor as a device of its own, so the
-extracted core holds 560 MOS where the schematic has 93, and a clocked
+extracted core holds 560 MOS where merging leaves 93, and a clocked
 response run took 3.6 times as long as on the schematic (452 s against 126 s
 of CPU at typical, commit 9e9f0c8). Fingers on the same drain, gate,
 source and bulk nets with the same model and length become one device with ng
