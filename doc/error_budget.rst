@@ -256,8 +256,13 @@ fast_1p32V_70C   beyond +300 mV          -233 mV
 So 70 mV leaves at least 118 mV to the nearest edge, at the slow corner.
 
 The reference and current windows come from the spread under mismatch. Over
-ten fixed-seed samples of one core's operating point (the same servo, seeds 1
-to 10, typical) VCMO moved -14 to +25 mV and VCMI -9 to +12 mV from nominal,
-and the core's current 0.865 to 1.001 mA against 0.926 mA. VCMO and VCMI follow
-the reference stack's current through its resistors, which is why they move
-together.
+the ten fixed-seed samples of the response bench at typical (``signoff sim ...
+response --samples 10``, commit 070f75c, schematic) the running filter's VCMO
+lay 20 mV below to 27 mV above its nominal value, VCMI 8 mV below to 10 mV
+above, and the supply current 1.855 to 1.992 mA. VCMO and VCMI follow the
+reference stack's current through its resistors, so they move together. The
+windows are more than twice the worst sample on each side, and the current
+floor sits 0.22 mA under the lowest sample and 0.7 mA above a filter with one
+core dead. In the same run the worst summing node sat 27.9 mV from its VCMI
+and the worst output common mode 43.7 mV from its VCMO, both in sample 1, and
+every sample was alive.
