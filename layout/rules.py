@@ -122,7 +122,7 @@ def edges(polygon):
     for index in range(len(points)):
         (xa, ya), (xb, yb) = points[index], points[(index + 1) % len(points)]
         if abs(ya - yb) < GRID / 2:
-            # horizontal edge; counter-clockwise order puts the outside on the right
+            # horizontal edge, and counter-clockwise order puts the outside on the right
             direction = 1 if xb > xa else -1
             normal = -direction if not clockwise else direction
             result.append(("y", ya, min(xa, xb), max(xa, xb), normal))

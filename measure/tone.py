@@ -8,7 +8,7 @@ from measure import common
 
 HARMONICS = range(2, 10)
 
-# THD is specified at 0.6 Vppd; a record outside this window gives no THD figure
+# THD is specified at 0.6 Vppd, so a record outside this window gives no THD figure
 VOUT_PPD_RANGE = (0.57, 0.63)
 
 

@@ -47,13 +47,13 @@ def violations(tmp_path, shapes):
 # LU.b
 
 def test_n_plus_near_a_tie_passes(tmp_path):
-    # N+ from 2 to 12 um right of a tie at the origin; its far corner is 11.2 um away
+    # N+ from 3 to 12 um right of a tie at the origin, its far corner 11.1 um away
     shapes = tie(0, 0) + [box("Activ", 3, 0, 12, 2)]
     assert violations(tmp_path, shapes) == []
 
 
 def test_n_plus_far_from_a_tie_fails(tmp_path):
-    # the N+ strip reaches 30 um from the tie; a tie without a contact does not count
+    # the N+ strip reaches 29 um past the tie, and a tie without a contact does not count
     shapes = tie(0, 0) + [box("Activ", 3, 0, 30, 2), box("Activ", 40, 0, 41, 1), box("pSD", 39.8, -0.2, 41.2, 1.2)]
     found = violations(tmp_path, shapes)
     assert len(found) == 1 and found[0].startswith("LU.b")
