@@ -1,4 +1,8 @@
-"""Rejection of supply ripple to the output common mode and to the differential output."""
+"""Rejection of supply ripple to the output common mode and to the differential output.
+
+The output's ripple is the rippled run less a run of the same sample without
+ripple, which takes away the filter's start-up transient.
+"""
 
 import os
 
@@ -16,7 +20,7 @@ def rejection_db(ripple_amplitude, output, frequency, sample_rate):
     return 20 * np.log10(ripple_amplitude / max(amplitude, floor))
 
 
-def measure(table, params):
+def measure(table, quiet, params):
     time = common.column(table, "time")
     period = common.need(params, "tclk")
     count = int(common.need(params, "nsamples"))
@@ -32,8 +36,11 @@ def measure(table, params):
         return None, reasons
     supply = common.sample(time, common.column(table, "vdda"), instants)
     ripple = common.tone_amplitude(supply, frequency, 1 / period)
-    outp = common.sample(time, common.column(table, "outp"), instants)
-    outn = common.sample(time, common.column(table, "outn"), instants)
+    quiet_time = common.column(quiet, "time")
+    outp = (common.sample(time, common.column(table, "outp"), instants)
+            - common.sample(quiet_time, common.column(quiet, "outp"), instants))
+    outn = (common.sample(time, common.column(table, "outn"), instants)
+            - common.sample(quiet_time, common.column(quiet, "outn"), instants))
     return {"psrr_cm_db": rejection_db(ripple, 0.5 * (outp + outn), frequency, 1 / period),
             "psrr_diff_db": rejection_db(ripple, outp - outn, frequency, 1 / period),
             "ripple_mv": 1e3 * ripple}, []
@@ -42,8 +49,9 @@ def measure(table, params):
 def run():
     folder = common.run_dir()
     table = common.read_table(os.path.join(folder, "ripple.dat"))
+    quiet = common.read_table(os.path.join(folder, "quiet.dat"))
     params = common.read_params(os.path.join(folder, "params.txt"))
-    figures, reasons = measure(table, params)
+    figures, reasons = measure(table, quiet, params)
     if reasons:
         print("not alive, no figure: " + "; ".join(reasons))
         return

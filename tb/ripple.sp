@@ -1,14 +1,14 @@
 * suitebiquad ripple: 10 mV at 1 MHz on both supplies, no input
 .include ip/biquad.sp
-* KLU, reltol 1e-3 and one ripple period in place of SPARSE, 1e-4 and two;
-* doc/solver.rst has the figures of both at the three corners.
+* KLU and reltol 1e-3 in place of SPARSE and 1e-4, and a run without ripple
+* whose start-up transient is taken away; doc/solver.rst has the figures.
 .option method=gear reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
 * 32 samples hold one ripple period
-.param tclk=31.25n tdclk=10n trelease=300n nsamples=32 record_cycle=48
+.param tclk=31.25n tdclk=10n trelease=300n nsamples=32 record_cycle=24
 .param fripple=1meg vripple=10m
 .param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}
@@ -87,5 +87,14 @@ let rst = v(xdut.rst)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
 wrdata ripple.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
+* The same sample again without ripple. The filter rings for microseconds after
+* reset, and its differential ring leaks more into the 1 MHz bin than a
+* mismatch sample's ripple gives, so the post-script takes this run away.
+alterparam vripple=0
+reset
+tran 0.1n $&tstop 0 0.2n
+let outp = v(outp)
+let outn = v(outn)
+wrdata quiet.dat outp outn
 .endc
 .end

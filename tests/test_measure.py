@@ -206,6 +206,42 @@ def test_rejection_known_component():
         ripple.rejection_db(0.0, output, 1e6, CLOCK)
 
 
+
+def ripple_tables(ring=2e-3):
+    # the rippled and quiet runs of one sample: both ring alike after reset, and
+    # only the first carries 10 mV of supply ripple, 0.1 mV of it differential
+    # (40 dB) and 1 mV common mode (20 dB)
+    period = 1 / CLOCK
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 32, "record_cycle": 24, "fripple": 1e6}
+    time = np.arange(0.0, 10e-9 + 60 * period, 0.25e-9)
+    decay = np.exp(-time / 0.4e-6)
+    # the offsets settle after reset as the filter rings down
+    transient = ring * decay * (np.cos(2 * np.pi * 4.02e6 * time) - 1.0)
+    ripple_wave = np.sin(2 * np.pi * 1e6 * time)
+    ones = np.ones_like(time)
+    rippled = {
+        "time": time, "vdda": 1.2 + 0.01 * ripple_wave,
+        "outp": 0.55 + transient / 2 + 1e-3 * ripple_wave + 0.5e-4 * ripple_wave,
+        "outn": 0.55 - transient / 2 + 1e-3 * ripple_wave - 0.5e-4 * ripple_wave,
+        "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
+        "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
+        "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
+        "i(vdda_meter)": -1.7e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)}
+    quiet = {"time": time + 0.0, "outp": 0.55 + transient / 2, "outn": 0.55 - transient / 2}
+    return rippled, quiet, params
+
+
+def test_ripple_takes_the_quiet_run_away():
+    rippled, quiet, params = ripple_tables()
+    figures, reasons = ripple.measure(rippled, quiet, params)
+    assert not reasons
+    assert figures["psrr_diff_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["psrr_cm_db"] == pytest.approx(20.0, abs=0.05)
+    # without the quiet run the ring would have read as ripple
+    still = {"time": quiet["time"], "outp": 0.55 + 0 * quiet["outp"], "outn": 0.55 + 0 * quiet["outn"]}
+    figures, _ = ripple.measure(rippled, still, params)
+    assert figures["psrr_diff_db"] < 37.0
+
 # cmstep
 
 def test_settling_known_exponential():

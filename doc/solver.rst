@@ -1,0 +1,68 @@
+Solver settings and records
+===========================
+
+The clocked benches of the whole filter set the sign-off time, so each was
+given the shortest record and the loosest solver settings that leave its
+figures where they were. A change was kept only where no figure of the bench
+moved by more than a tenth of its margin to the nearest limit, at any of the
+three corners. The tables give the figures before and after each change. All
+runs are ``signoff sim signoff/suitebiquad.toml BENCH --corner CORNER
+--samples 0`` on the schematic of commit 67501fb, one ngspice thread each, in
+copies of the project that differ only in the bench's deck. CPU times are the
+user time of the run; several runs shared the machine, so they are good to
+about 20 %.
+
+Response
+--------
+
+Before: gear, SPARSE, reltol 1e-3, 0.2 ns step limit, step at cycle 40 and
+128 samples (5.3 us). After: gear, KLU, reltol 1e-3, 0.2 ns, step at cycle 24
+and 40 samples (2.0 us). The figures come from the two-pole fit of the sampled
+step response in both.
+
+===============  =================  ================  =================
+Corner           f0, MHz            Q                 gain, dB
+===============  =================  ================  =================
+typ_1p20V_27C    4.01815 / 4.0182   5.0385 / 5.0384   0.0287 / 0.0287
+slow_1p08V_0C    3.95629 / 3.9562   5.3059 / 5.3055   0.3905 / 0.3908
+fast_1p32V_70C   4.03134 / 4.0313   4.9892 / 4.9891   -0.0367 / -0.0368
+===============  =================  ================  =================
+
+A run took 405 s of CPU before and 126 s after at typical (the second on the
+same deck at commit 9e9f0c8), and 1113 s before for slow and fast together
+against 136 and 126 s after.
+
+The slow corner's margin on f0 is 36 kHz, so a tenth is 3.6 kHz. These
+settings were tried and dropped:
+
+- trapezoidal integration with a 0.5 ns step (1.9 times faster than gear at
+  typical) moved f0 at slow by -5.1 kHz and Q by +0.029, and with a 0.2 ns step
+  by -5.5 kHz and +0.039;
+- gear with a 1 ns step moved f0 at slow by +5.6 kHz and ran no faster;
+- gear with a 0.5 ns step stopped at fast with "timestep too small" at 0.48 us
+  with KLU and at 1.51 us with SPARSE.
+
+The short record keeps the figures because the fit uses the whole response
+after the step. Gear, SPARSE and 0.2 ns with the short record gave 3.9562 MHz,
+5.3058 and 0.3912 dB at slow.
+
+Tone
+----
+
+Before: gear, SPARSE, reltol 1e-4, 0.2 ns. After: trapezoidal integration,
+KLU, reltol 1e-4, 0.5 ns. The record (119 samples from cycle 110) is unchanged,
+because a shorter settling time leaks the filter's own start-up ring into the
+harmonic bins.
+
+===============  =================  ===================  ===============
+Corner           THD, dBc           output, Vppd         current, mA
+===============  =================  ===================  ===============
+typ_1p20V_27C    -81.50 / -81.58    0.58230 / 0.58227    1.9241 / 1.9244
+slow_1p08V_0C    -68.68 / -68.64    0.59137 / 0.59140    1.5116 / 1.5118
+fast_1p32V_70C   -82.61 / -82.62    0.58115 / 0.58113    2.4865 / 2.4868
+===============  =================  ===================  ===============
+
+A run took 1314 s of CPU before and 802 s after at typical.
+
+Trapezoidal integration with reltol 1e-3 ran in 305 s at typical but read the
+THD as -71.86 dBc, 9.6 dB worse, so the tone bench keeps 1e-4.
