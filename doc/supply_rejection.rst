@@ -16,10 +16,13 @@ VCMR is the top of a resistor stack fed by the bias cell's PTAT current
 of the VDDA ripple (``ip1_ripple_pct`` of the biasripple bench), which is
 0.4 mV at the top of the stack before any filtering. The 2.6 pF capacitor on
 the stack (``xcr``) makes a pole near 0.3 MHz, which leaves about 0.2 mV.
-A filter on the cascode gate or on the source's gate does not help, because
-the source's gate already rides on VDDA through ``xcfp``. Holding it to VDDA
-completely raised the stack's ripple from 22 to 51 mV per volt of ripple in a
-small-signal run at fast.
+Filtering the bias lines does not remove it. A 0.6 pF capacitor from the
+cascode gate line (``vbpc``) to VDDA moved VCMR's ripple only from 0.212 to
+0.203 mV (biasripple at typical, 67501fb plus the capacitor). A separate
+1 Mohm and 0.6 pF filter that held ``xmr``'s gate to VDDA raised the stack's
+ripple from 22 to 51 mV per volt at fast (the corepsrr deck with 0.55 pF loads,
+f0fa340 plus the filter), so the source's gate ripple partly cancels another
+path and is better left alone.
 
 Two further paths couple VDDA straight into VCMR by capacitance. The CMFB's
 reference pair has its drains on a PMOS diode, which moves with VDDA, and its
@@ -60,11 +63,21 @@ VCMR ripple after, mV                 0.012       0.019       0.033       biasri
 output CM rejection after, dB         52.1        49.4        46.0        corepsrr, 456d4d3
 ====================================  ==========  ==========  ==========  ==================
 
-The small-signal bench agrees with the clocked ripple bench where both were
-run on the same netlist. With the first version of the filter (1 Mohm and
-1 pF, f0fa340) the ripple bench gave 46.4 dB at slow and 39.3 dB at fast, and
-``corepsrr`` gave 43.0 and 39.3 dB. The ripple bench at fast on 456d4d3 gave
-45.9 dB (``signoff sim ... ripple --samples 0``, schematic).
+The clocked ripple bench (``signoff sim ... ripple --samples 0``, netlists of
+456d4d3, schematic) confirms it at every corner:
+
+====================================  ==========  ==========  ==========
+Figure                                slow        typical     fast
+====================================  ==========  ==========  ==========
+psrr_cm_db, before the filter         33.0        35.6        31.7
+psrr_cm_db, with the filter           52.1        49.6        45.9
+psrr_diff_db, with the filter         103.3       106.1       106.0
+====================================  ==========  ==========  ==========
+
+The small-signal bench agrees with the clocked one where both were run on the
+same netlist. With the first version of the filter (1 Mohm and 1 pF, f0fa340)
+the ripple bench gave 46.4 dB at slow and 39.3 dB at fast, and the corepsrr
+deck with 0.55 pF loads gave 43.0 and 39.3 dB.
 
 Reference levels over temperature
 ---------------------------------
