@@ -109,6 +109,11 @@ the CMFB change (ngspice operating point of the cmshift deck, with its load,
 schematic), and the whole filter's current is the tone bench's idd_ma, against
 the specification's 3.6 mA.
 
+For settling at slow the OTA's main currents were then raised by 1.29 and its
+boosters doubled (see the settling section below). The whole filter draws
+2.32 mA at typical and 3.03 mA at fast (response bench, 0fccf38, schematic),
+against 1.93 and 2.49 mA before.
+
 Switches at the slow corner
 ---------------------------
 
@@ -149,24 +154,28 @@ of the phase sees the hold, so the difference between the two is the settling
 error at the sampling edge. The sampling edge is the fall of the phase that
 opens the summing-node switches, about 1 ns after the clock edge.
 
-At the slow corner core 1 is the core that does not settle. It transfers in
+At the slow corner core 1 is the core that settles worst. It transfers in
 phase 2 with the lower feedback factor and the K5 sampling capacitor on its
 outputs. Its residue decays with one time constant from the sampling edge out
 to 50 ns, so what is left at the sampling edge is one slow mode and not a small
-separate tail (settle bench at slow_1p08V_0C, 456d4d3, schematic):
+separate tail. The figures below are from the settle bench at slow_1p08V_0C
+(schematic), first with the OTA as it was (456d4d3) and then with its currents
+raised (0fccf38):
 
 =====================================  ==========  ==========
-Figure                                 core 1      core 2
+Figure                                 456d4d3     0fccf38
 =====================================  ==========  ==========
-transfer phase                         phase 2     phase 1
-largest step in a held phase, mV       201         222
-error at the sampling edge, mV         9.46        0.68
-largest error over step                6.6 %       0.31 %
-time constant of the residue, ns       3.68        1.83
+core 1 error at the sampling edge, mV  9.46        4.52
+core 1 largest error over step         6.6 %       3.4 %
+core 1 time constant of the residue    3.68 ns     3.04 ns
+core 2 error at the sampling edge, mV  0.68        0.18
+core 2 largest error over step         0.31 %      0.08 %
+output error at phase 2, mV            1.26        0.59
 =====================================  ==========  ==========
 
-The filter output, which core 2 holds in phase 2 while K4 samples it, is
-1.26 mV from its final value at the phase-2 sampling edge.
+The largest steps in a held phase were about 200 mV for core 1 and 220 mV for
+core 2. The filter output, which core 2 holds in phase 2 while K4 samples it,
+is the last row.
 
 The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
 crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
@@ -175,15 +184,34 @@ puts a doublet with its zero at 94 MHz and its pole at 165 MHz. The lead of the
 doublet lifts the crossing and the margin, while the closed loop keeps a pole
 at 42 MHz (3.8 ns), which is the time constant seen in the transient. A step
 through the fitted loop leaves 4 % after 11 ns. The margin above 90 degrees is
-therefore not a reserve. The settling row of this budget should be read from
-the closed-loop pole, or from the settle bench, and not from the crossing.
+therefore not a reserve, and the settling row of this budget should be read
+from the closed-loop pole or from the settle bench rather than from the
+crossing.
 
-The settling share above is 0.4 %, so at slow core 1 is more than ten times
-outside it. Its error is proportional to the step and acts mostly as a gain
-and phase error of the first integrator, which is what holds f0 low at slow
-(3.953 MHz, and 3.938 MHz at ss, 1.08 V and 70 C). Raising the OTA's currents
-is limited by the supply current at fast, where the filter already draws
-2.49 mA (response bench at fast_1p32V_70C, 456d4d3).
+The OTA's main currents are now 1.29 times what they were (tail 360 uA,
+branches about 210 uA) and its boosters carry twice the current. The crossing
+at slow rose to 78.2 MHz, but the closed-loop pole only to 49 MHz, because the
+doublet moved just from 94 and 165 MHz to 98 and 181 MHz. The boosters' own
+speed rose by about half, so they are not what sets the doublet. Core 1 still
+leaves 3.4 % of a step at slow, far over the 0.4 % share, but f0 now keeps half
+of its window at every corner and crossing that was run:
+
+=========================  ==========  ======  ============
+Corner (response bench)    f0, MHz     Q       supply, mA
+=========================  ==========  ======  ============
+ss, 1.08 V, 0 C            3.993       5.16    1.83
+ss, 1.08 V, 70 C           3.985       5.18    1.97
+tt, 1.20 V, 27 C           4.030       5.00    2.32
+ff, 1.32 V, 70 C           4.034       4.98    3.03
+ff, 1.32 V, 0 C            4.035       4.97    2.85
+ff, 1.08 V, 70 C           4.030       4.97    2.94
+=========================  ==========  ======  ============
+
+Before the change f0 was 3.953 MHz at slow and 3.938 MHz at ss, 1.08 V and
+70 C, with Q 5.32 and 5.37. The fast corners now sit 0.15 % inside the upper
+half window, so a further gain in settling at slow has to come with a smaller
+predistortion of the capacitor ratios (sizing/caps.py). The response runs are
+``signoff sim ... response --samples 0`` on 0fccf38, schematic.
 
 Alive windows
 -------------
