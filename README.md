@@ -92,22 +92,21 @@ failed at fast.
 ## Use
 
 Two commands do all the set-up and work on a fresh machine with the tools of
-this project's machine (ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`,
-`signoff`):
+this project's machine (ngspice 45, Magic, Netgen, KLayout with its Python,
+the IHP SG13G2 kit under `PDK_ROOT`, `signoff`). Each makes its own Python
+environment in `build/venv` from `requirements.txt` on first use.
 
-- `make sim`: the response bench at typical, its figures in
+- `make sim`: the nominal response bench at typical, its figures in
   `build/response_typ.txt` and a plot of |H| in `doc/response_typ.png`.
-- `make test`: pytest on the measurement and sizing scripts, then
+- `make test`: pytest on the measurement, layout and sizing scripts, then
+  `make layout` and `make extracted` (the drawn core and its extraction), then
   `signoff run` whole on each configuration in `signoff/`, then the pending
-  list. `.ci/run` installs the Python packages (numpy, scipy, gdstk, pytest,
-  matplotlib) into `build/venv` and calls `make test`.
+  list. `.ci/run` installs the system packages and calls `make test`.
 
-One longer sweep is a make target outside CI: `make mismatch-corners` runs ten
-fixed-seed mismatch samples of the response and ripple benches at slow and
-fast (forty clocked runs), through `signoff/sweeps/mismatch_corners.toml`, and
-records the tool's table in `doc/runs/mismatch_corners.md`, failures too.
 `python3 -m scripts.results_table build/signoff/suitebiquad/spec "RUN"` writes
-the table above and `doc/results.rst` from a sign-off run.
+the table above and `doc/results.rst` from a sign-off run, and
+`python3 -m scripts.runtime_table build/signoff/suitebiquad build/signoff/core "RUN"`
+writes the CPU time of each bench and corner into `doc/runtime.rst`.
 
 `signoff` is the project's sign-off tool and a tool this project needs; it is
 installed on the build machines, not kept here. Only a run whose last line is
@@ -120,10 +119,11 @@ that failed is on the pending list.
 |---|---|
 | ip/ | one block a file: biquad (top), core, ota, cmfb, bias, swcap, swcap_bootsw, clkgen |
 | rtl/ | clkgen.sv, the structural source of ip/clkgen.sp |
-| tb/ | whole-filter benches (response, tone, ripple, cmstep, loop, startup, noise) and block benches in tb/blocks |
+| tb/ | whole-filter benches (response, tone, ripple, cmstep, loop, settle, startup, noise), the core's loop bench and block benches in tb/blocks |
 | measure/ | the benches' post-scripts |
 | sizing/ | gm/ID and delay tables, capacitor quantisation, the error-budget model, the clkgen netlister |
-| signoff/ | the sign-off configuration, the locked limits, the pending list and the longer sweeps in signoff/sweeps |
-| scripts/ | the writer of the results tables |
+| signoff/ | the sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
+| layout/ | the core's layout script, the rule script and the extraction's device merger |
+| scripts/ | the writers of the results and run-time tables |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | datasheet, error budget, design review, failures and recorded sweeps in doc/runs |
+| doc/ | datasheet, error budget, design review, failures, layout, supply rejection, solver settings and run times |
