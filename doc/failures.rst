@@ -281,3 +281,45 @@ run of that sample with ``.option klu`` added to the CI's deck ran through and
 measured 4.0167 MHz, Q 5.035 and -0.25 dB (ngspice alone, schematic). The
 benches have not been changed to KLU yet, because KLU has not been checked
 against the transient figures of the other runs.
+
+Looser solver settings move the slow corner
+-------------------------------------------
+
+Trapezoidal integration with a 0.5 ns step limit ran the response bench 1.9
+times faster than gear but moved f0 at slow by -5.1 kHz and Q by +0.029, more
+than a tenth of the 36 kHz margin, and gear with a 1 ns limit moved f0 by
++5.6 kHz. Gear with a 0.5 ns limit stopped with "timestep too small" at fast
+(response bench, commit 67501fb). The response and ripple benches keep gear
+and 0.2 ns and gain their speed from KLU and shorter records, and the tone
+bench, whose THD read 9.6 dB worse at reltol 1e-3, keeps 1e-4 with
+trapezoidal integration. doc/solver.rst has the figures.
+
+The start-up ring read as differential ripple
+---------------------------------------------
+
+Under mismatch the filter leaves reset with offsets that settle over several
+microseconds as it rings down, and the 1 MHz projection of that transient
+over the ripple bench's record (64 samples from cycle 60) was 6 to 15 uV, as
+much as the ripple's own differential output of 2 to 5 uV. Sample 2 at typical
+read 59.7 dB, where the last period of the same record gives 72.5 dB (commit
+67501fb, reltol 1e-4). The ripple bench now runs each sample a second time
+without ripple and takes that run away from the first, so the transient
+cancels and a record from cycle 24 serves.
+
+Gear with KLU stops on the rippled supply at fast
+-------------------------------------------------
+
+With gear, KLU and reltol 1e-3 the ripple bench stopped at fast with "timestep
+too small" at 1.23 us on node vdda, while the response bench with the same
+settings ran. With SPARSE the ripple bench ran at fast (31.84 dB against 31.89
+dB before, commit 67501fb).
+
+The extracted core ran 3.6 times slower
+---------------------------------------
+
+Magic gives every drawn finger its own device, 560 MOS a core, and a response
+run on the extracted core took 452 s of CPU against 126 s on the schematic
+(typical, commit 9e9f0c8). layout/merge_devices.py merges parallel fingers into
+one device with ng fingers and the summed width and junction areas, keeping
+every wiring capacitor, which gave 144 s and moved f0 by 0.6 kHz against the
+unmerged netlist.
