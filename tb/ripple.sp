@@ -1,8 +1,9 @@
 * suitebiquad ripple: 10 mV at 1 MHz on both supplies, no input
 .include ip/biquad.sp
-* KLU and reltol 1e-3 in place of SPARSE and 1e-4, and a run without ripple
-* whose start-up transient is taken away; doc/solver.rst has the figures.
-.option method=gear reltol=1e-3 klu
+* reltol 1e-3 in place of 1e-4, and a run without ripple whose start-up
+* transient is taken away; doc/solver.rst has the figures. KLU stopped at fast
+* with "timestep too small" on the rippled supply, so SPARSE stays.
+.option method=gear reltol=1e-3
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
