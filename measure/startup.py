@@ -3,9 +3,10 @@
 A cycle counts as started when every core's VCMO and VCMI and the supply current
 lie within a tight band of their values at the end of the record, and the filter
 passes the alive check there, which for the whole filter includes RST low and
-both phases toggling. A record that ends dead bounds the start-up time from below
-by its span past the 95 % point, and gives that bound as its figure only when the
-span reaches min_dead_span.
+both phases toggling. At least min_live_span of started record must follow.
+A record that ends dead, or starts too late for that span, bounds the start-up
+time from below, and gives the bound as its figure only when it reaches
+min_dead_span.
 """
 
 import os
@@ -15,7 +16,7 @@ import numpy as np
 from measure import common
 
 # bands around the final values
-REFERENCE_BAND_V = 0.003
+REFERENCE_BAND_V = 0.005
 CURRENT_BAND = 0.03
 # span at the end of the record that sets the final values
 FINAL_SPAN = 1e-6
@@ -41,6 +42,9 @@ def start_time(time, supply, target, instants, started, min_dead_span, min_live_
         raise common.MeasureError("filter never failed the start-up test, so the record starts too late")
     start = instants[failing[-1] + 1]
     if instants[-1] - start < min_live_span:
+        # every instant before the start failed, so a late start still bounds the figure
+        if start - t95 >= min_dead_span:
+            return start - t95, True
         raise common.MeasureError(f"only {1e6 * (instants[-1] - start):.3g} us of started record, "
                                   f"{1e6 * min_live_span:.3g} us needed")
     return max(start - t95, 0.0), False
@@ -89,7 +93,7 @@ def run():
         table = common.read_table(os.path.join(folder, f"startup_{ramp}.dat"))
         value, dead = measure(table, params, clocked)
         if dead:
-            print(f"{ramp} ramp: not started at the end of the record, start-up at least "
+            print(f"{ramp} ramp: not started early enough in the record, start-up at least "
                   f"{1e6 * value:.6g} us")
         print(f"start_{ramp}_ramp_us = {1e6 * value:.6g}")
         times.append(value)

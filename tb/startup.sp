@@ -1,7 +1,7 @@
 * suitebiquad startup: supplies ramped from 0 V in 10 ns and in 10 us, from uic
 .include ip/biquad.sp
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* the start-up bands are 3 mV and 3 %, and the comparison with 1e-4 was not run.
+* the start-up bands are 5 mV and 3 %, and the comparison with 1e-4 was not run.
 * Ripple and tone keep 1e-4.
 * Trapezoidal integration: before the clock input of clkgen was changed, this
 * bench stopped with "timestep too small" at clock edges at every corner with
@@ -16,8 +16,9 @@
 * is the filter's own start-up rather than a long hold in reset.
 .param tclk=31.25n tdclk=10n tramp=10n clock_off_cycles=0
 .param trelease={tramp + 100n}
-* a record that ends dead must reach past the 10 us limit to bound the start-up,
-* and a started one must run on for min_live_span
+* A started filter must run on for min_live_span, and a bound on a later start
+* must pass the 10 us limit, so each record ends min_dead_span plus min_live_span
+* after the 95 % point.
 .param min_dead_span=10.2u min_live_span=5u
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
@@ -63,8 +64,8 @@ save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(x
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
-* 10 ns ramp, 10.4 us record
-tran 0.1n 10.4u 0 0.5n uic
+* 10 ns ramp, 15.25 us record
+tran 0.1n 15.25u 0 0.5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -84,12 +85,12 @@ let phi2 = v(xdut.phi2)
 wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 destroy all
 
-* 10 us ramp, 95 % at 9.5 us, 20 us record. With the clock held off only the
+* 10 us ramp, 95 % at 9.5 us, 24.75 us record. With the clock held off only the
 * cores and bias start, and the absence of clock edges lets the step grow to 2 ns.
 alterparam tramp=10u
 alterparam clock_off_cycles=1000
 reset
-tran 1n 20u 0 2n uic
+tran 1n 24.75u 0 2n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

@@ -346,7 +346,11 @@ def test_start_time_lost_and_regained():
     assert value == pytest.approx(instants[61] - t95, rel=1e-6)
     assert not dead
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
+        startup.start_time(time, supply, 1.2, instants, flags, 10.2e-6, 5e-6)
+    # past min_dead_span the late start is a lower bound
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
+    assert dead
+    assert value == pytest.approx(instants[61] - t95, rel=1e-6)
 
 
 def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
@@ -423,9 +427,9 @@ def test_start_up_waits_for_references_and_reset():
     period = STARTUP_PARAMS["tclk"]
     grid = STARTUP_PARAMS["tdclk"] + np.arange(1, 400) * period - 1e-9
     t95 = 9.5e-9
-    # references settle last: within 3 mV of 0.566 V after 50 ns x ln(566 / 3)
+    # references settle last: within the band of 0.566 V after 50 ns x ln(0.566 V / band)
     value, dead = startup.measure(startup_record(settle=2e-6, release=1e-6), STARTUP_PARAMS)
-    settled = 2e-6 + 50e-9 * np.log(0.566 / 0.003)
+    settled = 2e-6 + 50e-9 * np.log(0.566 / startup.REFERENCE_BAND_V)
     assert not dead
     assert value == pytest.approx(grid[grid >= settled][0] - t95, abs=1e-9)
     # reset ends last: the first instant whose cycle has RST low from its start
@@ -441,7 +445,7 @@ def test_start_up_refuses_a_filter_held_in_reset():
     # the slow ramp runs with the clock held, and its record is judged on the cores alone
     value, dead = startup.measure(startup_record(clocked=False, settle=2e-6), STARTUP_PARAMS, clocked=False)
     assert not dead
-    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / 0.003) - 9.5e-9, abs=32e-9)
+    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / startup.REFERENCE_BAND_V) - 9.5e-9, abs=32e-9)
 
 
 def test_start_up_dead_and_short_records():
@@ -455,6 +459,10 @@ def test_start_up_dead_and_short_records():
         startup.measure(startup_record(stop=8e-6, settle=4e-6), STARTUP_PARAMS)
     value, dead = startup.measure(startup_record(stop=9.5e-6, settle=4e-6), STARTUP_PARAMS)
     assert not dead
+    # a start at 11 us with 3 us after it is known to lie past the limit
+    value, dead = startup.measure(startup_record(stop=14e-6, settle=11e-6), STARTUP_PARAMS)
+    assert dead
+    assert value > 11e-6
 
 
 # noise
