@@ -266,3 +266,17 @@ floor sits 0.22 mA under the lowest sample and 0.7 mA above a filter with one
 core dead. In the same run the worst summing node sat 27.9 mV from its VCMI
 and the worst output common mode 43.7 mV from its VCMO, both in sample 1, and
 every sample was alive.
+
+The start-up bench applies the same check to every clock cycle of its records
+and adds two conditions. VCMO and VCMI of each core must lie within 5 mV of
+their values over the last microsecond of the record and the supply current
+within 3 %, and at least 5 us of started record must follow. A reset that is
+never released therefore reads as a filter that has not started. The slow
+ramp runs with the clock held, so only the cores and bias start and RST and
+the phases are not judged there.
+
+At the fast corner the bench reads 6.81 us after the 10 ns ramp and 2.66 us
+after the 10 us ramp (``signoff sim ... startup`` at fast_1p32V_70C, commit
+5f8227c, schematic). The slow tail of VCMO sets both. After the 10 ns ramp the
+filter passes the alive check from 4.7 us and the supply current is within 3 %
+from 4.0 us, but VCMO1 enters its 5 mV band only at 6.8 us.
