@@ -89,8 +89,10 @@ def measure(table, params):
             figures[f"{name}_step_mv"] = 1e3 * np.max(np.abs(step))
             index = int(np.argmax(np.abs(step)))
             constant, share = tail_fit(time, signal, starts[index], sample_delay, hold, lead)
-            figures[f"{name}_tail_ns"] = 1e9 * constant
-            figures[f"{name}_tail_mv"] = 1e3 * share
+            # a residue that is gone by the sampling edge has no tail to print
+            if np.isfinite(constant):
+                figures[f"{name}_tail_ns"] = 1e9 * constant
+                figures[f"{name}_tail_mv"] = 1e3 * share
 
     # core 1's summing nodes over each hold, with no bench resistor on them; VCMI1
     # rings for a while after each edge, so it is averaged over the hold
