@@ -175,7 +175,8 @@ output error at phase 2, mV            1.26        0.59
 
 The largest steps in a held phase were about 200 mV for core 1 and 220 mV for
 core 2. The filter output, which core 2 holds in phase 2 while K4 samples it,
-is the last row.
+is the last row. At typical and fast core 1 leaves 0.73 and 0.13 mV (0.61 and
+0.12 % of a step) with the faster OTA (settle bench, fa35d62, schematic).
 
 The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
 crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
