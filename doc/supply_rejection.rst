@@ -74,6 +74,12 @@ psrr_cm_db, with the filter           52.1        49.6        45.9
 psrr_diff_db, with the filter         103.3       106.1       106.0
 ====================================  ==========  ==========  ==========
 
+With the faster OTA of 0fccf38 the ripple bench gives 44.7 dB at fast
+(fa35d62). Over the crossings the small-signal bench gives 47.9 dB at ss,
+1.08 V and 70 C, 43.3 dB at ff, 1.08 V and 70 C, 46.4 dB at ff, 1.32 V and
+0 C, 48.2 dB at ss with bcs passives and 45.4 dB at ff with wcs passives
+(corepsrr, fa35d62, schematic).
+
 The small-signal bench agrees with the clocked one where both were run on the
 same netlist. With the first version of the filter (1 Mohm and 1 pF, f0fa340)
 the ripple bench gave 46.4 dB at slow and 39.3 dB at fast, and the corepsrr
