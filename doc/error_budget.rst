@@ -206,7 +206,12 @@ tt, 1.20 V, 27 C           4.030       5.00    2.32
 ff, 1.32 V, 70 C           4.034       4.98    3.03
 ff, 1.32 V, 0 C            4.035       4.97    2.85
 ff, 1.08 V, 70 C           4.030       4.97    2.94
+ff, wcs passives           4.023       5.02    2.27
 =========================  ==========  ======  ============
+
+The last row is ff, 1.32 V and 70 C with the passives at wcs, from a corner
+added for the run (fa35d62) and read with the fast corner's alive windows. The
+opposite crossing, ss with bcs passives, found no transient operating point.
 
 Before the change f0 was 3.953 MHz at slow and 3.938 MHz at ss, 1.08 V and
 70 C, with Q 5.32 and 5.37. The fast corners now sit 0.15 % inside the upper
