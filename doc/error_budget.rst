@@ -214,7 +214,7 @@ added for the run (fa35d62) and read with the fast corner's alive windows. The
 opposite crossing, ss with bcs passives, found no transient operating point.
 
 Before the change f0 was 3.953 MHz at slow and 3.938 MHz at ss, 1.08 V and
-70 C, with Q 5.32 and 5.37. The fast corners now sit 0.15 % inside the upper
+70 C, with Q 5.32 and 5.37. The fast corners now sit 0.12 % inside the upper
 half window, so a further gain in settling at slow has to come with a smaller
 predistortion of the capacitor ratios (sizing/caps.py). The response runs are
 ``signoff sim ... response --samples 0`` on 0fccf38, schematic.
