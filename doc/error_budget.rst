@@ -175,7 +175,8 @@ output error at phase 2, mV            1.26        0.59
 
 The largest steps in a held phase were about 200 mV for core 1 and 220 mV for
 core 2. The filter output, which core 2 holds in phase 2 while K4 samples it,
-is the last row.
+is the last row. At typical and fast core 1 leaves 0.73 and 0.13 mV (0.61 and
+0.12 % of a step) with the faster OTA (settle bench, fa35d62, schematic).
 
 The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
 crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
@@ -205,10 +206,15 @@ tt, 1.20 V, 27 C           4.030       5.00    2.32
 ff, 1.32 V, 70 C           4.034       4.98    3.03
 ff, 1.32 V, 0 C            4.035       4.97    2.85
 ff, 1.08 V, 70 C           4.030       4.97    2.94
+ff, wcs passives           4.023       5.02    2.27
 =========================  ==========  ======  ============
 
+The last row is ff, 1.32 V and 70 C with the passives at wcs, from a corner
+added for the run (fa35d62) and read with the fast corner's alive windows. The
+opposite crossing, ss with bcs passives, found no transient operating point.
+
 Before the change f0 was 3.953 MHz at slow and 3.938 MHz at ss, 1.08 V and
-70 C, with Q 5.32 and 5.37. The fast corners now sit 0.15 % inside the upper
+70 C, with Q 5.32 and 5.37. The fast corners now sit 0.12 % inside the upper
 half window, so a further gain in settling at slow has to come with a smaller
 predistortion of the capacitor ratios (sizing/caps.py). The response runs are
 ``signoff sim ... response --samples 0`` on 0fccf38, schematic.
