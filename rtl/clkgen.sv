@@ -1,8 +1,9 @@
 // Two-phase non-overlapping clock generator for the switched-capacitor biquad, built from
 // sg13g2 standard cells. CLK high selects phase 1 and CLK low phase 2. Each early phase comes
-// from a cross-coupled NOR that waits for the other delayed phase to fall, so the two delay
-// chains set both the non-overlap gap and the early-to-late skew. RSTN is synchronised by two
-// flops, and while RST is high phase 1 is held on and phase 2 off.
+// from a cross-coupled NOR that waits for the other delayed phase to fall. A delayed phase is
+// the OR of its early phase and the end of its delay chain, so it rises with the early phase
+// and falls one chain later, and the chains set the non-overlap gap and the falling-edge skew.
+// RSTN is synchronised by two flops, and while RST is high phase 1 is held on and phase 2 off.
 module clkgen (
     input  wire CLK,
     input  wire RSTN,
@@ -32,6 +33,8 @@ module clkgen (
     wire chain_one_b;
     wire chain_two_a;
     wire chain_two_b;
+    wire chain_one_end;
+    wire chain_two_end;
     wire late_one;
     wire late_two;
     wire late_one_n;
@@ -57,18 +60,26 @@ module clkgen (
     // delay chains, three stages each
     sg13g2_dlygate4sd1_1 delay_one_a (.A(early_one), .X(chain_one_a));
     sg13g2_dlygate4sd1_1 delay_one_b (.A(chain_one_a), .X(chain_one_b));
-    sg13g2_dlygate4sd1_1 delay_one_c (.A(chain_one_b), .X(late_one));
+    sg13g2_dlygate4sd1_1 delay_one_c (.A(chain_one_b), .X(chain_one_end));
     sg13g2_dlygate4sd1_1 delay_two_a (.A(early_two), .X(chain_two_a));
     sg13g2_dlygate4sd1_1 delay_two_b (.A(chain_two_a), .X(chain_two_b));
-    sg13g2_dlygate4sd1_1 delay_two_c (.A(chain_two_b), .X(late_two));
+    sg13g2_dlygate4sd1_1 delay_two_c (.A(chain_two_b), .X(chain_two_end));
+
+    // delayed phases
+    // PHI1DB and PHI2DB start the plate switch boost, so they are taken from the NOR
+    // itself and not through PHI1D and PHI2D, which saves an inverter in the window.
+    sg13g2_nor2_2 hold_one (.A(early_one), .B(chain_one_end), .Y(late_one_n));
+    sg13g2_nor2_2 hold_two (.A(early_two), .B(chain_two_end), .Y(late_two_n));
+    // With sg13g2_inv_4 here ngspice found no operating point at slow (every stepping
+    // method failed), so the delayed phases get sg13g2_inv_8, which converges at all corners.
+    sg13g2_inv_8 late_one_driver (.A(late_one_n), .Y(late_one));
+    sg13g2_inv_8 late_two_driver (.A(late_two_n), .Y(late_two));
 
     // complements
-    // The switch network reads none of PHI1B, PHI2B, PHI1D and PHI2D, so they get
-    // no buffer of their own. PHI1B and PHI2B come straight from unit inverters.
+    // The switch network reads none of PHI1B, PHI2B, PHI1D and PHI2D. PHI1B and PHI2B
+    // come straight from unit inverters.
     sg13g2_inv_1 early_one_inverter (.A(early_one), .Y(PHI1B));
     sg13g2_inv_1 early_two_inverter (.A(early_two), .Y(PHI2B));
-    sg13g2_inv_1 late_one_inverter (.A(late_one), .Y(late_one_n));
-    sg13g2_inv_1 late_two_inverter (.A(late_two), .Y(late_two_n));
 
     // output drivers
     sg13g2_buf_8 phi1_driver (.A(early_one), .X(PHI1));

@@ -143,10 +143,12 @@ def delay(table, cell, load_ff, edge):
 def chain_timing(table, stages):
     """Gap and skew of the non-overlap loop with a chain of delay gates.
 
-    The early phase leaves its NOR, the chain makes the delayed phase, and the
+    The early phase leaves its NOR, the chain delays its falling edge, and the
     delayed phase releases the other NOR. Both chain edges are counted and the
     worse one taken for each figure. The gap is seen at the driven phase nets,
-    so the output driver's rise and fall at the phase load enter it too.
+    so the output driver's rise and fall at the phase load enter it too. The
+    hold NOR and the inverter that make the delayed phase only lengthen the
+    gap, so they are left out and the gap is a lower bound.
     """
     element = "sg13g2_dlygate4sd1_1"
     chain_rise = stages * delay(table, element, 10, "rise")
@@ -160,11 +162,17 @@ def chain_timing(table, stages):
 
 
 def pick_stages(tables, max_stages=6):
+    """Shortest chain that meets the fast gap, and the time it costs at slow.
+
+    The delayed complement falls one hold NOR after the early phase rises, so
+    each phase loses the gap and that NOR's fall, and the chain skew only
+    moves the falling edges.
+    """
     for stages in range(1, max_stages + 1):
         gap_fast, _ = chain_timing(tables["ff"], stages)
-        gap_slow, skew_slow = chain_timing(tables["ss"], stages)
+        gap_slow, _ = chain_timing(tables["ss"], stages)
         if gap_fast >= GAP_MIN_FAST_NS:
-            lost = gap_slow + skew_slow
+            lost = gap_slow + delay(tables["ss"], "sg13g2_nor2_2", 20, "fall")
             return stages, gap_fast, lost
     raise RuntimeError("no chain length meets the fast-corner gap")
 
