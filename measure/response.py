@@ -4,6 +4,9 @@ We fit H(z) = (b1 z + b0) / (z^2 + a1 z + a2), two poles and a zero, to the
 output samples by least squares, trying the step at each of a few sample
 instants around the one where the sampled input moved. A pure delay does not
 change |H|, so a step that the filter sees a cycle late gives the same figures.
+Under mismatch the filter still rings from reset about an output offset of
+tens of millivolts when the step comes, so the fit also takes the filter's
+state before the step and a constant offset, from samples before the step.
 """
 
 import os
@@ -16,6 +19,9 @@ from measure import common
 
 # a fit that leaves more than this share of the response unexplained is refused
 RESIDUAL_LIMIT = 0.02
+
+# samples taken before the step, for the filter's state and offset
+PRE_SAMPLES = 8
 
 
 def magnitude(numerator, denominator, frequency, sample_rate):
@@ -51,8 +57,9 @@ def bandpass_figures(numerator, denominator, sample_rate):
 
 
 def step_model(parameters, drive):
-    a1, a2, b1, b0 = parameters
-    return lfilter([0.0, b1, b0], [1.0, a1, a2], drive)
+    a1, a2, b1, b0, state1, state2, offset = parameters
+    response, _ = lfilter([0.0, b1, b0], [1.0, a1, a2], drive, zi=[state1, state2])
+    return response + offset
 
 
 def fit_at(output, start):
@@ -60,8 +67,12 @@ def fit_at(output, start):
     count = len(output)
     drive = (np.arange(count) >= start).astype(float)
     # equation-error estimate as the starting point
-    rows = np.column_stack([-output[1:-1], -output[:-2], drive[1:-1], drive[:-2]])
-    guess, *_ = np.linalg.lstsq(rows, output[2:], rcond=None)
+    rows = np.column_stack([-output[1:-1], -output[:-2], drive[1:-1], drive[:-2], np.ones(count - 2)])
+    estimate, *_ = np.linalg.lstsq(rows, output[2:], rcond=None)
+    a1, a2, b1, b0, constant = estimate
+    offset = constant / (1 + a1 + a2) if abs(1 + a1 + a2) > 1e-9 else 0.0
+    first = output[0] - offset
+    guess = [a1, a2, b1, b0, -a1 * first - a2 * first, -a2 * first, offset]
     result = least_squares(lambda p: step_model(p, drive) - output, guess, method="lm",
                            xtol=1e-12, ftol=1e-12)
     return result.x, float(np.sqrt(np.mean(result.fun ** 2)))
@@ -95,19 +106,26 @@ def fit_step(inputs, output):
     share = residual / scale
     if share > RESIDUAL_LIMIT:
         raise common.MeasureError(f"two-pole fit leaves {100 * share:.2g} % of the response")
-    a1, a2, b1, b0 = parameters
+    a1, a2, b1, b0 = parameters[:4]
     poles = np.roots([1.0, a1, a2])
     if np.any(np.abs(poles) >= 1) or np.all(np.isreal(poles)):
         raise common.MeasureError("fitted poles are not a stable complex pair")
     return np.array([b1, b0]), np.array([1.0, a1, a2]), share
 
 
+def record_instants(params):
+    """End of phase 2 of the cycles that the fit reads, from PRE_SAMPLES before the step."""
+    count = int(common.need(params, "nsamples"))
+    step_cycle = int(common.need(params, "step_cycle"))
+    if step_cycle - PRE_SAMPLES < 1:
+        raise common.MeasureError("the step comes too early for the samples before it")
+    return common.sample_instants(params, count + PRE_SAMPLES, step_cycle - PRE_SAMPLES)
+
+
 def measure(table, params):
     time = common.column(table, "time")
     period = common.need(params, "tclk")
-    count = int(common.need(params, "nsamples"))
-    step_cycle = int(common.need(params, "step_cycle"))
-    instants = common.sample_instants(params, count + 1, step_cycle - 1)
+    instants = record_instants(params)
 
     idd = common.mean_current_ma(table, ["i(vdda_meter)", "i(vddd_meter)"],
                                  instants[0] - 2 * period, instants[-1])

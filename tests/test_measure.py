@@ -74,7 +74,7 @@ def response_record(folder, step=0.05, sign=1.0):
     params = {"tclk": period, "tdclk": 10e-9, "nsamples": 128, "step_cycle": 20, "tsample_lead": 1e-9}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
-    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 129, 19)
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 148, 1)
     time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9,
                                    instants - period / 4, instants - 3 * period / 4]))
     time = np.concatenate([[0.0], time, [instants[-1] + 5e-9]])
@@ -656,3 +656,20 @@ def test_fit_step_refuses_a_response_it_cannot_explain():
         response.fit_step(inputs[:20], output[:20])
     with pytest.raises(common.MeasureError):
         response.fit_step(np.zeros_like(inputs), output)
+
+
+def test_fit_step_takes_the_ring_and_offset_before_the_step():
+    # as a mismatch sample: the filter still rings from reset about a 15 mV
+    # output offset when a 0.2 V step comes at sample 8
+    numerator, denominator = design_filter()
+    count = 48
+    drive = (np.arange(count) >= 8).astype(float)
+    state = [0.02, -0.015]
+    output, _ = lfilter(np.r_[0.0, numerator], denominator, 0.2 * drive, zi=state)
+    output = output + 0.015
+    numerator_fit, denominator_fit, share = response.fit_step(0.2 * drive + 0.1, output)
+    centre, quality, gain = response.bandpass_figures(numerator_fit, denominator_fit, CLOCK)
+    assert share < 1e-6
+    assert centre == pytest.approx(4.000e6, rel=2e-3)
+    assert quality == pytest.approx(5.0, rel=1e-2)
+    assert gain == pytest.approx(0.0, abs=0.05)
