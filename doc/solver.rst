@@ -66,3 +66,37 @@ A run took 1314 s of CPU before and 802 s after at typical.
 
 Trapezoidal integration with reltol 1e-3 ran in 305 s at typical but read the
 THD as -71.86 dBc, 9.6 dB worse, so the tone bench keeps 1e-4.
+
+Ripple
+------
+
+Before: gear, SPARSE, reltol 1e-4, 0.2 ns, one run with 64 samples from cycle
+60 (3.9 us). After: gear, SPARSE, reltol 1e-3, 0.2 ns, two runs of the same
+sample, with and without ripple, each with 32 samples from cycle 24 (1.8 us),
+and the second taken away from the first. KLU stopped at fast with "timestep
+too small" at 1.23 us on the rippled supply, so this bench keeps SPARSE.
+
+===============================  ====================  ====================
+Run                              CM rejection, dB      differential, dB
+===============================  ====================  ====================
+typ_1p20V_27C                    33.16 / 33.18         106.3 / 105.7
+typ_1p20V_27C, sample 1          33.32 / 33.23         59.66 / 68.41
+typ_1p20V_27C, sample 2          33.12 / 33.16         59.70 / 64.66
+slow_1p08V_0C                    35.73 / 35.83         103.4 / 100.6
+fast_1p32V_70C                   31.89 / 31.84         106.4 / 106.4
+===============================  ====================  ====================
+
+The common-mode figures moved by at most 0.1 dB against a margin of 11.8 dB.
+The differential figures under mismatch moved by 5 to 9 dB, and here the
+earlier figure was the wrong one. Without ripple the same sample's differential
+output still carried 6 to 15 uV of its start-up transient at 1 MHz over cycles
+57 to 88, more than the ripple's own few microvolts (doc/failures.rst), so the
+old record read the transient. The last ripple period of sample 1's old record
+(cycles 89 to 120) gives 67.8 dB, near the new 68.4 dB. For sample 2 it gives
+72.5 dB against the new 64.7 dB, so the two runs at reltol 1e-3 leave a floor of
+a few microvolts, 65 to 70 dB below the ripple. That floor is far from the
+40 dB limit (100 uV), where it moves the figure by under 0.5 dB. The nominal
+differential figures are that floor of a symmetric circuit and carry no
+meaning. Trapezoidal integration with 0.5 ns gave 56.0 and 66.1 dB for the two
+samples, so it was dropped. A run took 648 s of CPU before at typical and 355 s
+after at slow, for both of its transients.
