@@ -85,6 +85,8 @@ foreach n plate sig xdut.gate xdut.boot_bottom xdut.gate_bar xdut.clear_mid
   end
 end
 echo "vforward_max_v = $&forward"
+let reverse = -forward
+echo "junction_reverse_min_v = $&reverse"
 .endc
 
 .end
