@@ -246,7 +246,7 @@ and the CMFB holds the shorted outputs at VCMO. Only RST and the phases show it.
 
 The nominal values are those of the running filter at the sample instants,
 from the response bench without mismatch (``signoff sim ... response``, commit
-070f75c, schematic). VCMI is the mean of the two cores, which differ by 3.5 to
+083aad0 with the OTA at 1.29 times its first currents, schematic). VCMI is the mean of the two cores, which differ by 3.5 to
 5 mV in the running filter. VCMO stands about 13 mV higher than in reset,
 because at the sample instant it is still recovering from the plates' charge
 (doc/failures.rst).
@@ -254,9 +254,9 @@ because at the sample instant it is still recovering from the plates' charge
 ===============  ======  ======  ========  ====
 Corner           VCMO    VCMI    current   VDDD
 ===============  ======  ======  ========  ====
-typ_1p20V_27C    566 mV  252 mV  1.93 mA   1.20
-slow_1p08V_0C    569 mV  255 mV  1.51 mA   1.08
-fast_1p32V_70C   557 mV  248 mV  2.49 mA   1.32
+typ_1p20V_27C    563 mV  251 mV  2.32 mA   1.20
+slow_1p08V_0C    569 mV  255 mV  1.83 mA   1.08
+fast_1p32V_70C   557 mV  248 mV  3.02 mA   1.32
 ===============  ======  ======  ========  ====
 
 The summing-node window follows from the way the two cores share their
@@ -293,7 +293,8 @@ The reference and current windows come from the spread under mismatch. Over
 the ten fixed-seed samples of the response bench at typical (``signoff sim ...
 response --samples 10``, commit 070f75c, schematic) the running filter's VCMO
 lay 20 mV below to 27 mV above its nominal value, VCMI 8 mV below to 10 mV
-above, and the supply current 1.855 to 1.992 mA. VCMO and VCMI follow the
+above, and the supply current 1.855 to 1.992 mA, with the OTA at its first
+currents (1.93 mA nominal). VCMO and VCMI follow the
 reference stack's current through its resistors, so they move together. The
 windows are more than twice the worst sample on each side, and the current
 floor sits 0.22 mA under the lowest sample and 0.7 mA above a filter with one

@@ -10,9 +10,9 @@ import numpy as np
 # the sample instants) and the whole filter's supply current in mA, from the
 # response bench without mismatch (doc/error_budget.rst, Alive windows)
 CORNERS = {
-    "typ_1p20V_27C": {"vddd": 1.20, "vcmo": 0.566, "vcmi": 0.252, "idd_ma": 1.93},
-    "slow_1p08V_0C": {"vddd": 1.08, "vcmo": 0.569, "vcmi": 0.255, "idd_ma": 1.51},
-    "fast_1p32V_70C": {"vddd": 1.32, "vcmo": 0.557, "vcmi": 0.248, "idd_ma": 2.49},
+    "typ_1p20V_27C": {"vddd": 1.20, "vcmo": 0.563, "vcmi": 0.251, "idd_ma": 2.32},
+    "slow_1p08V_0C": {"vddd": 1.08, "vcmo": 0.569, "vcmi": 0.255, "idd_ma": 1.83},
+    "fast_1p32V_70C": {"vddd": 1.32, "vcmo": 0.557, "vcmi": 0.248, "idd_ma": 3.02},
 }
 
 # Alive windows

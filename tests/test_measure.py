@@ -90,7 +90,7 @@ def response_record(folder, step=0.05, sign=1.0):
         "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
-        "i(vdda_meter)": -1.6e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
+        "i(vdda_meter)": -2.1e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
 
 
 def test_response_script_both_step_signs(tmp_path):
@@ -102,7 +102,7 @@ def test_response_script_both_step_signs(tmp_path):
         assert figures["f0_mhz"] == pytest.approx(4.0, rel=3e-3)
         assert figures["q"] == pytest.approx(5.0, rel=2e-2)
         assert figures["gain_db"] == pytest.approx(0.0, abs=0.1)
-        assert figures["idd_ma"] == pytest.approx(1.8, rel=1e-6)
+        assert figures["idd_ma"] == pytest.approx(2.3, rel=1e-6)
 
 
 def test_response_dead_filter_prints_nothing(tmp_path):
@@ -175,7 +175,7 @@ def tone_record(folder, vppd):
         "v1p": 0.55 + tone_wave, "v1n": 0.55 - tone_wave, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
-        "i(vdda_meter)": -1.7e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
+        "i(vdda_meter)": -2.1e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)})
 
 
 @pytest.mark.parametrize("vppd, printed", [(0.6, True), (0.565, False), (0.635, False)])
@@ -226,7 +226,7 @@ def ripple_tables(ring=2e-3):
         "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
-        "i(vdda_meter)": -1.7e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)}
+        "i(vdda_meter)": -2.1e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)}
     quiet = {"time": time + 0.0, "outp": 0.55 + transient / 2, "outn": 0.55 - transient / 2}
     return rippled, quiet, params
 
@@ -448,7 +448,7 @@ def startup_record(stop=10.4e-6, tramp=10e-9, settle=1.0e-6, release=1.5e-6, clo
             columns[name] = 0.556 * rise
         for name in (plus, minus):
             columns[name] = 0.252 * rise
-    columns["i(vdda_meter)"] = -1.75e-3 * rise
+    columns["i(vdda_meter)"] = -2.15e-3 * rise
     columns["i(vddd_meter)"] = -0.15e-3 * rise
     clock = clock_columns(time)
     if clocked:
@@ -529,7 +529,7 @@ def test_alive_judges_worst_output_common_mode(tmp_path):
     instants = common.sample_instants(params, 128, 20)
     table = common.read_table(str(tmp_path / "response.dat"))
     time = table["time"]
-    assert common.alive(table, instants, 1.8) == []
+    assert common.alive(table, instants, 2.3) == []
     # a dip that reaches 60 mV at its peaks fails, though it averages 30 mV,
     # and so does a shift of 60 mV either way
     dip = -0.03 * (1 - np.cos(2 * np.pi * 8e6 * time))
@@ -537,7 +537,7 @@ def test_alive_judges_worst_output_common_mode(tmp_path):
         shifted = dict(table)
         shifted["outp"] = table["outp"] + change
         shifted["outn"] = table["outn"] + change
-        reasons = common.alive(shifted, instants, 1.8)
+        reasons = common.alive(shifted, instants, 2.3)
         assert any("core 2 output common mode" in reason for reason in reasons)
 
 
@@ -550,11 +550,11 @@ def live_record(tmp_path):
 
 def test_alive_accepts_a_live_record(tmp_path):
     table, instants = live_record(tmp_path)
-    assert common.alive(table, instants, 1.8) == []
+    assert common.alive(table, instants, 2.3) == []
     # one instant needs the clock period to judge the phases
-    assert common.alive(table, instants[:1], 1.8, period=1 / CLOCK) == []
+    assert common.alive(table, instants[:1], 2.3, period=1 / CLOCK) == []
     with pytest.raises(common.MeasureError):
-        common.alive(table, instants[:1], 1.8)
+        common.alive(table, instants[:1], 2.3)
 
 
 def test_alive_refuses_a_dead_core(tmp_path):
@@ -579,7 +579,7 @@ def test_alive_refuses_a_filter_held_in_reset(tmp_path):
     table["rst"] = 0.0 * table["rst"] + 1.2
     table["phi1"] = 0.0 * table["phi1"] + 1.2
     table["phi2"] = 0.0 * table["phi2"]
-    reasons = common.alive(table, instants, 1.8)
+    reasons = common.alive(table, instants, 2.3)
     assert any("RST" in reason for reason in reasons)
     assert any("phi1" in reason for reason in reasons)
     assert any("phi2" in reason for reason in reasons)
@@ -592,24 +592,24 @@ def test_alive_refuses_stopped_phases(tmp_path):
     stopped = time > instants[60]
     table["phi1"] = np.where(stopped, 1.2, table["phi1"])
     table["phi2"] = np.where(stopped, 0.0, table["phi2"])
-    reasons = common.alive(table, instants, 1.8)
+    reasons = common.alive(table, instants, 2.3)
     assert len(reasons) == 2
     assert any("phi1" in reason for reason in reasons)
     assert any("phi2" in reason for reason in reasons)
     # a record judged before the phases stopped is alive
-    assert common.alive(table, instants[:50], 1.8) == []
+    assert common.alive(table, instants[:50], 2.3) == []
 
 
 def test_alive_current_floor_follows_the_corner(tmp_path, monkeypatch):
     table, instants = live_record(tmp_path)
-    assert any("supply current" in reason for reason in common.alive(table, instants, 1.55))
-    # the slow corner's filter draws about 1.5 mA, which the fast corner refuses
+    assert any("supply current" in reason for reason in common.alive(table, instants, 1.95))
+    # the slow corner's filter draws about 1.8 mA, which the fast corner refuses
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_0C")
     for name in ("vcmo1", "vcmo2", "v1p", "v1n", "outp", "outn"):
         table[name] = table[name] + 0.019
-    assert common.alive(table, instants, 1.51) == []
+    assert common.alive(table, instants, 1.8) == []
     monkeypatch.setenv("SIGNOFF_CORNER", "fast_1p32V_70C")
-    reasons = common.alive(table, instants, 1.51)
+    reasons = common.alive(table, instants, 1.8)
     assert any("supply current" in reason for reason in reasons)
 
 
@@ -617,10 +617,10 @@ def test_alive_needs_a_known_corner(tmp_path, monkeypatch):
     table, instants = live_record(tmp_path)
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(common.MeasureError):
-        common.alive(table, instants, 1.8)
+        common.alive(table, instants, 2.3)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(common.MeasureError):
-        common.alive(table, instants, 1.8)
+        common.alive(table, instants, 2.3)
 
 
 def sampled_step(first, late):
