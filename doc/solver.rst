@@ -100,3 +100,34 @@ differential figures are that floor of a symmetric circuit and carry no
 meaning. Trapezoidal integration with 0.5 ns gave 56.0 and 66.1 dB for the two
 samples, so it was dropped. A run took 648 s of CPU before at typical and 355 s
 after at slow, for both of its transients.
+
+With the faster OTA
+-------------------
+
+After the OTA's currents were raised by 1.29 and its boosters doubled, gear
+stopped with "timestep too small" at clock edges: the response bench at ff,
+1.32 V, 0 C (with KLU or SPARSE, and with 100 pF on each supply pin), two of
+ten mismatch samples of the response bench at typical (one in the transient's
+operating point), and the ripple bench at fast (commit 529b58f, schematic).
+Trapezoidal integration ran every one of these, so the response and ripple
+benches now use it, with KLU, reltol 1e-3 and a 0.5 ns step limit, and keep
+their short records. On that circuit (``signoff sim ... --schematic``, commit
+529b58f) gear with 0.2 ns against trapezoidal integration with 0.5 ns gave:
+
+===============================  ===================  ================  ===================
+Corner                           f0, MHz              Q                 gain, dB
+===============================  ===================  ================  ===================
+typ_1p20V_27C                    4.0294 / 4.0298      4.9956 / 5.0006   -0.0288 / -0.0206
+slow_1p08V_0C                    3.9957 / 3.9929      5.1415 / 5.1608   0.1714 / 0.1995
+fast_1p32V_70C                   4.0344 / 4.0343      4.9772 / 4.9761   -0.0525 / -0.0550
+ff, 1.32 V, 0 C                  stopped / 4.0350     stopped / 4.9749  stopped / -0.0558
+===============================  ===================  ================  ===================
+
+The largest moves are at slow, -2.8 kHz against a margin of 76 kHz and +0.019
+in Q against a margin of 0.36, both under a tenth. The ripple bench's
+common-mode rejection read 47.71 and 50.14 dB with gear at typical and slow and
+47.32 and 49.55 dB with trapezoidal integration, and 44.88 dB at fast, where
+gear had stopped. On the first OTA, gear at reltol 1e-4 with 0.1 ns and at
+1e-3 with 0.05 ns gave 3.9572 and 3.9551 MHz at slow, against 3.9562 MHz with
+0.2 ns and 3.9508 MHz with trapezoidal integration, so the trapezoidal figure
+sits about 5 kHz under the converged one there.

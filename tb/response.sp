@@ -1,9 +1,10 @@
 * suitebiquad response: differential input step, 40 output samples
 .include ip/biquad.sp
-* KLU and 40 samples from cycle 24 in place of SPARSE and 128 samples from
-* cycle 40; doc/solver.rst has the figures of both at the three corners, and why
-* gear and the 0.2 ns step stay.
-.option method=gear reltol=1e-3 klu
+* Trapezoidal integration, KLU, a 0.5 ns step limit and 40 samples from cycle
+* 24 in place of gear, SPARSE, 0.2 ns and 128 samples from cycle 40. With the
+* faster OTA gear stopped with "timestep too small" at clock edges (fast, and two
+* of ten mismatch samples at typical); doc/solver.rst has the figures.
+.option method=trap reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -68,7 +69,7 @@ echo "nsamples = $&nsamples" >> params.txt
 save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let s1p = v(xdut.s1p)

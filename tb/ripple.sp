@@ -1,9 +1,10 @@
 * suitebiquad ripple: 10 mV at 1 MHz on both supplies, no input
 .include ip/biquad.sp
-* reltol 1e-3 in place of 1e-4, and a run without ripple whose start-up
-* transient is taken away; doc/solver.rst has the figures. KLU stopped at fast
-* with "timestep too small" on the rippled supply, so SPARSE stays.
-.option method=gear reltol=1e-3
+* Trapezoidal integration, KLU, reltol 1e-3 and a 0.5 ns step limit in place of
+* gear, SPARSE, 1e-4 and 0.2 ns, and a run without ripple whose start-up
+* transient is taken away. Gear stopped at fast with "timestep too small" at
+* clock edges; doc/solver.rst has the figures.
+.option method=trap reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -70,7 +71,7 @@ echo "fripple = $&fripple" >> params.txt
 save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -93,7 +94,7 @@ wrdata ripple.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2
 * mismatch sample's ripple gives, so the post-script takes this run away.
 alterparam vripple=0
 reset
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let outp = v(outp)
 let outn = v(outn)
 wrdata quiet.dat outp outn
