@@ -286,13 +286,12 @@ Looser solver settings move the slow corner
 -------------------------------------------
 
 Trapezoidal integration with a 0.5 ns step limit ran the response bench 1.9
-times faster than gear but moved f0 at slow by -5.1 kHz and Q by +0.029, more
-than a tenth of the 36 kHz margin, and gear with a 1 ns limit moved f0 by
-+5.6 kHz. Gear with a 0.5 ns limit stopped with "timestep too small" at fast
-(response bench, commit 67501fb). The response and ripple benches keep gear
-and 0.2 ns and gain their speed from KLU and shorter records, and the tone
-bench, whose THD read 9.6 dB worse at reltol 1e-3, keeps 1e-4 with
-trapezoidal integration. doc/solver.rst has the figures.
+times faster than gear but moved f0 at slow by -5.1 kHz and Q by +0.029 on the
+first OTA, more than a tenth of the 36 kHz margin then, and gear with a 1 ns
+limit moved f0 by +5.6 kHz (response bench, commit 67501fb). Tighter gear runs
+put the converged figure between the two. The tone bench read its THD 9.6 dB
+worse at reltol 1e-3, so it keeps 1e-4 with trapezoidal integration.
+doc/solver.rst has the figures.
 
 The start-up ring read as differential ripple
 ---------------------------------------------
@@ -306,13 +305,16 @@ read 59.7 dB, where the last period of the same record gives 72.5 dB (commit
 without ripple and takes that run away from the first, so the transient
 cancels and a record from cycle 24 serves.
 
-Gear with KLU stops on the rippled supply at fast
--------------------------------------------------
+Gear stops at clock edges on the faster OTA
+-------------------------------------------
 
-With gear, KLU and reltol 1e-3 the ripple bench stopped at fast with "timestep
-too small" at 1.23 us on node vdda, while the response bench with the same
-settings ran. With SPARSE the ripple bench ran at fast (31.84 dB against 31.89
-dB before, commit 67501fb).
+With gear, ngspice stopped with "timestep too small" at a clock edge in the
+ripple bench at fast (with KLU on the first OTA, with either solver on the
+faster one), in the response bench at ff, 1.32 V, 0 C, even with 100 pF on
+each supply pin, and in two of ten mismatch samples of the response bench at
+typical (commit 529b58f). Trapezoidal integration ran every one of these. With
+the faster OTA the slow corner's margins are wide enough that its 2.8 kHz move
+in f0 is under a tenth of them, so the response and ripple benches now use it.
 
 The extracted core ran 3.6 times slower
 ---------------------------------------
