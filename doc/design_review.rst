@@ -147,9 +147,10 @@ Second reading
      - margin
      - the ten fixed-seed samples of response and ripple also at slow and fast,
        as forty clocked runs
-     - ``make mismatch-corners`` (``signoff/sweeps/mismatch_corners.toml``),
-       outside CI because it takes about 100 minutes on 8 cores
-     - not run yet; listed in signoff/pending as mismatch_corners
+     - the project's rows centre_frequency_mismatch_corners,
+       quality_factor_mismatch_corners and psrr_differential_mismatch_corners,
+       run in CI since the benches' records were shortened (doc/solver.rst)
+     - see the results table of the README
    * - S2
      - a 4 MHz tone at an eighth of the clock folds the fifth harmonic onto the
        third, where they can cancel
