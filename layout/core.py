@@ -63,7 +63,7 @@ ROWS = [
                              "xbias.xmitc", "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis",
                              "xbias.xmisc"]),
     ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrr2", "xcmfb.xrs2", "xbias.xrs",
-                         "xbias.xrfp", "xbias.xrfn", "xbias.xra1", "xbias.xra2", "xbias.xrb1",
+                         "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2", "xbias.xrb1",
                          "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
     ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
                             "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
