@@ -36,6 +36,7 @@ RING_MARGIN = 1.20
 ROW_GAP = 1.50
 BAND_GAP = 4.0
 CAP_GAP = 4.0
+CAP_MARGIN = 5.2
 SEGMENT_LENGTH = {"rsil": 80.0, "rppd": 80.0, "rhigh": 80.0}
 SEGMENT_PITCH = {"rsil": 1.2, "rppd": 1.8, "rhigh": 1.8}
 # Each segment added in series brings two more contact heads, which the kit's
@@ -421,6 +422,7 @@ def draw():
 
     drawing = Drawing()
     channels = []
+    outlines = {}
     y = 0.0
     rows = {row[0]: (row, units) for row, units in plan}
     for band in BANDS:
@@ -431,6 +433,7 @@ def draw():
         for name in band:
             right, top, stubs = draw_row(drawing, cells, *rows[name], x, y)
             drawn.append(stubs)
+            outlines[name] = (x, y, right, top)
             x = snap(right + BAND_GAP)
         channel_base = snap(max(top for top in drawing.tops[-len(band):]) + 1.5)
         for stubs in drawn:
@@ -450,7 +453,7 @@ def draw():
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
                            for net in device["pins"][:2]})
-    draw_caps(drawing, cells, devices, y)
+    draw_caps(drawing, cells, devices, y, outlines)
     cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets_of_caps).items()}
     spans = {}
     for net, sx, sy in drawing.cap_stubs:
@@ -550,30 +553,68 @@ def pin_heights(cell):
     raise ValueError(f"no Metal1 head in {cell.name}")
 
 
-def draw_caps(drawing, cells, devices, top):
-    """MIM capacitors hung below a common top edge over the rows, each plate brought up on Metal4."""
+def draw_caps(drawing, cells, devices, top, outlines):
+    """MIM capacitors over the rows, each plate brought up on Metal4 to the channel above them.
+
+    The band under the common top edge holds the capacitors on the OTA's nets and
+    then the biggest ones, no wider than the rows. The rest go in shelves in the
+    free space right of the resistor row, and their Metal4 runs up past the band.
+    """
+    caps = sorted((name for name, device in devices.items() if device["model"] == "cap_cmim"),
+                  key=lambda name: -devices[name]["w"])
+    limit = max(outline[2] for outline in outlines.values())
+    signal = [name for name in caps if set(devices[name]["pins"][:2]) & SPACED]
+    band = []
+    width = sum(devices[name]["w"] + CAP_MARGIN for name in signal)
+    for name in caps:
+        if name not in signal and width + devices[name]["w"] + CAP_MARGIN <= limit:
+            band.append(name)
+            width += devices[name]["w"] + CAP_MARGIN
+    band += signal
+    rest = [devices[name] for name in caps if name not in band]
+    band = [devices[name] for name in band]
+    used = []
     x = 0.0
-    caps = sorted((device for device in devices.values() if device["model"] == "cap_cmim"),
-                  key=lambda device: -device["w"])
-    for device in caps:
-        width, length = device["w"], device["l"]
-        top_net, bottom_net = device["pins"][:2]
-        left = snap(x + 0.6)
-        drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, snap(top - length))))
+    for device in band:
+        x = draw_cap(drawing, cells, device, x, top, used)
 
-        # top plate tab up to its own Metal5 patch
-        drawing.rect(METAL["top1"], left + 0.5, top - 1.0, left + 2.5, top + 3.4)
-        drawing.rect(METAL[5], left + 0.5, top + 1.6, left + 2.5, top + 3.4)
-        drawing.via("top1", left + 1.5, top + 2.0, size=0.42)
-        drawing.via(4, left + 1.5, top + 3.0)
-        drawing.cap_stubs.append((top_net, left + 1.5, top + 3.0))
+    # shelves right of the resistor row, below the CMFB band
+    left = snap(outlines["res"][2] + CAP_GAP)
+    shelf_top = snap(outlines["cmfb_n"][1] - 3.4 - ROW_GAP)
+    shelf_height = rest[0]["l"] if rest else 0.0
+    x = left
+    for device in rest:
+        if x + device["w"] + CAP_MARGIN > limit:
+            shelf_top = snap(shelf_top - shelf_height - CAP_GAP - 3.4)
+            shelf_height = device["l"]
+            x = left
+        if shelf_top - device["l"] < outlines["res"][1]:
+            sys.exit(f"core: no room for the capacitor {device['cell']} right of the resistor row")
+        x = draw_cap(drawing, cells, device, x, shelf_top, used)
 
-        # bottom plate tab
-        drawing.rect(METAL[5], left + width - 0.6, top + 0.6, left + width + 0.6, top + 3.4)
-        drawing.via(4, left + width, top + 3.0)
-        drawing.cap_stubs.append((bottom_net, left + width, top + 3.0))
-        x = left + width + 0.6 + CAP_GAP
-    return x
+
+def draw_cap(drawing, cells, device, x, top, used):
+    """One MIM hung from a top edge at the first place right of x whose Metal4 runs clear the others."""
+    width, length = device["w"], device["l"]
+    top_net, bottom_net = device["pins"][:2]
+    left = snap(x + 0.6)
+    while any(abs(stub - other) < 1.0 for stub in (left + 1.5, left + width) for other in used):
+        left = snap(left + 0.5)
+    used += [left + 1.5, left + width]
+    drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, snap(top - length))))
+
+    # top plate tab up to its own Metal5 patch
+    drawing.rect(METAL["top1"], left + 0.5, top - 1.0, left + 2.5, top + 3.4)
+    drawing.rect(METAL[5], left + 0.5, top + 1.6, left + 2.5, top + 3.4)
+    drawing.via("top1", left + 1.5, top + 2.0, size=0.42)
+    drawing.via(4, left + 1.5, top + 3.0)
+    drawing.cap_stubs.append((top_net, left + 1.5, top + 3.0))
+
+    # bottom plate tab
+    drawing.rect(METAL[5], left + width - 0.6, top + 0.6, left + width + 0.6, top + 3.4)
+    drawing.via(4, left + width, top + 3.0)
+    drawing.cap_stubs.append((bottom_net, left + width, top + 3.0))
+    return left + width + 0.6 + CAP_GAP
 
 
 if __name__ == "__main__":
