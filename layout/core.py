@@ -83,9 +83,11 @@ BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_
          ["ota_n"], ["ota_in"], ["ota_p"]]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 # The signal nets keep an empty slot on each side of their tracks and columns,
-# because the coupling between the two outputs counts twice in the differential
-# load.
-SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN"}
+# because the coupling between the two halves counts twice in the differential
+# load. The booster nets are spaced too, since they lay side by side in the same
+# channels and coupled 16 fF between SHIFTP and SHIFTN.
+SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
+          "xota.GATEP", "xota.GATEN"}
 
 
 # netlist
