@@ -367,6 +367,15 @@ def expand(devices, row):
         group = [(member, unit_of(devices[member], dict(members)[member])) for member in pattern]
         dummy = dict(group[0][1], pins=[rail] * 4)
         units.extend([("dummy", dummy)] + group + [("dummy", dummy)])
+
+    # a resistor row ends in a dummy segment on the tie at each side, so that
+    # the outer segments of its end resistors etch like the inner ones
+    if not any(unit["model"].startswith("sg13_lv_") for _, unit in units):
+        ends = []
+        for _, unit in (units[0], units[-1]):
+            count = max(1, round(unit["l"] / SEGMENT_LENGTH[unit["model"]]))
+            ends.append(("dummy", dict(unit, pins=[rail] * 3, l=unit["l"] / count)))
+        units = [ends[0]] + units + [ends[1]]
     return units
 
 
