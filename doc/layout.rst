@@ -45,7 +45,8 @@ From the bottom up:
    * - res
      - VSS
      - all resistors (CMFB source resistors, rsil of the multiplier, gate line
-       filters, reference stack, buffer zeros)
+       filters, VCMR filter, reference stack, buffer zeros), with a dummy
+       segment at each end
    * - cmfb_n, cmfb_p
      - VSS, VDDA
      - CMFB sense and reference pairs with their mirrors (one band)
@@ -66,17 +67,38 @@ From the bottom up:
 The OTA rows are at the top, close together and under the capacitors, which
 keeps the output and folding nets short. In ota_n and ota_p the booster devices
 come first, next to the columns, then the output cascodes, and the large
-current sources last. The MIM capacitors hang from a common top edge over the
-upper OTA rows, biggest first, so the two 3.75 pF capacitors with their bottom
-plates on VSS sit over the left part of the OTA. Each plate is taken up
-on Metal4 to a channel of its own above the band: the top plate through a
-TopMetal1 tab and a Metal5 patch, the bottom plate through a Metal5 tab.
+current sources last.
 
-The signal nets (INP, INN, OUTP, OUTN and the two folding nodes) keep an empty
-track on each side in every channel and an empty column on each side. The
-coupling between the two outputs counts twice in the differential load. It
-was 80.8 fF without the spacing (commit c445c07) and is 10.6 fF now (commit
-c0e0138), summed from the capacitors of ``build/extracted/core.spice``.
+The MIM capacitors hang from a common top edge over the upper OTA rows. This
+band is no wider than the widest row and holds the biggest capacitors first,
+so the two 3.75 pF capacitors with their bottom plates on VSS sit over the
+left part of the OTA, followed by the 3 pF VCMR filter and the 2.6 pF stack
+capacitor. The two CMFB capacitors on OUTP and OUTN close the band, which
+keeps the output tracks in its channel short. The smaller bias capacitors
+(0.94 pF and below) are placed in shelves in the free space right of the
+resistor row. Each plate is taken up on Metal4 to the channel above the band:
+the top plate through a TopMetal1 tab and a Metal5 patch, the bottom plate
+through a Metal5 tab. The Metal4 of a shelved capacitor runs up past the rows
+and under the band, and every plate's Metal4 keeps at least 1 um from the
+others' centre lines.
+
+When the VCMR filter capacitor was first added to the end of the band, the
+band reached 416 um against 249 um for the widest row, and the cell grew to
+161,059 um2 (sign-off run at commit 98f0e3f). The shelves brought it back to
+104,220 um2 (commit a9675a9), and moving the CMFB capacitors from the far end
+of the band cut the outputs' wiring from 79 and 86 fF to 71 and 75 fF.
+
+The signal nets (INP, INN, OUTP, OUTN and the two folding nodes) and the
+booster nets (SHIFTP, SHIFTN, GATEP and GATEN) keep an empty track on each
+side in every channel and an empty column on each side, because the coupling
+between the two halves of the OTA counts twice in the differential load. The
+coupling between the two outputs was 80.8 fF without the spacing (commit
+c445c07) and is 8.1 fF now (commit d596b3a). Before the booster nets were
+spaced (commit a9675a9), SHIFTP and SHIFTN carried 48.7 and 52.8 fF, of which
+15.7 fF was between the two, and GATEP and GATEN 38.7 and 37.2 fF. Spacing
+them gave 33.4 and 35.1 fF on the SHIFT nets with 4.5 fF between them and 24.9
+and 26.2 fF on the GATE nets, for 7 % more area. Every figure here is summed
+from the capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
@@ -111,6 +133,9 @@ into the schematic's devices.
    * - CMC sinks, buffer mirror loads
      - side by side between dummies (xm4p has an odd finger count, and the
        loads are single 8 um2 devices)
+   * - resistor row
+     - D xrs1 xrr1 xrr2 xrs2 ... xroz xriz D, each D one segment of its
+       neighbour with both ends on VSS
 
 Resistors
 ---------
@@ -151,9 +176,9 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit c0e0138 passed (SIGNOFF PASS
-core). DRC found no error in the kit's KLayout deck, and LVS matched 109
-devices and 8 ports. The cell is 143,098 um2 and carries 3,679 fF of extracted
+``signoff run signoff/core.toml`` at commit d596b3a passed (SIGNOFF PASS
+core). DRC found no error in the kit's KLayout deck, and LVS matched 111
+devices and 8 ports. The cell is 111,344 um2 and carries 3,818 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -170,26 +195,27 @@ differential loop with a Tian probe at the core's outputs.
      - Crossing, extracted
    * - typ_1p20V_27C
      - 84.0 deg
-     - 78.0 deg
+     - 79.9 deg
      - 69.2 MHz
-     - 68.3 MHz
+     - 68.6 MHz
    * - slow_1p08V_0C
      - 84.5 deg
-     - 79.1 deg
+     - 80.8 deg
      - 62.6 MHz
-     - 61.6 MHz
+     - 61.8 MHz
    * - fast_1p32V_70C
      - 83.5 deg
-     - 76.9 deg
+     - 78.9 deg
      - 76.9 MHz
-     - 76.1 MHz
+     - 76.4 MHz
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
---schematic`` at commit 5454182, the extracted ones from the sign-off run at
-commit c0e0138. The limit is 55 deg. The extracted loop crosses 1.0 to 1.6 %
-lower than the schematic and loses 5.4 to 6.6 deg of margin to the wiring, which
-is now 76 and 82 fF on the outputs, 68 fF on each folding node and 37 to 52 fF
-on each booster node.
+--schematic`` at commit d596b3a, the extracted ones from the sign-off run at
+the same commit. The limit is 55 deg. The extracted loop crosses 0.7 to 1.1 %
+lower than the schematic and loses 3.8 to 4.6 deg of margin to the wiring,
+which is now 72 and 75 fF on the outputs, 69 and 70 fF on the folding nodes,
+33 and 35 fF on SHIFTP and SHIFTN, 25 and 26 fF on GATEP and GATEN, and 6 fF
+on each BOOST node.
 
 The booster nodes were the costly ones. With the booster devices at the far
 end of the OTA rows (commit 7425fe5) their nets carried about 100 fF each, and
@@ -198,11 +224,23 @@ that extracted netlist gave 69.5 MHz again, deleting only those on the GATE,
 SHIFT and BOOST nets 68.3 MHz, and deleting those on the outputs 61.1 MHz.
 The booster devices were then moved next to the columns.
 
+Latch-up and wide-line spacing
+------------------------------
+
+``layout/rules.py`` measures two groups of the kit's rules on a GDS: LU.b
+(every part of N+ Activ outside an NWell within 20 um of a contacted substrate
+tie) and the spacing beside wide lines (M1.e, M1.f, Mn.e and Mn.f on Metal2 to
+Metal5, and TM2.bR). On ``build/layout/core.gds`` at commit d596b3a it reports
+no violation. The farthest N+ Activ is 7.1 um from a tie, because every NMOS
+row is inside its own ring. With the planted fault below it reports nine
+violations of M2.e, one beside each tie ring's strap. The script does not
+measure LU.a (P+ Activ in an NWell and the well's tie).
+
 Planted fault
 -------------
 
 ``tests/faults/layout_wide_metal2_spacing.patch`` adds a 1.6 um Metal2 strap
 along the left side of every tie ring, the kind of strap that lowers a tie's
-resistance. It leaves 0.2 um to the first source stub of the row, and DRC
+resistance. It leaves 0.2 um to the first stub of the row, and DRC
 catches it (M2.b and M2.e). The ``[[fault]]`` entry in ``signoff/core.toml``
 rebuilds the layout with ``make layout`` and expects drc to fail.

@@ -42,8 +42,8 @@ SEGMENT_PITCH = {"rsil": 1.2, "rppd": 1.8, "rhigh": 1.8}
 # Each segment added in series brings two more contact heads, which the kit's
 # models count as this much more body length (typical corner), so the segments
 # are shortened by it to keep the schematic's resistance. LVS allows 1 % on the
-# summed length, so the correction stops at 0.9 %, which leaves xrs about 0.75 %
-# high in 25 segments.
+# summed length, so the correction stops at 0.9 %, which leaves xrs 0.68 % high
+# in 24 segments.
 HEAD_LENGTH = {"rsil": 1.34, "rppd": 0.27, "rhigh": 0.11}
 HEAD_SHARE = 0.009
 
@@ -84,8 +84,8 @@ BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two halves counts twice in the differential
-# load. The booster nets are spaced too, since they lay side by side in the same
-# channels and coupled 16 fF between SHIFTP and SHIFTN.
+# load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
+# side in the same channels and coupled 16 fF.
 SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
           "xota.GATEP", "xota.GATEN"}
 
