@@ -79,8 +79,8 @@ keeps the output tracks in its channel short. The smaller bias capacitors
 resistor row. Each plate is taken up on Metal4 to the channel above the band:
 the top plate through a TopMetal1 tab and a Metal5 patch, the bottom plate
 through a Metal5 tab. The Metal4 of a shelved capacitor runs up past the rows
-and under the band, and every plate's Metal4 keeps at least 1 um from the
-others' centre lines.
+and under the band, and the Metal4 runs of all plates are at least 1 um apart,
+centre to centre.
 
 When the VCMR filter capacitor was first added to the end of the band, the
 band reached 416 um against 249 um for the widest row, and the cell grew to
