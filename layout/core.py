@@ -50,7 +50,8 @@ HEAD_SHARE = 0.009
 # floorplan: one list per row, each entry a device, or a matched group in brackets
 # of units written as device:unit-count, with a dummy at each end. The booster
 # devices come first in the OTA rows, next to the columns, because the wiring
-# on their slow nodes costs more loop bandwidth than any other.
+# on their slow nodes costs more loop bandwidth than any other. The N device of
+# xmg, xml and xm5 comes first, which evens the wiring of the two halves.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
@@ -64,18 +65,18 @@ ROWS = [
                              "xbias.xmitc", "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis",
                              "xbias.xmisc"]),
     ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrr2", "xcmfb.xrs2", "xbias.xrs",
-                         "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2", "xbias.xrb1",
-                         "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
+                         "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2",
+                         "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
     ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
                             "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
-    ("ota_n", "n", "VSS", ["xota.xmgp", "xota.xmgn", "xota.xmcp", "xota.xmcn", "xota.xm5p",
-                           "xota.xm5n", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
+    ("ota_n", "n", "VSS", ["xota.xmgn", "xota.xmgp", "xota.xmcp", "xota.xmcn", "xota.xm5n",
+                           "xota.xm5p", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
                            "xota.xmbnc", "xota.xmbnx", "xota.xmbn"]),
     ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
-    ("ota_p", "p", "VDDA", ["xota.xmlp", "xota.xmln", "xota.xmsp", "xota.xmsn", "xota.xm7p",
+    ("ota_p", "p", "VDDA", ["xota.xmln", "xota.xmlp", "xota.xmsp", "xota.xmsn", "xota.xm7p",
                             "xota.xm7n", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
                             "xota.xmbpc"]),
 ]
