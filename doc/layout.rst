@@ -93,12 +93,18 @@ booster nets (SHIFTP, SHIFTN, GATEP and GATEN) keep an empty track on each
 side in every channel and an empty column on each side, because the coupling
 between the two halves of the OTA counts twice in the differential load. The
 coupling between the two outputs was 80.8 fF without the spacing (commit
-c445c07) and is 8.1 fF now (commit d596b3a). Before the booster nets were
+c445c07) and is 8.1 fF now (commit 432e2b0). Before the booster nets were
 spaced (commit a9675a9), SHIFTP and SHIFTN carried 48.7 and 52.8 fF, of which
 15.7 fF was between the two, and GATEP and GATEN 38.7 and 37.2 fF. Spacing
 them gave 33.4 and 35.1 fF on the SHIFT nets with 4.5 fF between them and 24.9
-and 26.2 fF on the GATE nets, for 7 % more area. Every figure here is summed
-from the capacitors of ``build/extracted/core.spice``.
+and 26.2 fF on the GATE nets (commit ccb1288), for 7 % more area.
+
+The N half was still the heavier one, because in every row its device stood
+right of the P device and its tracks ran farther from the columns. The N
+device now comes first in xmg, xml and xm5, which gives 34.2 and 34.3 fF on
+SHIFTP and SHIFTN, 25.9 and 25.1 fF on GATEP and GATEN, and 73.2 and 74.0 fF on
+OUTP and OUTN (commit 432e2b0). Every figure here is summed from the
+capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
@@ -176,7 +182,7 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit d596b3a passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit 432e2b0 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
 devices and 8 ports. The cell is 111,344 um2 and carries 3,818 fF of extracted
 wiring capacitance.
@@ -195,27 +201,27 @@ differential loop with a Tian probe at the core's outputs.
      - Crossing, extracted
    * - typ_1p20V_27C
      - 84.0 deg
-     - 79.9 deg
+     - 79.7 deg
      - 69.2 MHz
-     - 68.6 MHz
+     - 68.3 MHz
    * - slow_1p08V_0C
      - 84.5 deg
-     - 80.8 deg
+     - 80.6 deg
      - 62.6 MHz
-     - 61.8 MHz
+     - 61.6 MHz
    * - fast_1p32V_70C
      - 83.5 deg
-     - 78.9 deg
+     - 78.8 deg
      - 76.9 MHz
-     - 76.4 MHz
+     - 75.9 MHz
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
---schematic`` at commit d596b3a, the extracted ones from the sign-off run at
-the same commit. The limit is 55 deg. The extracted loop crosses 0.7 to 1.1 %
-lower than the schematic and loses 3.8 to 4.6 deg of margin to the wiring,
-which is now 72 and 75 fF on the outputs, 69 and 70 fF on the folding nodes,
-33 and 35 fF on SHIFTP and SHIFTN, 25 and 26 fF on GATEP and GATEN, and 6 fF
-on each BOOST node.
+--schematic`` at commit 432e2b0, the extracted ones from the sign-off run at
+the same commit. The limit is 55 deg. The extracted loop crosses 1.2 to 1.5 %
+lower than the schematic and loses 4.0 to 4.7 deg of margin to the wiring,
+which is now 73 and 74 fF on the outputs, 70 and 69 fF on the folding nodes,
+34 fF on SHIFTP and SHIFTN, 26 and 25 fF on GATEP and GATEN, and 6 fF on each
+BOOST node.
 
 The booster nodes were the costly ones. With the booster devices at the far
 end of the OTA rows (commit 7425fe5) their nets carried about 100 fF each, and
@@ -230,7 +236,7 @@ Latch-up and wide-line spacing
 ``layout/rules.py`` measures two groups of the kit's rules on a GDS: LU.b
 (every part of N+ Activ outside an NWell within 20 um of a contacted substrate
 tie) and the spacing beside wide lines (M1.e, M1.f, Mn.e and Mn.f on Metal2 to
-Metal5, and TM2.bR). On ``build/layout/core.gds`` at commit d596b3a it reports
+Metal5, and TM2.bR). On ``build/layout/core.gds`` at commit 432e2b0 it reports
 no violation. The farthest N+ Activ is 7.1 um from a tie, because every NMOS
 row is inside its own ring. With the planted fault below it reports nine
 violations of M2.e, one beside each tie ring's strap. The script does not
