@@ -49,6 +49,10 @@ def test_every_device_of_the_netlists_is_drawn(top):
     assert caps == sum(1 for device in devices.values() if device["model"] == "cap_cmim")
     # matched groups add units and dummies, so at least one unit a device
     assert mos >= sum(1 for device in devices.values() if device["model"].startswith("sg13_lv_"))
+    # every resistor is one segment or more, and the resistor row has a dummy at each end
+    segments = sum(1 for name in names if name.startswith(("rsil", "rppd", "rhigh")))
+    assert segments >= sum(1 for device in devices.values()
+                           if device["model"] in ("rsil", "rppd", "rhigh")) + 2
 
 
 def test_unit_split_keeps_the_total_width():
