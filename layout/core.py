@@ -365,7 +365,8 @@ def expand(devices, row):
             pattern = half + half[::-1]
         else:
             pattern = [member for member, count in members for _ in range(count)]
-        group = [(member, unit_of(devices[member], dict(members)[member])) for member in pattern]
+        group = [(member, unit_of(devices[member], dict(members)[member], pattern[:index].count(member)))
+                 for index, member in enumerate(pattern)]
         dummy = dict(group[0][1], pins=[rail] * 4)
         units.extend([("dummy", dummy)] + group + [("dummy", dummy)])
 
@@ -380,10 +381,16 @@ def expand(devices, row):
     return units
 
 
-def unit_of(device, count):
-    """One of count equal units of a device, split by fingers where they divide evenly."""
-    fingers = device["ng"] // count if device["ng"] % count == 0 else device["ng"]
-    return dict(device, w=device["w"] / count, ng=fingers)
+def unit_of(device, count, index=0):
+    """Unit number index of count units of a device, split by fingers, or by width below count fingers.
+
+    Fingers that do not divide evenly go one each to the last units, so that
+    every finger keeps the schematic's width.
+    """
+    if device["ng"] < count:
+        return dict(device, w=device["w"] / count)
+    fingers = device["ng"] // count + (1 if index >= count - device["ng"] % count else 0)
+    return dict(device, w=device["w"] / device["ng"] * fingers, ng=fingers)
 
 
 def main():

@@ -63,6 +63,10 @@ def test_unit_split_keeps_the_total_width():
     assert unit["ng"] == 12 and unit["w"] == pytest.approx(60.0)
     odd = core.unit_of(dict(device, w=20.0, ng=1), 2)
     assert odd["ng"] == 1 and odd["w"] == pytest.approx(10.0)
+    # an odd finger count splits unevenly and keeps the finger width
+    first, second = (core.unit_of(dict(device, w=105.0, ng=21), 2, index) for index in (0, 1))
+    assert (first["ng"], second["ng"]) == (10, 11)
+    assert first["w"] / first["ng"] == pytest.approx(5.0) and first["w"] + second["w"] == pytest.approx(105.0)
 
 
 def test_planted_fault_still_applies():
