@@ -51,7 +51,7 @@ HEAD_SHARE = 0.009
 # of units written as device:unit-count, with a dummy at each end. The booster
 # devices come first in the OTA rows, next to the columns, because the wiring
 # on their slow nodes costs more loop bandwidth than any other. The N device of
-# xmg, xml and xm5 comes first, which evens the wiring of the two halves.
+# xmg, xml and xm7 comes first, which evens the wiring of the two halves.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
@@ -72,12 +72,12 @@ ROWS = [
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
-    ("ota_n", "n", "VSS", ["xota.xmgn", "xota.xmgp", "xota.xmcp", "xota.xmcn", "xota.xm5n",
-                           "xota.xm5p", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
+    ("ota_n", "n", "VSS", ["xota.xmgn", "xota.xmgp", "xota.xmcp", "xota.xmcn", "xota.xm5p",
+                           "xota.xm5n", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
                            "xota.xmbnc", "xota.xmbnx", "xota.xmbn"]),
     ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
-    ("ota_p", "p", "VDDA", ["xota.xmln", "xota.xmlp", "xota.xmsp", "xota.xmsn", "xota.xm7p",
-                            "xota.xm7n", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
+    ("ota_p", "p", "VDDA", ["xota.xmln", "xota.xmlp", "xota.xmsp", "xota.xmsn", "xota.xm7n",
+                            "xota.xm7p", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
                             "xota.xmbpc"]),
 ]
 BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_fn"],
