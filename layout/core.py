@@ -73,7 +73,7 @@ ROWS = [
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
     ("ota_n", "n", "VSS", ["xota.xmgn", "xota.xmgp", "xota.xmcp", "xota.xmcn", "xota.xm5p",
-                           "xota.xm5n", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
+                           "xota.xm5n", "[xota.xm4p:2 xota.xm4n:2]", "[xota.xm3p:2 xota.xm3n:2]",
                            "xota.xmbnc", "xota.xmbnx", "xota.xmbn"]),
     ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
     ("ota_p", "p", "VDDA", ["xota.xmln", "xota.xmlp", "xota.xmsp", "xota.xmsn", "xota.xm7n",
