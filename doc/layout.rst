@@ -74,9 +74,8 @@ band is no wider than the widest row and holds the biggest capacitors first,
 so the two 3.75 pF capacitors with their bottom plates on VSS sit over the
 left part of the OTA, followed by the 3 pF VCMR filter and the 2.6 pF stack
 capacitor. The two CMFB capacitors on OUTP and OUTN close the band, which
-keeps the output tracks in its channel short. The smaller bias capacitors
-(0.94 pF and below) are placed in shelves in the free space right of the
-resistor row. Each plate is taken up on Metal4 to the channel above the band:
+keeps the output tracks in its channel short. The bias capacitors that do not
+fit are placed in shelves in the free space right of the resistor row. Each plate is taken up on Metal4 to the channel above the band:
 the top plate through a TopMetal1 tab and a Metal5 patch, the bottom plate
 through a Metal5 tab. The Metal4 of a shelved capacitor runs up past the rows
 and under the band, and the Metal4 runs of all plates are at least 1 um apart,
@@ -93,7 +92,7 @@ booster nets (SHIFTP, SHIFTN, GATEP and GATEN) keep an empty track on each
 side in every channel and an empty column on each side, because the coupling
 between the two halves of the OTA counts twice in the differential load. The
 coupling between the two outputs was 80.8 fF without the spacing (commit
-c445c07) and is 8.1 fF now (commit 432e2b0). Before the booster nets were
+c445c07) and is 9.5 fF now (commit e5e024d). Before the booster nets were
 spaced (commit a9675a9), SHIFTP and SHIFTN carried 48.7 and 52.8 fF, of which
 15.7 fF was between the two, and GATEP and GATEN 38.7 and 37.2 fF. Spacing
 them gave 33.4 and 35.1 fF on the SHIFT nets with 4.5 fF between them and 24.9
@@ -101,18 +100,21 @@ and 26.2 fF on the GATE nets (commit ccb1288), for 7 % more area.
 
 The N half was still the heavier one, because in every row its device stood
 right of the P device and its tracks ran farther from the columns. The N
-device now comes first in xmg, xml and xm5, which gives 34.2 and 34.3 fF on
-SHIFTP and SHIFTN, 25.9 and 25.1 fF on GATEP and GATEN, and 73.2 and 74.0 fF on
-OUTP and OUTN (commit 432e2b0). The extracted phase margin at typical went
-from 79.9 to 79.7 deg with this change. Every figure here is summed from the
-capacitors of ``build/extracted/core.spice``.
+device now comes first in xmg, xml and xm7. At commit e5e024d this gives 36.2
+fF on both SHIFT nets, 29.3 and 29.2 fF on GATEP and GATEN, 82.3 and 83.1 fF
+on OUTP and OUTN, and 83.1 and 84.8 fF on FOLDP and FOLDN. The order that
+evens the halves changes when the OTA is resized, and evening them cost 0.3
+deg of extracted margin at typical (79.3 deg at commit 39d7ce9). Every figure
+here is summed from the capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
 
 A matched group is written in the floorplan as its devices with a unit count.
-Each device is split into that many units, by fingers where they divide
-evenly and by finger width otherwise. The units are mirrored about the group's
+Each device is split into that many units by fingers, and by finger width
+only where it has fewer fingers than units. Where the fingers do not divide
+evenly, the last units take one more each, so that every finger keeps the
+schematic's width. The units are mirrored about the group's
 centre, and a dummy of the same size stands at each end with its gate, source
 and drain on the row's tie, so LVS drops it. LVS merges the parallel units back
 into the schematic's devices.
@@ -124,9 +126,11 @@ into the schematic's devices.
    * - Group
      - Order in the row (D is a dummy)
    * - input pair xm1, xm2
-     - D xm1 xm2 xm2 xm1 D, 12 fingers a unit
+     - D xm1 xm2 xm2 xm1 D, 15 fingers a unit
    * - folding sinks xm3p, xm3n
-     - D xm3p xm3n xm3n xm3p D
+     - D xm3p xm3n xm3n xm3p D, 10 and 11 fingers
+   * - CMC sinks xm4p, xm4n
+     - D xm4p xm4n xm4n xm4p D, 9 and 10 fingers
    * - CMFB sense and reference pairs
      - D xms1 xms2 xmr1 xmr2 xmr2 xmr1 xms2 xms1 D
    * - CMFB PMOS diodes and mirrors
@@ -137,9 +141,8 @@ into the schematic's devices.
      - D xmn1 xmn2 xmn2 xmn1 D, and the same for xmn1c, xmp1, xmp1c
    * - VCMO buffer pair, VCMI buffer pair
      - D xmoa xmob xmob xmoa D, D xmia xmib xmib xmia D
-   * - CMC sinks, buffer mirror loads
-     - side by side between dummies (xm4p has an odd finger count, and the
-       loads are single 8 um2 devices)
+   * - buffer mirror loads
+     - side by side between dummies (the loads are single 8 um2 devices)
    * - resistor row
      - D xrs1 xrr1 xrr2 xrs2 ... xroz xriz D, each D one segment of its
        neighbour with both ends on VSS
@@ -183,9 +186,9 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit 432e2b0 passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit e5e024d passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
-devices and 8 ports. The cell is 111,344 um2 and carries 3,818 fF of extracted
+devices and 8 ports. The cell is 133,317 um2 and carries 3,973 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -201,28 +204,28 @@ differential loop with a Tian probe at the core's outputs.
      - Crossing, schematic
      - Crossing, extracted
    * - typ_1p20V_27C
-     - 84.0 deg
-     - 79.7 deg
-     - 69.2 MHz
-     - 68.3 MHz
+     - 84.1 deg
+     - 79.0 deg
+     - 87.2 MHz
+     - 86.3 MHz
    * - slow_1p08V_0C
-     - 84.5 deg
-     - 80.6 deg
-     - 62.6 MHz
-     - 61.6 MHz
+     - 84.6 deg
+     - 80.0 deg
+     - 78.7 MHz
+     - 77.8 MHz
    * - fast_1p32V_70C
-     - 83.5 deg
-     - 78.8 deg
-     - 76.9 MHz
-     - 75.9 MHz
+     - 83.6 deg
+     - 77.9 deg
+     - 97.1 MHz
+     - 96.1 MHz
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
---schematic`` at commit 432e2b0, the extracted ones from the sign-off run at
-the same commit. The limit is 55 deg. The extracted loop crosses 1.2 to 1.5 %
-lower than the schematic and loses 4.0 to 4.7 deg of margin to the wiring,
-which is now 73 and 74 fF on the outputs, 70 and 69 fF on the folding nodes,
-34 fF on SHIFTP and SHIFTN, 26 and 25 fF on GATEP and GATEN, and 6 fF on each
-BOOST node.
+--schematic`` at commit e5e024d, the extracted ones from the sign-off run at
+the same commit. The limit is 55 deg. The extracted loop crosses 1.0 to 1.2 %
+lower than the schematic and loses 4.6 to 5.8 deg of margin to the wiring,
+which is now 82 and 83 fF on the outputs, 83 and 85 fF on the folding nodes,
+36 fF on SHIFTP and SHIFTN, 29 fF on GATEP and GATEN, and 8 fF on each BOOST
+node.
 
 The booster nodes were the costly ones. With the booster devices at the far
 end of the OTA rows (commit 7425fe5) their nets carried about 100 fF each, and
@@ -237,7 +240,7 @@ Latch-up and wide-line spacing
 ``layout/rules.py`` measures two groups of the kit's rules on a GDS: LU.b
 (every part of N+ Activ outside an NWell within 20 um of a contacted substrate
 tie) and the spacing beside wide lines (M1.e, M1.f, Mn.e and Mn.f on Metal2 to
-Metal5, and TM2.bR). On ``build/layout/core.gds`` at commit 432e2b0 it reports
+Metal5, and TM2.bR). On ``build/layout/core.gds`` at commit e5e024d it reports
 no violation. The farthest N+ Activ is 7.1 um from a tie, because every NMOS
 row is inside its own ring. With the planted fault below it reports nine
 violations of M2.e, one beside each tie ring's strap. The script does not
