@@ -75,11 +75,12 @@ so the two 3.75 pF capacitors with their bottom plates on VSS sit over the
 left part of the OTA, followed by the 3 pF VCMR filter and the 2.6 pF stack
 capacitor. The two CMFB capacitors on OUTP and OUTN close the band, which
 keeps the output tracks in its channel short. The bias capacitors that do not
-fit are placed in shelves in the free space right of the resistor row. Each plate is taken up on Metal4 to the channel above the band:
-the top plate through a TopMetal1 tab and a Metal5 patch, the bottom plate
-through a Metal5 tab. The Metal4 of a shelved capacitor runs up past the rows
-and under the band, and the Metal4 runs of all plates are at least 1 um apart,
-centre to centre.
+fit are placed in shelves in the free space right of the resistor row. Each
+plate is taken up on Metal4 to the channel above the band: the top plate
+through a TopMetal1 tab and a Metal5 patch, the bottom plate through a Metal5
+tab. The Metal4 of a shelved capacitor runs up past the rows and under the
+band, and the Metal4 runs of all plates are at least 1 um apart, centre to
+centre.
 
 When the VCMR filter capacitor was first added to the end of the band, the
 band reached 416 um against 249 um for the widest row, and the cell grew to
@@ -100,24 +101,24 @@ and 26.2 fF on the GATE nets (commit ccb1288), for 7 % more area.
 
 The N half was still the heavier one, because in every row its device stood
 right of the P device and its tracks ran farther from the columns. The N
-device now comes first in xmg, xml and xm7. At commit e5e024d this gives 36.2
-fF on both SHIFT nets, 29.3 and 29.2 fF on GATEP and GATEN, 82.3 and 83.1 fF
-on OUTP and OUTN, and 83.1 and 84.8 fF on FOLDP and FOLDN. The order that
-evens the halves changes when the OTA is resized, and evening them cost 0.3
-deg of extracted margin at typical (79.3 deg at commit 39d7ce9). Every figure
-here is summed from the capacitors of ``build/extracted/core.spice``.
+device now comes first in xmg, xml and xm7. At commit e5e024d this gives
+36.2 fF on both SHIFT nets, 29.3 and 29.2 fF on GATEP and GATEN, 82.3 and
+83.1 fF on OUTP and OUTN, and 83.1 and 84.8 fF on FOLDP and FOLDN. The order
+that evens the halves changes when the OTA is resized, and evening them cost
+0.3 deg of extracted margin at typical (79.3 deg at commit 39d7ce9). Every
+figure here is summed from the capacitors of ``build/extracted/core.spice``.
 
 Matching
 --------
 
 A matched group is written in the floorplan as its devices with a unit count.
-Each device is split into that many units by fingers, and by finger width
-only where it has fewer fingers than units. Where the fingers do not divide
-evenly, the last units take one more each, so that every finger keeps the
-schematic's width. The units are mirrored about the group's
-centre, and a dummy of the same size stands at each end with its gate, source
-and drain on the row's tie, so LVS drops it. LVS merges the parallel units back
-into the schematic's devices.
+Each device is split into that many units by fingers, and by finger width only
+where it has fewer fingers than units. Where the fingers do not divide evenly,
+the last units take one more each, so that every finger keeps the schematic's
+width. The units are mirrored about the group's centre, and a dummy of the
+same size stands at each end with its gate, source and drain on the row's tie,
+so LVS drops it. LVS merges the parallel units back into the schematic's
+devices.
 
 .. list-table::
    :header-rows: 1
