@@ -175,7 +175,8 @@ output error at phase 2, mV            1.26        0.59
 
 The largest steps in a held phase were about 200 mV for core 1 and 220 mV for
 core 2. The filter output, which core 2 holds in phase 2 while K4 samples it,
-is the last row.
+is the last row. At typical and fast core 1 leaves 0.73 and 0.13 mV (0.61 and
+0.12 % of a step) with the faster OTA (settle bench, fa35d62, schematic).
 
 The loop bench explains the slow mode. Core 1's phase-2 loop gain at slow
 crosses unity at 60.7 MHz with 101 degrees (loop bench, 5d158e4), but a fit of
@@ -205,10 +206,15 @@ tt, 1.20 V, 27 C           4.030       5.00    2.32
 ff, 1.32 V, 70 C           4.034       4.98    3.03
 ff, 1.32 V, 0 C            4.035       4.97    2.85
 ff, 1.08 V, 70 C           4.030       4.97    2.94
+ff, wcs passives           4.023       5.02    2.27
 =========================  ==========  ======  ============
 
+The last row is ff, 1.32 V and 70 C with the passives at wcs, from a corner
+added for the run (fa35d62) and read with the fast corner's alive windows. The
+opposite crossing, ss with bcs passives, found no transient operating point.
+
 Before the change f0 was 3.953 MHz at slow and 3.938 MHz at ss, 1.08 V and
-70 C, with Q 5.32 and 5.37. The fast corners now sit 0.15 % inside the upper
+70 C, with Q 5.32 and 5.37. The fast corners now sit 0.12 % inside the upper
 half window, so a further gain in settling at slow has to come with a smaller
 predistortion of the capacitor ratios (sizing/caps.py). The response runs are
 ``signoff sim ... response --samples 0`` on 0fccf38, schematic.
@@ -294,3 +300,17 @@ floor sits 0.22 mA under the lowest sample and 0.7 mA above a filter with one
 core dead. In the same run the worst summing node sat 27.9 mV from its VCMI
 and the worst output common mode 43.7 mV from its VCMO, both in sample 1, and
 every sample was alive.
+
+The start-up bench applies the same check to every clock cycle of its records
+and adds two conditions. VCMO and VCMI of each core must lie within 5 mV of
+their values over the last microsecond of the record and the supply current
+within 3 %, and at least 5 us of started record must follow. A reset that is
+never released therefore reads as a filter that has not started. The slow
+ramp runs with the clock held, so only the cores and bias start and RST and
+the phases are not judged there.
+
+At the fast corner the bench reads 6.81 us after the 10 ns ramp and 2.66 us
+after the 10 us ramp (``signoff sim ... startup`` at fast_1p32V_70C, commit
+5f8227c, schematic). The slow tail of VCMO sets both. After the 10 ns ramp the
+filter passes the alive check from 4.7 us and the supply current is within 3 %
+from 4.0 us, but VCMO1 enters its 5 mV band only at 6.8 us.

@@ -74,7 +74,7 @@ def response_record(folder, step=0.05, sign=1.0):
     params = {"tclk": period, "tdclk": 10e-9, "nsamples": 128, "step_cycle": 20, "tsample_lead": 1e-9}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
-    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 129, 19)
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 148, 1)
     time = np.sort(np.concatenate([instants, instants - 0.3e-9, instants + 0.3e-9,
                                    instants - period / 4, instants - 3 * period / 4]))
     time = np.concatenate([[0.0], time, [instants[-1] + 5e-9]])
@@ -382,7 +382,11 @@ def test_start_time_lost_and_regained():
     assert value == pytest.approx(instants[61] - t95, rel=1e-6)
     assert not dead
     with pytest.raises(common.MeasureError):
-        startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
+        startup.start_time(time, supply, 1.2, instants, flags, 10.2e-6, 5e-6)
+    # past min_dead_span the late start is a lower bound
+    value, dead = startup.start_time(time, supply, 1.2, instants, flags, 5e-6, 5e-6)
+    assert dead
+    assert value == pytest.approx(instants[61] - t95, rel=1e-6)
 
 
 def test_start_up_takes_the_slower_ramp(monkeypatch, capsys, tmp_path):
@@ -459,9 +463,9 @@ def test_start_up_waits_for_references_and_reset():
     period = STARTUP_PARAMS["tclk"]
     grid = STARTUP_PARAMS["tdclk"] + np.arange(1, 400) * period - 1e-9
     t95 = 9.5e-9
-    # references settle last: within 3 mV of 0.566 V after 50 ns x ln(566 / 3)
+    # references settle last: within the band of 0.566 V after 50 ns x ln(0.566 V / band)
     value, dead = startup.measure(startup_record(settle=2e-6, release=1e-6), STARTUP_PARAMS)
-    settled = 2e-6 + 50e-9 * np.log(0.566 / 0.003)
+    settled = 2e-6 + 50e-9 * np.log(0.566 / startup.REFERENCE_BAND_V)
     assert not dead
     assert value == pytest.approx(grid[grid >= settled][0] - t95, abs=1e-9)
     # reset ends last: the first instant whose cycle has RST low from its start
@@ -477,7 +481,7 @@ def test_start_up_refuses_a_filter_held_in_reset():
     # the slow ramp runs with the clock held, and its record is judged on the cores alone
     value, dead = startup.measure(startup_record(clocked=False, settle=2e-6), STARTUP_PARAMS, clocked=False)
     assert not dead
-    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / 0.003) - 9.5e-9, abs=32e-9)
+    assert value == pytest.approx(2e-6 + 50e-9 * np.log(0.566 / startup.REFERENCE_BAND_V) - 9.5e-9, abs=32e-9)
 
 
 def test_start_up_dead_and_short_records():
@@ -491,6 +495,10 @@ def test_start_up_dead_and_short_records():
         startup.measure(startup_record(stop=8e-6, settle=4e-6), STARTUP_PARAMS)
     value, dead = startup.measure(startup_record(stop=9.5e-6, settle=4e-6), STARTUP_PARAMS)
     assert not dead
+    # a start at 11 us with 3 us after it is known to lie past the limit
+    value, dead = startup.measure(startup_record(stop=14e-6, settle=11e-6), STARTUP_PARAMS)
+    assert dead
+    assert value > 11e-6
 
 
 # noise
@@ -648,3 +656,20 @@ def test_fit_step_refuses_a_response_it_cannot_explain():
         response.fit_step(inputs[:20], output[:20])
     with pytest.raises(common.MeasureError):
         response.fit_step(np.zeros_like(inputs), output)
+
+
+def test_fit_step_takes_the_ring_and_offset_before_the_step():
+    # as a mismatch sample: the filter still rings from reset about a 15 mV
+    # output offset when a 0.2 V step comes at sample 8
+    numerator, denominator = design_filter()
+    count = 48
+    drive = (np.arange(count) >= 8).astype(float)
+    state = [0.02, -0.015]
+    output, _ = lfilter(np.r_[0.0, numerator], denominator, 0.2 * drive, zi=state)
+    output = output + 0.015
+    numerator_fit, denominator_fit, share = response.fit_step(0.2 * drive + 0.1, output)
+    centre, quality, gain = response.bandpass_figures(numerator_fit, denominator_fit, CLOCK)
+    assert share < 1e-6
+    assert centre == pytest.approx(4.000e6, rel=2e-3)
+    assert quality == pytest.approx(5.0, rel=1e-2)
+    assert gain == pytest.approx(0.0, abs=0.05)
