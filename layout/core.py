@@ -4,7 +4,8 @@ The devices are the kit's PCells, made by KLayout's Python at the sizes in ip/,
 and sit in rows, each inside its own tie ring. Every terminal goes up on Metal2 to
 a Metal3 track of its net in the channel above its row, and Metal4 columns at the
 left join a net's tracks across the channels. The MIM capacitors hang over the
-upper rows and bring their plates up to a channel of their own.
+upper rows or sit in shelves beside the resistor row, and bring their plates up
+to a channel of their own.
 """
 
 import argparse
