@@ -4,7 +4,8 @@ The devices are the kit's PCells, made by KLayout's Python at the sizes in ip/,
 and sit in rows, each inside its own tie ring. Every terminal goes up on Metal2 to
 a Metal3 track of its net in the channel above its row, and Metal4 columns at the
 left join a net's tracks across the channels. The MIM capacitors hang over the
-upper rows and bring their plates up to a channel of their own.
+upper rows or sit in shelves beside the resistor row, and bring their plates up
+to a channel of their own.
 """
 
 import argparse
@@ -36,20 +37,22 @@ RING_MARGIN = 1.20
 ROW_GAP = 1.50
 BAND_GAP = 4.0
 CAP_GAP = 4.0
+CAP_MARGIN = 5.2
 SEGMENT_LENGTH = {"rsil": 80.0, "rppd": 80.0, "rhigh": 80.0}
 SEGMENT_PITCH = {"rsil": 1.2, "rppd": 1.8, "rhigh": 1.8}
 # Each segment added in series brings two more contact heads, which the kit's
 # models count as this much more body length (typical corner), so the segments
 # are shortened by it to keep the schematic's resistance. LVS allows 1 % on the
-# summed length, so the correction stops at 0.9 %, which leaves xrs about 0.75 %
-# high in 25 segments.
+# summed length, so the correction stops at 0.9 %, which leaves xrs 0.68 % high
+# in 24 segments.
 HEAD_LENGTH = {"rsil": 1.34, "rppd": 0.27, "rhigh": 0.11}
 HEAD_SHARE = 0.009
 
 # floorplan: one list per row, each entry a device, or a matched group in brackets
 # of units written as device:unit-count, with a dummy at each end. The booster
 # devices come first in the OTA rows, next to the columns, because the wiring
-# on their slow nodes costs more loop bandwidth than any other.
+# on their slow nodes costs more loop bandwidth than any other. The N device of
+# xmg, xml and xm7 comes first, which evens the wiring of the two halves.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
@@ -63,28 +66,30 @@ ROWS = [
                              "xbias.xmitc", "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis",
                              "xbias.xmisc"]),
     ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrr2", "xcmfb.xrs2", "xbias.xrs",
-                         "xbias.xrfp", "xbias.xrfn", "xbias.xra1", "xbias.xra2", "xbias.xrb1",
-                         "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
+                         "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2",
+                         "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
     ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
                             "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
-    ("ota_n", "n", "VSS", ["xota.xmgp", "xota.xmgn", "xota.xmcp", "xota.xmcn", "xota.xm5p",
-                           "xota.xm5n", "[xota.xm4p:1 xota.xm4n:1]", "[xota.xm3p:2 xota.xm3n:2]",
+    ("ota_n", "n", "VSS", ["xota.xmgn", "xota.xmgp", "xota.xmcp", "xota.xmcn", "xota.xm5p",
+                           "xota.xm5n", "[xota.xm4p:2 xota.xm4n:2]", "[xota.xm3p:2 xota.xm3n:2]",
                            "xota.xmbnc", "xota.xmbnx", "xota.xmbn"]),
     ("ota_in", "p", "xota.TAIL", ["[xota.xm1:2 xota.xm2:2]"]),
-    ("ota_p", "p", "VDDA", ["xota.xmlp", "xota.xmln", "xota.xmsp", "xota.xmsn", "xota.xm7p",
-                            "xota.xm7n", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
+    ("ota_p", "p", "VDDA", ["xota.xmln", "xota.xmlp", "xota.xmsp", "xota.xmsn", "xota.xm7n",
+                            "xota.xm7p", "xota.xm6p", "xota.xm6n", "xota.xmt", "xota.xmbp",
                             "xota.xmbpc"]),
 ]
 BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_fn"],
          ["ota_n"], ["ota_in"], ["ota_p"]]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 # The signal nets keep an empty slot on each side of their tracks and columns,
-# because the coupling between the two outputs counts twice in the differential
-# load.
-SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN"}
+# because the coupling between the two halves counts twice in the differential
+# load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
+# side in the same channels and coupled 16 fF.
+SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
+          "xota.GATEP", "xota.GATEN"}
 
 
 # netlist
@@ -361,16 +366,32 @@ def expand(devices, row):
             pattern = half + half[::-1]
         else:
             pattern = [member for member, count in members for _ in range(count)]
-        group = [(member, unit_of(devices[member], dict(members)[member])) for member in pattern]
+        group = [(member, unit_of(devices[member], dict(members)[member], pattern[:index].count(member)))
+                 for index, member in enumerate(pattern)]
         dummy = dict(group[0][1], pins=[rail] * 4)
         units.extend([("dummy", dummy)] + group + [("dummy", dummy)])
+
+    # a resistor row ends in a dummy segment on the tie at each side, so that
+    # the outer segments of its end resistors etch like the inner ones
+    if not any(unit["model"].startswith("sg13_lv_") for _, unit in units):
+        ends = []
+        for _, unit in (units[0], units[-1]):
+            count = max(1, round(unit["l"] / SEGMENT_LENGTH[unit["model"]]))
+            ends.append(("dummy", dict(unit, pins=[rail] * 3, l=unit["l"] / count)))
+        units = [ends[0]] + units + [ends[1]]
     return units
 
 
-def unit_of(device, count):
-    """One of count equal units of a device, split by fingers where they divide evenly."""
-    fingers = device["ng"] // count if device["ng"] % count == 0 else device["ng"]
-    return dict(device, w=device["w"] / count, ng=fingers)
+def unit_of(device, count, index=0):
+    """Unit number index of count units of a device, split by fingers, or by width below count fingers.
+
+    Fingers that do not divide evenly go one each to the last units, so that
+    every finger keeps the schematic's width.
+    """
+    if device["ng"] < count:
+        return dict(device, w=device["w"] / count)
+    fingers = device["ng"] // count + (1 if index >= count - device["ng"] % count else 0)
+    return dict(device, w=device["w"] / device["ng"] * fingers, ng=fingers)
 
 
 def main():
@@ -421,6 +442,7 @@ def draw():
 
     drawing = Drawing()
     channels = []
+    outlines = {}
     y = 0.0
     rows = {row[0]: (row, units) for row, units in plan}
     for band in BANDS:
@@ -431,6 +453,7 @@ def draw():
         for name in band:
             right, top, stubs = draw_row(drawing, cells, *rows[name], x, y)
             drawn.append(stubs)
+            outlines[name] = (x, y, right, top)
             x = snap(right + BAND_GAP)
         channel_base = snap(max(top for top in drawing.tops[-len(band):]) + 1.5)
         for stubs in drawn:
@@ -450,7 +473,7 @@ def draw():
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
                            for net in device["pins"][:2]})
-    draw_caps(drawing, cells, devices, y)
+    draw_caps(drawing, cells, devices, y, outlines)
     cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets_of_caps).items()}
     spans = {}
     for net, sx, sy in drawing.cap_stubs:
@@ -550,30 +573,68 @@ def pin_heights(cell):
     raise ValueError(f"no Metal1 head in {cell.name}")
 
 
-def draw_caps(drawing, cells, devices, top):
-    """MIM capacitors hung below a common top edge over the rows, each plate brought up on Metal4."""
+def draw_caps(drawing, cells, devices, top, outlines):
+    """MIM capacitors over the rows, each plate brought up on Metal4 to the channel above them.
+
+    The band under the common top edge holds the capacitors on the OTA's nets and
+    then the biggest ones, no wider than the rows. The rest go in shelves in the
+    free space right of the resistor row, and their Metal4 runs up past the band.
+    """
+    caps = sorted((name for name, device in devices.items() if device["model"] == "cap_cmim"),
+                  key=lambda name: -devices[name]["w"])
+    limit = max(outline[2] for outline in outlines.values())
+    signal = [name for name in caps if set(devices[name]["pins"][:2]) & SPACED]
+    band = []
+    width = sum(devices[name]["w"] + CAP_MARGIN for name in signal)
+    for name in caps:
+        if name not in signal and width + devices[name]["w"] + CAP_MARGIN <= limit:
+            band.append(name)
+            width += devices[name]["w"] + CAP_MARGIN
+    band += signal
+    rest = [devices[name] for name in caps if name not in band]
+    band = [devices[name] for name in band]
+    used = []
     x = 0.0
-    caps = sorted((device for device in devices.values() if device["model"] == "cap_cmim"),
-                  key=lambda device: -device["w"])
-    for device in caps:
-        width, length = device["w"], device["l"]
-        top_net, bottom_net = device["pins"][:2]
-        left = snap(x + 0.6)
-        drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, snap(top - length))))
+    for device in band:
+        x = draw_cap(drawing, cells, device, x, top, used)
 
-        # top plate tab up to its own Metal5 patch
-        drawing.rect(METAL["top1"], left + 0.5, top - 1.0, left + 2.5, top + 3.4)
-        drawing.rect(METAL[5], left + 0.5, top + 1.6, left + 2.5, top + 3.4)
-        drawing.via("top1", left + 1.5, top + 2.0, size=0.42)
-        drawing.via(4, left + 1.5, top + 3.0)
-        drawing.cap_stubs.append((top_net, left + 1.5, top + 3.0))
+    # shelves right of the resistor row, below the CMFB band
+    left = snap(outlines["res"][2] + CAP_GAP)
+    shelf_top = snap(outlines["cmfb_n"][1] - 3.4 - ROW_GAP)
+    shelf_height = rest[0]["l"] if rest else 0.0
+    x = left
+    for device in rest:
+        if x + device["w"] + CAP_MARGIN > limit:
+            shelf_top = snap(shelf_top - shelf_height - CAP_GAP - 3.4)
+            shelf_height = device["l"]
+            x = left
+        if shelf_top - device["l"] < outlines["res"][1]:
+            sys.exit(f"core: no room for the capacitor {device['cell']} right of the resistor row")
+        x = draw_cap(drawing, cells, device, x, shelf_top, used)
 
-        # bottom plate tab
-        drawing.rect(METAL[5], left + width - 0.6, top + 0.6, left + width + 0.6, top + 3.4)
-        drawing.via(4, left + width, top + 3.0)
-        drawing.cap_stubs.append((bottom_net, left + width, top + 3.0))
-        x = left + width + 0.6 + CAP_GAP
-    return x
+
+def draw_cap(drawing, cells, device, x, top, used):
+    """One MIM hung from a top edge at the first place right of x whose Metal4 runs clear the others."""
+    width, length = device["w"], device["l"]
+    top_net, bottom_net = device["pins"][:2]
+    left = snap(x + 0.6)
+    while any(abs(stub - other) < 1.0 for stub in (left + 1.5, left + width) for other in used):
+        left = snap(left + 0.5)
+    used += [left + 1.5, left + width]
+    drawing.cell.add(gdstk.Reference(cells[device["cell"]], (left, snap(top - length))))
+
+    # top plate tab up to its own Metal5 patch
+    drawing.rect(METAL["top1"], left + 0.5, top - 1.0, left + 2.5, top + 3.4)
+    drawing.rect(METAL[5], left + 0.5, top + 1.6, left + 2.5, top + 3.4)
+    drawing.via("top1", left + 1.5, top + 2.0, size=0.42)
+    drawing.via(4, left + 1.5, top + 3.0)
+    drawing.cap_stubs.append((top_net, left + 1.5, top + 3.0))
+
+    # bottom plate tab
+    drawing.rect(METAL[5], left + width - 0.6, top + 0.6, left + width + 0.6, top + 3.4)
+    drawing.via(4, left + width, top + 3.0)
+    drawing.cap_stubs.append((bottom_net, left + width, top + 3.0))
+    return left + width + 0.6 + CAP_GAP
 
 
 if __name__ == "__main__":

@@ -49,6 +49,10 @@ def test_every_device_of_the_netlists_is_drawn(top):
     assert caps == sum(1 for device in devices.values() if device["model"] == "cap_cmim")
     # matched groups add units and dummies, so at least one unit a device
     assert mos >= sum(1 for device in devices.values() if device["model"].startswith("sg13_lv_"))
+    # every resistor is one segment or more, and the resistor row has a dummy at each end
+    segments = sum(1 for name in names if name.startswith(("rsil", "rppd", "rhigh")))
+    assert segments >= sum(1 for device in devices.values()
+                           if device["model"] in ("rsil", "rppd", "rhigh")) + 2
 
 
 def test_unit_split_keeps_the_total_width():
@@ -59,6 +63,10 @@ def test_unit_split_keeps_the_total_width():
     assert unit["ng"] == 12 and unit["w"] == pytest.approx(60.0)
     odd = core.unit_of(dict(device, w=20.0, ng=1), 2)
     assert odd["ng"] == 1 and odd["w"] == pytest.approx(10.0)
+    # an odd finger count splits unevenly and keeps the finger width
+    first, second = (core.unit_of(dict(device, w=105.0, ng=21), 2, index) for index in (0, 1))
+    assert (first["ng"], second["ng"]) == (10, 11)
+    assert first["w"] / first["ng"] == pytest.approx(5.0) and first["w"] + second["w"] == pytest.approx(105.0)
 
 
 def test_planted_fault_still_applies():
