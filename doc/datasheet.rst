@@ -122,9 +122,8 @@ Known limits of this version
   up to about 13 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift). This is
   the pseudodifferential sense pair's own behaviour, which the resistors in its
   sources reduce.
-- Mismatch has been run at typical only (ten fixed-seed samples in the sign-off
-  run); the same samples at slow and fast are the make target
-  ``make mismatch-corners`` and have not been run yet.
-- VCMR and VCMI hold to a few millivolts over the three named corners, but
-  move by up to 87 mV where process and temperature do not move together (ss
-  at 70 C, ff at 0 C); those crossings are not in the sign-off run.
+- Mismatch runs ten fixed-seed samples at each of the three corners in the
+  sign-off run.
+- VCMR spans 0.531 to 0.565 V over ss, tt and ff at 0, 27 and 70 C
+  (doc/crossings.rst), and f0 at the crossings ss, 1.08 V, 70 C and ff,
+  1.32 V, 0 C is a row of the sign-off run.
