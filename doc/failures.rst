@@ -325,3 +325,91 @@ run on the extracted core took 452 s of CPU against 126 s on the schematic
 one device with ng fingers and the summed width and junction areas, keeping
 every wiring capacitor, which gave 144 s and moved f0 by 0.6 kHz against the
 unmerged netlist.
+
+The loop bench measured a switch that was nearly off
+----------------------------------------------------
+
+With the clock held, the bench resistors held every boot capacitor's top plate
+at VDDD, so the bootstrapped switches that are on in the held phase had only
+VDDD on their gates. At slow K5's switch was then nearly off and C5 hung off the
+OTA through kilohms, and the differential loop read 88 degrees at 200 MHz. Each
+switch that is on now has its top plate held at 0.787 times VDDD plus its
+plate, the running gate that the switch bench logs to within 3 mV, and the
+loop reads 101.4 degrees at 60.7 MHz at slow (loop bench, commit 5d158e4).
+
+A margin over 90 degrees was a lead doublet
+-------------------------------------------
+
+A fit to core 1's loop gain at slow put a zero at 94 MHz and a pole at
+165 MHz, and the closed loop kept a pole at 42 MHz (3.8 ns), the time constant
+that the settle bench shows. The settling error of core 1 at the sampling edge
+was 9.46 mV at slow. Raising the OTA's currents by 1.29 and doubling its
+boosters brought it to 4.52 mV and f0 at slow from 3.953 to 3.993 MHz (settle
+and response benches, commit 0fccf38). The doublet did not come from the
+boosters, which moved it only to 98 and 181 MHz when doubled.
+
+VCMR set the common-mode rejection
+----------------------------------
+
+The CMFB forces the output common mode to VCMR, and VCMR carried 0.2 mV of the
+10 mV ripple on VDDA, so the common-mode rejection was 33.0, 35.6 and 31.7 dB
+at typ, slow and fast. A first small filter left 39.3 dB at fast, because the
+CMFB's reference pair couples ripple back into VCMR through its gate-drain
+capacitance. A 0.5 Mohm and 3 pF filter, with the VCMO buffer fed from the
+unfiltered stack, gives 49.6, 52.1 and 45.9 dB (ripple bench, commit 456d4d3).
+doc/supply_rejection.rst has the path.
+
+Reset read as alive and as started
+----------------------------------
+
+Reset ties the summing nodes to VCMI and the CMFB holds the shorted outputs at
+VCMO, so a filter held in reset passed every analog window of the alive check
+and read as started. The alive check now also needs RST low and both phases
+toggling, with absolute windows on VCMO and VCMI and a current floor at each
+corner, and the summing-node window is 70 mV, derived in doc/error_budget.rst.
+The 30 mV window had refused a live mismatch sample at 30.6 mV.
+
+The two-pole fit refused mismatch samples
+-----------------------------------------
+
+Three of ten mismatch samples at typical left 2.1 to 5.5 % of the step response
+unexplained, because they still rang from reset by a few millivolts about an
+output offset of up to 20 mV when the step came. The fit now also takes the
+filter's state before the step and a constant offset, from eight samples before
+the step, and the ten samples leave 0.04 to 0.13 % (records of commit 070f75c,
+refitted).
+
+The settling window was short at slow
+-------------------------------------
+
+Timed from the boosted plate gate reaching 90 % of its on level to the early
+phase falling, the settling window was 8.90 and 8.71 ns at slow against 11 ns.
+Each delayed phase rose a whole delay chain after its early phase, PHI1DB
+lagged PHI1D by an inverter and a buffer, and the boost took 1.78 ns. A
+delayed phase is now the OR of its early phase and the chain's end (a NOR and
+an inverter), so only its falling edge is delayed, and PHI1DB and PHI2DB are
+buffered from that NOR. The window is 12.29 and 12.09 ns at slow (gaps bench,
+commit 7122699). With sg13g2_inv_4 as the delayed-phase drivers the clock
+generator found no operating point at slow, so they are sg13g2_inv_8.
+
+Layout: the input pair's body, PCell shapes and the grid
+--------------------------------------------------------
+
+The first drawn core failed LVS with the input pair in the VDDA well, so the
+pair has a well of its own tied to TAIL as in the schematic. The PMOS PCells
+repeat shapes, so the stripes were read out of order and LVS shorted every port
+to the substrate until each layer was merged first. About 30,000 off-grid DRC
+errors came from unrounded coordinates, which are now snapped to the 5 nm grid.
+Contacts overlapped at the corners of the tie rings, a 0.15 um PMOS had its gate
+bar too close to its Activ, and drain pads were under the Metal1 area rule;
+each was redrawn. After the bias gained a 3 pF capacitor, the capacitor band
+set the cell's width at 161,059 um2, and capacitors in shelves beside the
+resistor row brought it to 104,220 um2 before the OTA grew (doc/layout.rst).
+
+Output and booster coupling in the layout
+-----------------------------------------
+
+OUTP and OUTN coupled 80.8 fF through adjacent tracks and columns, and about
+100 fF of wiring on each booster net dropped the core's loop crossing at
+typical from 69 to 59 MHz. The signal and booster nets now keep an empty track
+and column on each side, which leaves 9.5 fF between the outputs.
