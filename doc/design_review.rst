@@ -171,3 +171,134 @@ Second reading
      - CM settling 4.3, 4.8 and 3.8 ns at typ, slow and fast from reset with
        the clock held (``signoff sim ... cmstep``); summing nodes as in
        finding 7
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read and run again against its own benches before
+the core was drawn. Each case below has its fix and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 22 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - the sign-off took 5353 s for the rows and 1774 s for the faults, near
+       the 120-minute limit of CI
+     - process
+     - KLU, shorter records with a fit of the sampled step response, a ripple
+       record that takes a quiet run away, merged unit devices, no dead clkgen
+       drivers, the planted fault on the bias bench, and the extracted core's
+       fingers merged
+     - doc/solver.rst (figures before and after at three corners),
+       doc/runtime.rst (CPU minutes of the CI run)
+     - see doc/runtime.rst; the 30-minute and 200 CPU-minute aims stand in
+       signoff/pending where missed
+   * - C2
+     - the loop bench held the on-switches' gates at VDDD, so K5 was nearly off
+       at slow and the loop read 88 degrees at 200 MHz
+     - blocks
+     - each on-switch's top plate held at its running gate voltage
+     - loop bench; settle bench at every corner
+     - 103.4, 97.7 and 95.8 degrees at 78, 89 and 105 MHz at slow, typ and
+       fast (loop bench, commit fa35d62); a lead doublet at 94 and 165 MHz
+       leaves a 42 MHz closed-loop pole, which the settle bench shows
+   * - C3
+     - f0 at slow 3.953 MHz and 3.938 MHz at ss, 1.08 V, 70 C, inside the
+       limit by 18 kHz before mismatch
+     - margin
+     - OTA currents raised by 1.29 and boosters doubled
+     - response bench at every corner and the rows centre_frequency_slow_hot
+       and centre_frequency_fast_cold
+     - 3.993 and 3.985 MHz (response bench, commit 0fccf38); the CI figures
+       are in the results table
+   * - C4
+     - the alive check passed a dead core and a filter held in reset, and its
+       30 mV summing-node window refused a live sample
+     - blocks
+     - absolute VCMO and VCMI windows and a current floor per corner, RST low,
+       both phases toggling, and a 70 mV summing-node window from the
+       offset row (doc/error_budget.rst)
+     - ``tests/test_measure.py`` (dead core, reset, stopped phases, current
+       floor, known corner)
+     - tests pass
+   * - C5
+     - three rows once met (mismatch f0, Q and differential rejection) stood
+       in the pending list
+     - process
+     - the fit takes the state before the step, the ripple bench takes a quiet
+       run away, the solver moved to KLU
+     - the three locked rows and their slow and fast copies in CI
+     - see the results table
+   * - C6
+     - start_us read a filter held in reset as started
+     - blocks
+     - start-up ends when VCMO, VCMI and the current are within 5 mV and 3 %
+       of their final values with RST low and the phases running, with 5 us
+       of started record after it
+     - startup bench; ``tests/test_measure.py``
+     - see the results table and signoff/pending
+   * - C7
+     - the planted fault's ripple entry failed only by a missing figure at fast
+     - process
+     - both entries on the bias bench: the dead start-up leaves 19.7 uA of
+       bias supply current against at least 90 uA, and a start-up figure of
+       20 us against 2 us
+     - faults dead_startup_bias_current and dead_startup_bias_start
+     - caught by the figure (``signoff sim ... biasstart`` with the patch)
+   * - C8
+     - THD was judged at whatever amplitude came out
+     - blocks
+     - the tone bench gives no THD outside 0.57 to 0.63 Vppd
+     - ``tests/test_measure.py``
+     - tests pass
+   * - C9
+     - the tests compared a phase margin with itself, stepped on the sample
+       instants and fed start-up in one order
+     - process
+     - one pole (90 degrees) and two equal poles at crossover, a step a cycle
+       late, and start-up ramps in both orders
+     - ``tests/test_measure.py``
+     - tests pass
+   * - C10
+     - summing_node_hold was set by the bench resistors
+     - blocks
+     - the held summing node against VCMI in a running filter with no bench
+       resistor (settle bench)
+     - row summing_node_hold
+     - -5.29, -4.79 and -7.28 mV at slow, typ and fast (commit fa35d62)
+   * - C11
+     - ``make sim`` needed the CI's Python environment and ran ten mismatch
+       samples
+     - process
+     - ``make sim`` and ``make test`` make build/venv themselves, and ``make
+       sim`` runs the nominal response
+     - a fresh clone in CI
+     - see the CI run
+   * - C12
+     - the boot charger's junction is forward-biased at each edge
+     - margin
+     - two well switches tried and reverted
+     - row boot_junction_reverse (switch bench)
+     - -0.160 to -0.172 V, pending
+   * - C13
+     - the common-mode rejection was VCMR's own ripple, 33.0, 35.6 and 31.7 dB
+     - blocks
+     - a 0.5 Mohm and 3 pF filter on VCMR, the VCMO buffer fed from the stack
+     - ripple and biasripple benches, doc/supply_rejection.rst
+     - 47.3, 49.5 and 44.9 dB at typ, slow and fast (ripple bench, commit
+       438ba57, schematic)
+   * - C14
+     - the settling window of clkgen, timed from the plate switches' boosted
+       gates, was 8.9 ns at slow against 11 ns
+     - blocks
+     - delayed phases rise with their early phase; PHI1DB and PHI2DB from the
+       hold NOR
+     - gaps bench
+     - 12.29 and 12.09 ns at slow (commit 7122699)
