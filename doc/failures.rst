@@ -413,3 +413,13 @@ OUTP and OUTN coupled 80.8 fF through adjacent tracks and columns, and about
 100 fF of wiring on each booster net dropped the core's loop crossing at
 typical from 69 to 59 MHz. The signal and booster nets now keep an empty track
 and column on each side, which leaves 9.5 fF between the outputs.
+
+A mismatch sample found no operating point
+------------------------------------------
+
+With the faster OTA, sample 6 of the response bench at typical found no
+operating point before its transient (gmin and source stepping both failed,
+commit 438ba57), while SPARSE in place of KLU, or a 10 Gohm shunt on every node
+in place of 1 Tohm, each converged on it alone. With the 10 Gohm shunt all ten
+samples ran (response bench, schematic), and f0 at typical moved by 0.5 kHz.
+The response, ripple and tone benches use it.

@@ -5,9 +5,10 @@
 * faster OTA gear stopped with "timestep too small" at clock edges (fast, and two
 * of ten mismatch samples at typical); doc/solver.rst has the figures.
 .option method=trap reltol=1e-3 klu
-* A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
-* during Newton steps (doc/failures.rst).
-.option rshunt=1e12
+* A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
+* during Newton steps. With 1 Tohm one mismatch sample in ten found no
+* operating point (doc/failures.rst).
+.option rshunt=1e10
 
 * timing, read back by the post-script
 .param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=40 vstep=200m

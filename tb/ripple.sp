@@ -5,9 +5,10 @@
 * transient is taken away. Gear stopped at fast with "timestep too small" at
 * clock edges; doc/solver.rst has the figures.
 .option method=trap reltol=1e-3 klu
-* A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
-* during Newton steps (doc/failures.rst).
-.option rshunt=1e12
+* A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
+* during Newton steps. With 1 Tohm one mismatch sample in ten found no
+* operating point (doc/failures.rst).
+.option rshunt=1e10
 
 * 32 samples hold one ripple period
 .param tclk=31.25n tdclk=10n trelease=300n nsamples=32 record_cycle=24

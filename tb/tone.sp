@@ -4,9 +4,10 @@
 * SPARSE and 0.2 ns; doc/solver.rst has the figures of both at the three
 * corners. At reltol 1e-3 the THD read 10 dB worse, so it stays at 1e-4.
 .option method=trap reltol=1e-4 klu
-* A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
-* during Newton steps (doc/failures.rst).
-.option rshunt=1e12
+* A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
+* during Newton steps. With 1 Tohm one mismatch sample in ten found no
+* operating point (doc/failures.rst).
+.option rshunt=1e10
 
 * 119 samples hold 15 tone cycles, so harmonics 2 to 9 fold into bins of their own
 .param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 nsamples=119 record_cycle=110
