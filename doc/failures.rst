@@ -423,3 +423,14 @@ commit 438ba57), while SPARSE in place of KLU, or a 10 Gohm shunt on every node
 in place of 1 Tohm, each converged on it alone. With the 10 Gohm shunt all ten
 samples ran (response bench, schematic), and f0 at typical moved by 0.5 kHz.
 The response, ripple and tone benches use it.
+
+The VCMR filter slowed start-up
+-------------------------------
+
+With the start-up time measured to 5 mV and 3 % of the final references and
+current, the filter at slow started in 11.9 us against the 10 us row (startup
+bench, commit 438ba57, schematic). Charging its 3 pF from the current-fed
+reference stack took current from the stack, so VCMO and VCMI sagged with a
+time constant of about 2 us. A shorter filter resistor was not enough (10.4 us
+with 0.2 Mohm), so the filter now hangs from the buffered VCMO, which gives
+8.3 us at slow and 41.5 dB of common-mode rejection at fast.

@@ -66,8 +66,11 @@ xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 * forces the output common mode to VCMR. A second pole at 0.1 MHz removes most of
 * that. What is left is the ripple that the CMFB's reference pair couples back
 * from its diode drains, which is why the capacitor is large. The VCMO buffer
-* takes vcmr_stack, because its own input pair couples as much again.
-xrvf vcmr_stack VCMR VSS rhigh w=0.5u l=170u $ about 0.5 Mohm, no DC current
+* takes vcmr_stack, because its own input pair couples as much again. The
+* filter hangs from the buffered VCMO: charging 3 pF from the current-fed stack
+* sagged VCMO and VCMI for microseconds after power-up, and start-up at slow
+* took 11.9 us against 8.3 us now (startup bench, schematic).
+xrvf VCMO VCMR VSS rhigh w=0.5u l=170u $ about 0.5 Mohm, no DC current
 xcvf VCMR VSS cap_cmim w=45u l=45u $ 3 pF
 
 * VCMO buffer
