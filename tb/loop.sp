@@ -1,9 +1,9 @@
 * suitebiquad loop: Tian loop-gain probes at the OTA outputs, clock held
 .option method=gear reltol=1e-4
 * With the clock held and reset released, the integrators have no DC feedback and
-* the operating point failed at slow. A 1 Tohm shunt on every node (1 pA at 1 V)
-* gives Newton a path without moving the summing nodes by more than 0.1 mV.
-.option rshunt=1e12
+* the operating point failed at slow. A 10 Gohm shunt on every node (100 pA at
+* 1 V) gives Newton a path; 1 Tohm failed at slow once core 2 was extracted.
+.option rshunt=1e10
 
 * core 1 with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b),
 * so that its probes break the CMFB loop too; core 2 is the real cell, probed at its outputs
