@@ -434,3 +434,14 @@ reference stack took current from the stack, so VCMO and VCMI sagged with a
 time constant of about 2 us. A shorter filter resistor was not enough (10.4 us
 with 0.2 Mohm), so the filter now hangs from the buffered VCMO, which gives
 8.3 us at slow and 41.5 dB of common-mode rejection at fast.
+
+The loop bench on the extracted core
+------------------------------------
+
+The loop bench builds core 1 from the OTA, CMFB and bias subcircuits so that
+its probes can break the loops inside it. With the core drawn, signoff gave
+the benches Magic's flat core, and the loop bench stopped on an unknown
+subcircuit ota at every corner. The OTA and CMFB are now listed as cells with
+their schematics, so the probed core 1 is built from them while core 2 is the
+extracted cell. Beside the extracted core 2 the loop's operating point then
+failed at slow with a 1 Tohm shunt on every node, and converged with 10 Gohm.
