@@ -292,8 +292,9 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - blocks
      - a 0.5 Mohm and 3 pF filter on VCMR, the VCMO buffer fed from the stack
      - ripple and biasripple benches, doc/supply_rejection.rst
-     - 47.3, 49.5 and 44.9 dB at typ, slow and fast (ripple bench, commit
-       438ba57, schematic)
+     - 47.3, 49.5 and 44.9 dB at typ, slow and fast on the schematic (ripple
+       bench, commit 438ba57), but 33.9, 38.8 and 30.8 dB with both cores
+       extracted (CI run of 337015f); pending as supply_rejection_margin
    * - C14
      - the settling window of clkgen, timed from the plate switches' boosted
        gates, was 8.9 ns at slow against 11 ns
