@@ -445,3 +445,13 @@ subcircuit ota at every corner. The OTA and CMFB are now listed as cells with
 their schematics, so the probed core 1 is built from them while core 2 is the
 extracted cell. Beside the extracted core 2 the loop's operating point then
 failed at slow with a 1 Tohm shunt on every node, and converged with 10 Gohm.
+
+The offset bench read device parameters of the extracted core
+-------------------------------------------------------------
+
+The core-offset bench printed the OTA's saturation margins from device
+parameters (@n.x1.xota.xm5p...), which the extracted core does not have, since
+Magic renumbers its devices, so every run of the cm_offset_mismatch row stopped
+in the CI run of 337015f. The bench now reads only node voltages, and its
+mismatch runs on the extracted core (cmoffset at slow, two samples, -10.1 to
++7.9 mV, signoff sim after commit 337015f).

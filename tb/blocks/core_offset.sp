@@ -42,28 +42,9 @@ let vout_diff_mv = (v(OUTP)-v(OUTN))*1e3
 let cmc_v = v(x1.CMC)
 let idd_ua = -i(vdd)*1e6
 
-* saturation margins (the kit reports PMOS vds and vdss as magnitudes)
-let vm5p = @n.x1.xota.xm5p.nsg13_lv_nmos[vds] - @n.x1.xota.xm5p.nsg13_lv_nmos[vdss]
-let vm5n = @n.x1.xota.xm5n.nsg13_lv_nmos[vds] - @n.x1.xota.xm5n.nsg13_lv_nmos[vdss]
-let vm3p = @n.x1.xota.xm3p.nsg13_lv_nmos[vds] - @n.x1.xota.xm3p.nsg13_lv_nmos[vdss]
-let vm3n = @n.x1.xota.xm3n.nsg13_lv_nmos[vds] - @n.x1.xota.xm3n.nsg13_lv_nmos[vdss]
-let vm4p = @n.x1.xota.xm4p.nsg13_lv_nmos[vds] - @n.x1.xota.xm4p.nsg13_lv_nmos[vdss]
-let vm4n = @n.x1.xota.xm4n.nsg13_lv_nmos[vds] - @n.x1.xota.xm4n.nsg13_lv_nmos[vdss]
-let vm6p = @n.x1.xota.xm6p.nsg13_lv_pmos[vds] - @n.x1.xota.xm6p.nsg13_lv_pmos[vdss]
-let vm6n = @n.x1.xota.xm6n.nsg13_lv_pmos[vds] - @n.x1.xota.xm6n.nsg13_lv_pmos[vdss]
-let vm7p = @n.x1.xota.xm7p.nsg13_lv_pmos[vds] - @n.x1.xota.xm7p.nsg13_lv_pmos[vdss]
-let vm7n = @n.x1.xota.xm7n.nsg13_lv_pmos[vds] - @n.x1.xota.xm7n.nsg13_lv_pmos[vdss]
-let vmcp = @n.x1.xota.xmcp.nsg13_lv_nmos[vds] - @n.x1.xota.xmcp.nsg13_lv_nmos[vdss]
-let vmcn = @n.x1.xota.xmcn.nsg13_lv_nmos[vds] - @n.x1.xota.xmcn.nsg13_lv_nmos[vdss]
-let vmgp = @n.x1.xota.xmgp.nsg13_lv_nmos[vds] - @n.x1.xota.xmgp.nsg13_lv_nmos[vdss]
-let vmgn = @n.x1.xota.xmgn.nsg13_lv_nmos[vds] - @n.x1.xota.xmgn.nsg13_lv_nmos[vdss]
-let vmlp = @n.x1.xota.xmlp.nsg13_lv_pmos[vds] - @n.x1.xota.xmlp.nsg13_lv_pmos[vdss]
-let vmln = @n.x1.xota.xmln.nsg13_lv_pmos[vds] - @n.x1.xota.xmln.nsg13_lv_pmos[vdss]
-let cascode_margin_mv = min(min(min(vm5p, vm5n), min(vm3p, vm3n)), min(vm4p, vm4n))*1e3
-let load_margin_mv = min(min(vm6p, vm6n), min(vm7p, vm7n))*1e3
-let booster_margin_mv = min(min(min(vmcp, vmcn), min(vmgp, vmgn)), min(vmlp, vmln))*1e3
+* The core is the extracted cell in sign-off, whose devices are renumbered, so
+* the OTA's saturation margins (device parameters) are not read here.
 print cm_offset_mv cm_to_vcmr_mv vcmr_to_vcmo_mv sum_offset_mv vout_diff_mv cmc_v idd_ua
-print cascode_margin_mv load_margin_mv booster_margin_mv
 
 ac lin 1 10 10
 let a0 = mag(v(OUTP)-v(OUTN))/mag(v(SUMP)-v(SUMN))
