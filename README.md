@@ -29,10 +29,9 @@ design is described in `doc/` (error budget, design review, failures) and in
 
 ## Results
 
-Every figure below is from the schematic (with estimated wire loads), made by
-`signoff sim signoff/suitebiquad.toml BENCH --corner CORNER --samples 0`, except
-where the table says otherwise. No figure is from an extracted layout or from a
-model yet. The full list, with the rows that are not met, is printed by
+The table below is from the schematic (with estimated wire loads). The
+paragraph after it gives the figures of the latest CI run, in which both cores
+are extracted. No figure is from a model yet. The full list, with the rows that are not met, is printed by
 `make test` at the end of each sign-off run, and signoff/pending lists every
 row and part that is still open.
 
@@ -76,18 +75,18 @@ Figures from the sign-off run of CI on a clean clone of commit bf2a6cb (bash .ci
 | Core output common mode against VCMO, fixed-seed mismatch | >= -50, <= 50 | mV | -20.47 .. 7.406 (10 runs) | -18.05 .. 9.215 (10 runs) | -23.6 .. 5.999 (10 runs) | met on the schematic |
 <!-- RESULTS END -->
 
-That run ended SIGNOFF FAIL on the three mismatch rows alone, besides the rows
-already pending. Sample 4 of the response and ripple benches is not alive (a
-summing node of core 1 up to 30.8 mV from VCMI against 30 mV, carried in by
-core 2's output common-mode offset), and sample 5 of the response bench finds
-no operating point. The live samples gave 4.0134 to 4.0214 MHz, Q 5.023 to
-5.057 and 50.5 to 66.7 dB of differential ripple rejection. Those rows now
-stand in signoff/pending, with the cause in doc/failures.rst. The output noise
-(a stretch row) was 220.9 and 236.3 uV at typ and fast, and its slow run found
-no operating point. Both entries of the planted start-up fault were caught
-(faults group, 1774 s): with the fault every start-up record ended dead and
-gave a lower bound of 10.34 to 10.45 us against 10 us, and the ripple entry
-failed at fast.
+The table above is still that of the CI run of bf2a6cb. Since then both cores
+are simulated from the drawn and extracted core (signoff/core.toml passes DRC,
+LVS and its loop row alone), the clocked benches run with shorter records and
+KLU (doc/solver.rst), and the mismatch rows also run at slow and fast. The CI
+run of commit 337015f on a clean clone gave, with both cores extracted, f0 of
+4.0304, 3.9989 and 4.0344 MHz and Q of 5.007, 5.119 and 4.967 at typ, slow and
+fast, 4.0289 to 4.0327 MHz and Q 4.994 to 5.023 over the ten mismatch samples
+at typical, differential ripple rejection of 51.5 to 70.2 dB over those
+samples, and common-mode ripple rejection of 33.9, 38.8 and 30.8 dB. That run
+stopped the cm_offset_mismatch row on a bench that read device parameters of
+the extracted core, which commit e938311 mends; no whole CI run has passed
+since that change, so this table has not been regenerated.
 
 ## Use
 
