@@ -455,3 +455,12 @@ Magic renumbers its devices, so every run of the cm_offset_mismatch row stopped
 in the CI run of 337015f. The bench now reads only node voltages, and its
 mismatch runs on the extracted core (cmoffset at slow, two samples, -10.1 to
 +7.9 mV, signoff sim after commit 337015f).
+
+The slew bench read device currents of the extracted core
+---------------------------------------------------------
+
+The OTA slew bench reads the NMOS cascodes' drain current, and on the extracted
+core those devices are renumbered, so the CI run of 337015f read 0 uA. The
+bench now builds its core from the listed OTA, CMFB and bias schematics, and
+gives 47.8, 28.6 and 84.4 uA at typ, slow and fast (signoff sim slew, after
+commit e938311).

@@ -1,7 +1,14 @@
 * OTA slew with capacitive feedback and the sampling-capacitor load
 
 vdd VDDA 0 {vdd}
-x1 SUMP SUMN OUTP OUTN VCMO VCMI VDDA 0 core
+* The bench reads the cascodes' drain current, which the extracted core renumbers,
+* so it builds the core from the listed OTA, CMFB and bias schematics.
+.subckt core_probed INP INN OUTP OUTN VCMO VCMI VDDA VSS
+xota INP INN OUTP OUTN CMC IBP1 IBP2 IBN1 IBN2 VDDA VSS ota
+xcmfb OUTP OUTN VCMR CMC IBN1 IBP2 VDDA VSS cmfb
+xbias IBP1 IBP2 IBN1 IBN2 VCMR VCMO VCMI VDDA VSS bias
+.ends
+x1 SUMP SUMN OUTP OUTN VCMO VCMI VDDA 0 core_probed
 
 * feedback and input capacitors
 cfbp OUTP SUMN 1.7p
