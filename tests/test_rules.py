@@ -62,6 +62,10 @@ def test_n_plus_far_from_a_tie_fails(tmp_path):
     assert violations(tmp_path, shapes) == []
 
 
+def broken_rules(tmp_path, shapes):
+    return [entry.split()[0] for entry in violations(tmp_path, shapes)]
+
+
 # wide-line spacing
 
 @pytest.mark.parametrize("layer, width, space, expected", [
@@ -75,7 +79,7 @@ def test_n_plus_far_from_a_tie_fails(tmp_path):
 def test_wide_line_space(tmp_path, layer, width, space, expected):
     # a line of the given width and a 0.2 um neighbour, both 5 um long
     shapes = [box(layer, 0, 0, 5, width), box(layer, 0, width + space, 5, width + space + 0.2)]
-    assert [entry.split()[0] for entry in violations(tmp_path, shapes)] == expected
+    assert broken_rules(tmp_path, shapes) == expected
 
 
 def test_short_parallel_run_passes(tmp_path):
@@ -83,15 +87,15 @@ def test_short_parallel_run_passes(tmp_path):
     shapes = [box("Metal2", 0, 0, 5, 1), box("Metal2", 2, 1.1, 2.9, 1.3)]
     assert violations(tmp_path, shapes) == []
     shapes = [box("Metal2", 0, 0, 5, 1), box("Metal2", 2, 1.1, 3.1, 1.3)]
-    assert [entry.split()[0] for entry in violations(tmp_path, shapes)] == ["M2.e"]
+    assert broken_rules(tmp_path, shapes) == ["M2.e"]
 
 
 def test_wide_bus_space(tmp_path):
     # a 12 um bus with a neighbour over 12 um of run needs 0.6 um
     shapes = [box("Metal2", 0, 0, 12, 12), box("Metal2", 12.6, 0, 13, 12)]
-    assert violations(tmp_path, shapes) == []
+    assert broken_rules(tmp_path, shapes) == []
     shapes = [box("Metal2", 0, 0, 12, 12), box("Metal2", 12.5, 0, 13, 12)]
-    assert [entry.split()[0] for entry in violations(tmp_path, shapes)] == ["M2.f"]
+    assert broken_rules(tmp_path, shapes) == ["M2.f"]
     # a wide stub on a narrow line is judged over its own length only
     shapes = [box("Metal1", 0, 0, 0.2, 20), box("Metal1", 0, 5, 0.6, 5.9), box("Metal1", 0.8, 0, 1.0, 20)]
     assert violations(tmp_path, shapes) == []
@@ -101,7 +105,7 @@ def test_top_metal_space(tmp_path):
     shapes = [box("TopMetal2", 0, 0, 60, 6), box("TopMetal2", 0, 11, 60, 14)]
     assert violations(tmp_path, shapes) == []
     shapes = [box("TopMetal2", 0, 0, 60, 6), box("TopMetal2", 0, 10.5, 60, 14)]
-    assert [entry.split()[0] for entry in violations(tmp_path, shapes)] == ["TM2.bR"]
+    assert broken_rules(tmp_path, shapes) == ["TM2.bR"]
 
 
 # command line
