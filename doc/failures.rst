@@ -433,7 +433,9 @@ bench, commit 438ba57, schematic). Charging its 3 pF from the current-fed
 reference stack took current from the stack, so VCMO and VCMI sagged with a
 time constant of about 2 us. A shorter filter resistor was not enough (10.4 us
 with 0.2 Mohm), so the filter now hangs from the buffered VCMO, which gives
-8.3 us at slow and 41.5 dB of common-mode rejection at fast.
+8.3 us at slow and 41.5 dB of common-mode rejection at fast (startup and ripple
+benches, schematic, the netlist of bb28403; 8.5 us extracted in the CI run of
+337015f).
 
 The loop bench on the extracted core
 ------------------------------------

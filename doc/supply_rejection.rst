@@ -114,7 +114,7 @@ Filter fed from VCMO, and the drawn core
 Charging the filter's 3 pF from the current-fed stack sagged VCMO and VCMI for
 microseconds after power-up, which took the start-up at slow to 11.9 us, so the
 filter now hangs from the buffered VCMO (commit bb28403). On the schematic that
-gave 41.5 dB at fast (ripple bench, schematic). With both cores drawn and
+gave 41.5 dB at fast (ripple bench, schematic, the netlist of bb28403). With both cores drawn and
 extracted the rejection is lower, and the figures of the CI run are in the
 results table of the README. The extra path has not been traced yet: the
 likeliest is wiring capacitance from VDDA to VCMR, to the filter's middle or to
