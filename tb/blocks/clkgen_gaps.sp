@@ -35,7 +35,7 @@ cplate2 plate2 0 1.28p
 set num_threads=1
 save v(clk) v(rstn) v(phi1) v(phi1d) v(phi2) v(phi2d) v(phi1db) v(phi2db) v(rst) i(vsup)
 + v(xrest1.gate) v(xsample2.gate) v(sig)
-tran 5p 600n
+tran 20p 412.5n
 let half = vddd/2
 let low = 0.2*vddd
 let high = 0.8*vddd
@@ -64,17 +64,17 @@ if trst > tedge3
 end
 echo "rst_edges = $&rst_edges"
 
-* running: one period from the middle of phase 1
-meas tran t1f when v(phi1)=half fall=1 td=420n
-meas tran t1df when v(phi1d)=half fall=1 td=420n
-meas tran t2r when v(phi2)=half rise=1 td=420n
-meas tran t2dr when v(phi2d)=half rise=1 td=420n
-meas tran t2f when v(phi2)=half fall=1 td=420n
-meas tran t2df when v(phi2d)=half fall=1 td=420n
-meas tran t1r when v(phi1)=half rise=1 td=420n
-meas tran t1dr when v(phi1d)=half rise=1 td=420n
-meas tran t1f2 when v(phi1)=half fall=2 td=420n
-meas tran t1d2 when v(phi1d)=half fall=2 td=420n
+* running: one period from the middle of phase 1, four cycles after RST falls
+meas tran t1f when v(phi1)=half fall=1 td=232.5n
+meas tran t1df when v(phi1d)=half fall=1 td=232.5n
+meas tran t2r when v(phi2)=half rise=1 td=232.5n
+meas tran t2dr when v(phi2d)=half rise=1 td=232.5n
+meas tran t2f when v(phi2)=half fall=1 td=232.5n
+meas tran t2df when v(phi2d)=half fall=1 td=232.5n
+meas tran t1r when v(phi1)=half rise=1 td=232.5n
+meas tran t1dr when v(phi1d)=half rise=1 td=232.5n
+meas tran t1f2 when v(phi1)=half fall=2 td=232.5n
+meas tran t1d2 when v(phi1d)=half fall=2 td=232.5n
 let gap12_ns = (t2r - t1f)*1e9
 let gap21_ns = (t1r - t2f)*1e9
 let gapd12_ns = (t2dr - t1df)*1e9
@@ -88,8 +88,8 @@ let phi2d_width_ns = (t2df - t2dr)*1e9
 * Linear settling starts once the boosted plate gate reaches 90 % of its on
 * level, which lags PHI1D and PHI2D by the complement's driver and the boost,
 * and ends when PHI1 or PHI2 opens the summing-node switch.
-meas tran t1dbf when v(phi1db)=half fall=1 td=420n
-meas tran t2dbf when v(phi2db)=half fall=1 td=420n
+meas tran t1dbf when v(phi1db)=half fall=1 td=232.5n
+meas tran t2dbf when v(phi2db)=half fall=1 td=232.5n
 let on1_from = t1f2 - 3e-9
 let on1_to = t1f2 - 1e-9
 let on2_from = t2f - 3e-9
@@ -123,13 +123,13 @@ echo "settle1_ns = $&settle1_ns"
 echo "settle2_ns = $&settle2_ns"
 
 * edges and current
-meas tran trise trig v(phi1) val=low rise=1 td=420n targ v(phi1) val=high rise=1 td=420n
-meas tran tfall trig v(phi1) val=high fall=1 td=420n targ v(phi1) val=low fall=1 td=420n
+meas tran trise trig v(phi1) val=low rise=1 td=232.5n targ v(phi1) val=high rise=1 td=232.5n
+meas tran tfall trig v(phi1) val=high fall=1 td=232.5n targ v(phi1) val=low fall=1 td=232.5n
 let phi1_rise_ns = trise*1e9
 let phi1_fall_ns = tfall*1e9
 echo "phi1_rise_ns = $&phi1_rise_ns"
 echo "phi1_fall_ns = $&phi1_fall_ns"
-meas tran iavg avg i(vsup) from=411.25n to=598.75n
+meas tran iavg avg i(vsup) from=223.75n to=411.25n
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
 .endc
