@@ -13,31 +13,43 @@ VOUT_PPD_RANGE = (0.57, 0.63)
 
 
 def harmonic_bins(cycles, count):
-    """Bins of harmonics 2 to 9 after folding; they must differ from each other and the tone."""
+    """Bins of harmonics 2 to 9 after folding.
+
+    The record is Hann-windowed, which spreads every coherent line over its own
+    bin and the two beside it, so the tone, DC and each harmonic must lie at
+    least two bins from one another.
+    """
     bins = {}
     for order in HARMONICS:
         folded = (order * cycles) % count
         folded = min(folded, count - folded)
         bins[order] = folded
-    taken = [cycles] + list(bins.values())
-    if len(set(taken)) != len(taken) or 0 in taken:
-        raise common.MeasureError(f"{cycles} cycles in {count} samples fold harmonics together")
+    taken = sorted([0, cycles] + list(bins.values()))
+    if min(np.diff(taken)) < 2:
+        raise common.MeasureError(f"{cycles} cycles in {count} samples fold harmonics "
+                                  "within a bin of each other, the tone or DC")
     return bins
 
 
 def thd_db(samples, cycles):
-    """THD in dBc of a coherent record holding exactly `cycles` tone periods."""
+    """THD in dBc and tone amplitude of a coherent record holding exactly `cycles` tone periods.
+
+    The Hann window keeps the filter's decaying start-up ring, which sits near the
+    tone, out of the harmonic bins. A coherent line keeps its power in its own bin
+    with the same window gain for every line, so the ratio needs no correction.
+    """
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 16:
         raise common.MeasureError("record too short")
-    spectrum = np.fft.rfft(samples - samples.mean())
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft((samples - samples.mean()) * window)
     fundamental = abs(spectrum[cycles])
     if fundamental == 0:
         raise common.MeasureError("no tone in the record")
     bins = harmonic_bins(cycles, count)
     power = sum(abs(spectrum[index]) ** 2 for index in bins.values())
-    return 10 * np.log10(power / fundamental ** 2), 2 * fundamental / count
+    return 10 * np.log10(power / fundamental ** 2), 2 * fundamental / window.sum()
 
 
 def measure(table, params):

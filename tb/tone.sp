@@ -1,4 +1,4 @@
-* suitebiquad tone: 15 cycles in 119 clocks (4.034 MHz) for 0.6 Vppd out
+* suitebiquad tone: 15 cycles in 118 clocks (4.068 MHz) for 0.6 Vppd out
 .include ip/biquad.sp
 * Trapezoidal integration with KLU and a 0.5 ns step limit in place of gear,
 * SPARSE and 0.2 ns; doc/solver.rst has the figures of both at the three
@@ -9,8 +9,9 @@
 * operating point (doc/failures.rst).
 .option rshunt=1e10
 
-* 119 samples hold 15 tone cycles, so harmonics 2 to 9 fold into bins of their own
-.param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 nsamples=119 record_cycle=110
+* 118 samples hold 15 tone cycles, so harmonics 2 to 9 fold at least two bins
+* from each other, the tone and DC, as the Hann window of measure/tone.py needs
+.param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 nsamples=118 record_cycle=70
 .param ftone={tone_cycles / (nsamples * tclk)} vtone=0.3
 .param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}
@@ -35,8 +36,15 @@ vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vddd})
 rrst rst_src rstn 1k
 
 * differential tone from a 200 ohm source, vtone peak differential
-vinp inp_src 0 sin(0.55 {vtone / 2} {ftone} {trelease})
-vinn inn_src 0 sin(0.55 {-vtone / 2} {ftone} {trelease})
+* For its first three half periods the tone carries a second, stronger copy of
+* itself, shifted by kick_phase, which charges the resonance near its steady
+* state so that little of the start-up ring is left by the record. The copy was
+* sized from the ring of two runs at typical.
+.param kick_gain=0.892 kick_phase=-0.2635 tkick={1.5 / ftone} wtone={2 * 3.14159265 * ftone}
+.func kick(t) { (t < trelease + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
+.func tone(t) { (t > trelease) * (sin(wtone * (t - trelease)) + kick(t)) }
+binp inp_src 0 v = 0.55 + {vtone / 2} * tone(time)
+binn inn_src 0 v = 0.55 - {vtone / 2} * tone(time)
 rinp inp_src inp 200
 rinn inn_src inn 200
 

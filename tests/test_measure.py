@@ -142,8 +142,8 @@ def test_script_exits_non_zero_without_data(tmp_path):
 # tone
 
 def test_thd_known_harmonic():
-    index = np.arange(119)
-    phase = 2 * np.pi * 15 * index / 119
+    index = np.arange(118)
+    phase = 2 * np.pi * 15 * index / 118
     record = 0.3 * np.sin(phase) + 0.003 * np.sin(3 * phase + 0.4)
     distortion, amplitude = tone.thd_db(record, 15)
     assert distortion == pytest.approx(-40.0, abs=0.05)
@@ -153,22 +153,43 @@ def test_thd_known_harmonic():
 
 
 def test_thd_fifth_does_not_cancel_third():
-    # in 119 samples the fifth harmonic has a bin of its own, so opposite third and fifth add in power
-    index = np.arange(119)
-    phase = 2 * np.pi * 15 * index / 119
+    # in 118 samples the fifth harmonic has a bin of its own, so opposite third and fifth add in power
+    index = np.arange(118)
+    phase = 2 * np.pi * 15 * index / 118
     record = np.sin(phase) + 0.004 * np.sin(3 * phase) - 0.004 * np.sin(5 * phase)
     assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
 
 
+def test_thd_seventh_beside_the_tone():
+    # the seventh folds to bin 13, two from the tone, and is read in full
+    index = np.arange(118)
+    phase = 2 * np.pi * 15 * index / 118
+    record = np.sin(phase) + 0.002 * np.sin(7 * phase + 1.0)
+    assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.002), abs=0.05)
+
+
+def test_thd_keeps_a_decaying_ring_out():
+    # a ring at the resonance, 1 % of the tone at the record start, decaying over 12 clocks,
+    # reads 16 dB lower through the window than without it
+    index = np.arange(118)
+    phase = 2 * np.pi * 15 * index / 118
+    ring = 0.01 * np.exp(-index / 12.4) * np.sin(2 * np.pi * 14.86 * index / 118 + 0.3)
+    distortion = tone.thd_db(np.sin(phase) + ring, 15)[0]
+    assert distortion < -74
+    unwindowed = np.fft.rfft(np.sin(phase) + ring)
+    leak = sum(abs(unwindowed[b]) ** 2 for b in tone.harmonic_bins(15, 118).values())
+    assert 10 * np.log10(leak / abs(unwindowed[15]) ** 2) > distortion + 12
+
+
 def tone_record(folder, vppd):
     period = 1 / CLOCK
-    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 119, "tone_cycles": 15, "record_cycle": 110}
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 118, "tone_cycles": 15, "record_cycle": 80}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
-    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 119, 110)
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 118, 80)
     time = np.sort(np.concatenate([[0.0], instants, instants - period / 4, instants - 3 * period / 4,
                                    [instants[-1] + 5e-9]]))
-    tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (119 * period))
+    tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (118 * period))
     ones = np.ones_like(time)
     write_table(os.path.join(folder, "tone.dat"), {
         "time": time, "outp": 0.55 + tone_wave, "outn": 0.55 - tone_wave,
@@ -189,9 +210,11 @@ def test_tone_needs_its_output_level(tmp_path, monkeypatch, capsys, vppd, printe
     assert ("no thd figure" in output) != printed
 
 
-def test_folding_record_is_refused():
+@pytest.mark.parametrize("cycles, count", [(16, 128), (15, 119), (8, 63)])
+def test_folding_record_is_refused(cycles, count):
+    # 16 in 128 folds harmonics together, the others put the seventh beside the tone
     with pytest.raises(common.MeasureError):
-        tone.harmonic_bins(16, 128)
+        tone.harmonic_bins(cycles, count)
 
 
 # ripple
