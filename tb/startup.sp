@@ -64,8 +64,9 @@ save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(x
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
-* 10 ns ramp, 12.25 us record
-tran 0.1n 12.25u 0 1n uic
+* 10 ns ramp, 12.25 us record. A 1 ns step limit stopped with "timestep too
+* small" at 5.26 us at fast, so the clocked record keeps 0.5 ns.
+tran 0.1n 12.25u 0 0.5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
