@@ -39,9 +39,12 @@ rrst rst_src rstn 1k
 * For its first three half periods the tone carries a second, stronger copy of
 * itself, shifted by kick_phase, which charges the resonance near its steady
 * state so that little of the start-up ring is left by the record. The copy was
-* sized from the ring of two runs at typical.
+* sized from the ring of two runs at typical. It starts and ends on its own zero
+* crossings, because a copy that started with a step at the reset release
+* stopped ngspice with "timestep too small" at fast.
 .param kick_gain=0.892 kick_phase=-0.2635 tkick={1.5 / ftone} wtone={2 * 3.14159265 * ftone}
-.func kick(t) { (t < trelease + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
+.param tkick_start={trelease - kick_phase / wtone}
+.func kick(t) { (t > tkick_start) * (t < tkick_start + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
 .func tone(t) { (t > trelease) * (sin(wtone * (t - trelease)) + kick(t)) }
 binp inp_src 0 v = 0.55 + {vtone / 2} * tone(time)
 binn inn_src 0 v = 0.55 - {vtone / 2} * tone(time)
