@@ -131,3 +131,129 @@ gear had stopped. On the first OTA, gear at reltol 1e-4 with 0.1 ns and at
 1e-3 with 0.05 ns gave 3.9572 and 3.9551 MHz at slow, against 3.9562 MHz with
 0.2 ns and 3.9508 MHz with trapezoidal integration, so the trapezoidal figure
 sits about 5 kHz under the converged one there.
+
+Records of the single-run benches
+---------------------------------
+
+The tone, start-up, settle and common-mode step benches and the clock
+generator's gaps bench were cut again after the CI run of commit 337015f, whose
+figures and run times (doc/runtime.rst) are the "before" columns below. That
+run used the extracted core, as do the "after" runs, which are ``signoff sim
+signoff/suitebiquad.toml BENCH --corner CORNER --samples 0 -j 1`` from a
+worktree at the commit named in each section. Their CPU time is the user time
+of the run, taken while two to six other simulations shared the machine, and
+the accepted time points of ngspice's record are given as a second measure
+that does not depend on the load.
+
+Clock generator gaps
+~~~~~~~~~~~~~~~~~~~~
+
+Before: gear, reltol 1e-4, ``tran 5p 600n`` (so a 5 ps step limit), the running
+figures read from 420 ns. After: the same solver with a 20 ps step limit and a
+412.5 ns record, the running figures read from 232.5 ns, four cycles after RST
+falls, and the supply current over the six cycles before 411.25 ns (commit
+71a6663, schematic of clkgen and swcap_bootsw).
+
+================  ===================  ===================  ===================  ===================
+Corner            gap12, ns            skew, ns             settle1, ns          settle2, ns
+================  ===================  ===================  ===================  ===================
+typ_1p20V_27C     0.9426 / 0.9485      0.5916 / 0.5968      13.809 / 13.802      13.698 / 13.694
+slow_1p08V_0C     1.5254 / 1.5339      0.9540 / 0.9628      12.289 / 12.278      12.090 / 12.083
+fast_1p32V_70C    0.6470 / 0.6507      0.4079 / 0.4111      14.445 / 14.441      14.392 / 14.389
+================  ===================  ===================  ===================  ===================
+
+The largest moves are 8.5 ps in a gap against a tenth of the 0.35 ns margin at
+fast (35 ps) and 11 ps in a settling window against a tenth of 1.09 ns at slow.
+A corner took 3.7 to 3.9 minutes before and about 47 s after (140 s of CPU for
+the three).
+
+Tone
+~~~~
+
+With 15 tone cycles in 119 samples the seventh and ninth harmonics fold into
+bins 14 and 16, right beside the tone in bin 15. The filter leaves reset with a
+ring at its own resonance, which decays with a time constant of about 12.4
+clocks and leaks from bin 15 into its neighbours, so the THD read from cycle
+110 still held some of it. A least-squares fit of the tone and its harmonics
+over cycles 160 to 229 of the runs of 337015f gives -90.9, -76.1 and -86.7 dBc
+at typ, slow and fast, against the -84.04, -74.82 and -82.65 dBc that the bench
+printed, and a record that starts earlier reads the ring and not the filter
+(-64 dBc from cycle 80 at typical).
+
+The bench now takes 118 samples (4.068 MHz), where the harmonics fold at least
+two bins from one another, from the tone and from DC. The record is read
+through a Hann window, which spreads a coherent line over only its own bin and
+the two beside it and gives less weight to the start of the record, where the
+ring is largest. The tone also starts with a kick, a second copy of 0.892 times
+its amplitude, shifted by -0.2635 rad, over its first three half periods. Its
+size and phase come from the ring of a run with a plain start and one whose
+tone started at 1.65 times its amplitude over the same span, both at typical
+on 119 samples, and it leaves about a sixth of the
+ring's amplitude (the ring is 28 dB under the tone at cycle 26, against 12 dB
+with a plain start). The solver is unchanged, and the record starts at cycle
+70, so a run covers 189 clocks in place of 230.
+
+The same deck with the record at cycle 110 gave these THD figures at typical
+for records that start at each cycle:
+
+==============  =======  =======  =======  =======  =======  =======
+First cycle     50       60       70       80       90       110
+==============  =======  =======  =======  =======  =======  =======
+THD, dBc        -78.80   -85.20   -89.81   -91.21   -91.39   -91.61
+==============  =======  =======  =======  =======  =======  =======
+
+The record from cycle 70 reads the THD 1.8 dB worse than the converged figure
+at typical, and never better. Before: 15 cycles in 119 samples from cycle 110,
+no window, a plain start. After: the deck and post-script of commit 584cd23.
+
+================  ===================  ===================  ===================
+Corner            THD, dBc             output, Vppd         current, mA
+================  ===================  ===================  ===================
+typ_1p20V_27C     -84.04 / -89.81      0.58314 / 0.58063    2.3152 / 2.3153
+slow_1p08V_0C     -74.82 / -75.90      0.58867 / 0.58204    1.8184 / 1.8184
+fast_1p32V_70C    FASTOLD / FASTNEW    FASTVOLD / FASTVNEW  FASTIOLD / FASTINEW
+================  ===================  ===================  ===================
+
+At slow the third harmonic (-76 dBc) sets the figure in both, and the new figure
+lies 0.2 dB from the fitted one. The output falls by about 1 % at slow because
+the tone moved 34 kHz further above the centre frequency, and stays inside
+the bench's 0.57 to 0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU
+at typ, slow and fast before, and 11.4, 11.8 and FASTMIN after, and its record
+holds 71167, 72387 and 68803 time points before and 58088, 59074 and FASTROWS
+after. The full-length run with the kick took 12.9 minutes at typical beside
+the same load.
+
+Start-up
+~~~~~~~~
+
+Nearly all of the start-up bench's time goes into its first transient, the
+10 ns ramp with the clock running (16 of the 17 minutes at slow in the run of
+337015f). Its figure is set by the cores' output common mode coming within
+the 50 mV alive window of VCMO, at 5.99, 8.50 and 3.90 us at typ, slow and
+fast. The supply current and the references are inside their bands
+before that, so the figure does not hang on how long the record runs after the
+start. The post-script, run on that run's records cut short at 11.25, 12.25
+and 13.25 us, gave the same figures at every corner, to the nanosecond, with a
+live span of 1, 2 or 5 us.
+
+Before: a live span (min_live_span) of 5 us, so records of 15.25 us (0.5 ns
+step limit) and 24.75 us (2 ns). After: a live span of 2 us, 64 clocks of a
+started filter that must also hold the final values of the last 1 us, so
+records of 12.25 us (0.5 ns) and 21.75 us (5 ns, with the clock held). The
+dead span stays at 10.2 us, so a filter that starts after 10 us still prints a
+failing bound (commit 660b6f7).
+
+================  ===================  ===================
+Corner            10 ns ramp, us       10 us ramp, us
+================  ===================  ===================
+typ_1p20V_27C     5.9994 / 5.9994      1.7585 / 1.7559
+slow_1p08V_0C     8.4994 / 8.4994      4.2895 / 4.2868
+fast_1p32V_70C    3.9053 / 3.9053      1.3504 / 1.3501
+================  ===================  ===================
+
+A run took 16.3, 17.1 and 17.0 minutes of CPU at typ, slow and fast before,
+and 12.9, 13.1 and 13.4 after. The first record holds 64099, 61126 and 66563
+time points before and 51380, 49105 and 53402 after, and the second 12401
+before and about 4380 after. A 1 ns step limit on the first record (commit
+4c0b4ec) moved the figure by one clock at typ and slow (6.0302 and 8.4678 us)
+and stopped with "timestep too small" at 5.26 us at fast, so it keeps 0.5 ns.
