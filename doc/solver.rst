@@ -211,15 +211,15 @@ Corner            THD, dBc             output, Vppd         current, mA
 ================  ===================  ===================  ===================
 typ_1p20V_27C     -84.04 / -89.81      0.58314 / 0.58063    2.3152 / 2.3153
 slow_1p08V_0C     -74.82 / -75.90      0.58867 / 0.58204    1.8184 / 1.8184
-fast_1p32V_70C    FASTOLD / FASTNEW    FASTVOLD / FASTVNEW  FASTIOLD / FASTINEW
+fast_1p32V_70C    -82.65 / -85.62      0.58284 / 0.58089    2.9972 / 2.9972
 ================  ===================  ===================  ===================
 
 At slow the third harmonic (-76 dBc) sets the figure in both, and the new figure
 lies 0.2 dB from the fitted one. The output falls by about 1 % at slow because
 the tone moved 34 kHz further above the centre frequency, and stays inside
 the bench's 0.57 to 0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU
-at typ, slow and fast before, and 11.4, 11.8 and FASTMIN after, and its record
-holds 71167, 72387 and 68803 time points before and 58088, 59074 and FASTROWS
+at typ, slow and fast before, and 11.4, 11.8 and 11.2 after, and its record
+holds 71167, 72387 and 68803 time points before and 58088, 59074 and 56233
 after. The full-length run with the kick took 12.9 minutes at typical beside
 the same load.
 
