@@ -3,15 +3,17 @@
 * reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
 * the settling times read 4.24, 4.80 and 3.81 ns at typ, slow and fast against
 * 4.27, 4.77 and 3.81 ns with 1e-4 in earlier runs (schematic). Ripple and tone keep 1e-4.
-.option method=gear reltol=1e-3
+* KLU, a 0.2 ns step limit and holds from cycle 24 in place of SPARSE, 0.1 ns and
+* cycle 30; doc/solver.rst has the figures of both at the three corners.
+.option method=gear reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
 * timing, read back by the post-script
 .param tclk=31.25n tdclk=10n trelease=300n alive_cycle=16
-.param thold1={tdclk + 30 * tclk + tclk / 4} tresume={tdclk + 40 * tclk + tclk / 4}
-.param thold2={tdclk + 50 * tclk + 3 * tclk / 4}
+.param thold1={tdclk + 24 * tclk + tclk / 4} tresume={tdclk + 32 * tclk + tclk / 4}
+.param thold2={tdclk + 40 * tclk + 3 * tclk / 4}
 .param tstep1={thold1 + 40n} tstep2={thold2 + 40n} step_record=200n final_window=20n settle_tol=1m
 .param istep=10u
 .param tstop={tstep2 + 240n}
@@ -86,7 +88,7 @@ echo "settle_tol = $&settle_tol" >> params.txt
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.05n $&tstop 0 0.1n
+tran 0.05n $&tstop 0 0.2n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let s1p = v(xdut.s1p)
