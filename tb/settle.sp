@@ -1,19 +1,24 @@
 * suitebiquad settle: phase settling of both cores with a 0.6 Vppd tone, stretched phases
 .include ip/biquad.sp
-.option method=gear reltol=1e-4
+* KLU and holds from cycle 24 in place of SPARSE and cycle 48, with the tone's
+* kick; doc/solver.rst has the figures of both at the three corners.
+.option method=gear reltol=1e-4 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
-* The tone runs as in the tone bench until first_cycle. In each of the next
-* stretched_cycles cycles phase 1 and then phase 2 are held for hold_cycles
-* clocks, and the input is frozen over each held phase, so every held phase ends
-* at the value that its transfer settles to. The filter resumes in step, the tone
-* delayed by the hold. Nothing before the normal end of a phase sees the hold.
+* The tone starts with the kick of the tone bench and runs until first_cycle.
+* In each of the next stretched_cycles cycles phase 1 and then phase 2 are held
+* for hold_cycles clocks, and the input is frozen over each held phase, so every
+* held phase ends at the value that its transfer settles to. The filter resumes
+* in step, the tone delayed by the hold. Nothing before the normal end of a
+* phase sees the hold.
 .param tclk=31.25n tdclk=10n trelease=300n
 .param tone_cycles=15 nsamples=119 vtone=0.3
 .param ftone={tone_cycles / (nsamples * tclk)}
-.param first_cycle=48 stretched_cycles=4 hold_cycles=6
+.param first_cycle=24 stretched_cycles=4 hold_cycles=6
+.param kick_gain=0.892 kick_phase=-0.2635 tkick={1.5 / ftone} wtone={2 * 3.14159265 * ftone}
+.param tkick_start={trelease - kick_phase / wtone}
 .param thold={hold_cycles * tclk}
 .param tcycle={tclk + 2 * thold}
 .param tfirst={tdclk + first_cycle * tclk}
@@ -54,8 +59,10 @@ rrst rst_src rstn 1k
 * The input freezes a quarter clock before each hold, at the start of the held
 * phase, so that the held phase settles a step of its own.
 .func frozen(t) { held(t + tclk / 4) }
-binp inp_src 0 v = 0.55 + (time > {trelease}) * {vtone / 2} * sin(2 * pi * {ftone} * (time - frozen(time) - {trelease}))
-binn inn_src 0 v = 0.55 - (time > {trelease}) * {vtone / 2} * sin(2 * pi * {ftone} * (time - frozen(time) - {trelease}))
+* The kick ends before the first hold, so it needs no frozen time.
+.func kick(t) { (t > tkick_start) * (t < tkick_start + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
+binp inp_src 0 v = 0.55 + (time > {trelease}) * {vtone / 2} * (sin(2 * pi * {ftone} * (time - frozen(time) - {trelease})) + kick(time))
+binn inn_src 0 v = 0.55 - (time > {trelease}) * {vtone / 2} * (sin(2 * pi * {ftone} * (time - frozen(time) - {trelease})) + kick(time))
 rinp inp_src inp 200
 rinn inn_src inn 200
 
