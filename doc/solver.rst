@@ -193,8 +193,8 @@ ring's amplitude (the ring is 28 dB under the tone at cycle 26, against 12 dB
 with a plain start). The solver is unchanged, and the record starts at cycle
 70, so a run covers 189 clocks in place of 230.
 
-The same deck with the record at cycle 110 gave these THD figures at typical
-for records that start at each cycle:
+The deck of commit 584cd23 with the record at cycle 110 gave these THD figures
+at typical for records that start at each cycle:
 
 ==============  =======  =======  =======  =======  =======  =======
 First cycle     50       60       70       80       90       110
@@ -202,26 +202,30 @@ First cycle     50       60       70       80       90       110
 THD, dBc        -78.80   -85.20   -89.81   -91.21   -91.39   -91.61
 ==============  =======  =======  =======  =======  =======  =======
 
-The record from cycle 70 reads the THD 1.8 dB worse than the converged figure
-at typical, and never better. Before: 15 cycles in 119 samples from cycle 110,
-no window, a plain start. After: the deck and post-script of commit 584cd23.
+The record from cycle 70 reads the THD about 1.8 dB worse than the converged
+figure at typical, and never better. In that deck the kick started with a step
+of a quarter of the tone's amplitude at the reset release, and ngspice stopped
+with "timestep too small" at 302 ns at fast. The kick now starts 10.3 ns later
+and ends 10.3 ns later, on its own zero crossings, and runs at every corner.
+Before: 15 cycles in 119 samples from cycle 110, no window, a plain start.
+After: the deck and post-script of commit 92824bf.
 
 ================  ===================  ===================  ===================
 Corner            THD, dBc             output, Vppd         current, mA
 ================  ===================  ===================  ===================
-typ_1p20V_27C     -84.04 / -89.81      0.58314 / 0.58063    2.3152 / 2.3153
-slow_1p08V_0C     -74.82 / -75.90      0.58867 / 0.58204    1.8184 / 1.8184
+typ_1p20V_27C     -84.04 / -89.93      0.58314 / 0.58063    2.3152 / 2.3153
+slow_1p08V_0C     -74.82 / -75.99      0.58867 / 0.58205    1.8184 / 1.8184
 fast_1p32V_70C    -82.65 / -85.62      0.58284 / 0.58089    2.9972 / 2.9972
 ================  ===================  ===================  ===================
 
-At slow the third harmonic (-76 dBc) sets the figure in both, and the new figure
-lies 0.2 dB from the fitted one. The output falls by about 1 % at slow because
-the tone moved 34 kHz further above the centre frequency, and stays inside
-the bench's 0.57 to 0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU
-at typ, slow and fast before, and 11.4, 11.8 and 11.2 after, and its record
-holds 71167, 72387 and 68803 time points before and 58088, 59074 and 56233
-after. The full-length run with the kick took 12.9 minutes at typical beside
-the same load.
+Every new figure lies between the old one and the fitted one, within 1.1 dB of
+the fitted figure. At slow the third harmonic (-76 dBc) sets the figure in
+both. The output falls by about 1 % at slow because the tone moved 34 kHz
+further above the centre frequency, and stays inside the bench's 0.57 to
+0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU at typ, slow and fast
+before, and 10.9, 11.7 and 11.2 after, and its record holds 71167, 72387 and
+68803 time points before and 58082, 59095 and 56233 after. The full-length run
+with the kick took 12.9 minutes at typical beside the same load.
 
 Start-up
 ~~~~~~~~
