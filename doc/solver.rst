@@ -218,8 +218,9 @@ slow_1p08V_0C     -74.82 / -75.99      0.58867 / 0.58205    1.8184 / 1.8184
 fast_1p32V_70C    -82.65 / -85.62      0.58284 / 0.58089    2.9972 / 2.9972
 ================  ===================  ===================  ===================
 
-Every new figure lies between the old one and the fitted one, within 1.1 dB of
-the fitted figure. At slow the third harmonic (-76 dBc) sets the figure in
+Every new figure lies between the old one and the fitted one above, within
+1.1 dB of the fit. At the new tone frequency the same fit over cycles 130 to
+229 of the kicked run at typical gives -91.7 dBc. At slow the third harmonic (-76 dBc) sets the figure in
 both. The output falls by about 1 % at slow because the tone moved 34 kHz
 further above the centre frequency, and stays inside the bench's 0.57 to
 0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU at typ, slow and fast
