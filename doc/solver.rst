@@ -262,3 +262,67 @@ time points before and 51380, 49105 and 53402 after, and the second 12401
 before and about 4380 after. A 1 ns step limit on the first record (commit
 4c0b4ec) moved the figure by one clock at typ and slow (6.0302 and 8.4678 us)
 and stopped with "timestep too small" at 5.26 us at fast, so it keeps 0.5 ns.
+
+Settle
+~~~~~~
+
+Two thirds of the settle bench's time points went into the 48 running clocks
+before its first hold. The bench now starts its tone with the tone bench's kick
+and holds from cycle 24, where the start-up ring is about as small as it was
+at cycle 48 with a plain start, and uses KLU. Before: gear, SPARSE, reltol
+1e-4, 0.2 ns, holds from cycle 48. After: gear, KLU, reltol 1e-4, 0.2 ns, holds
+from cycle 24, the tone still 15 cycles in 119 clocks (commit f5bcfeb).
+
+================  ==================  ==================  ==================  ==================
+Corner            summing1_hold, mV   core 1 error, mV    core 1 error, %     core 1 step, mV
+================  ==================  ==================  ==================  ==================
+typ_1p20V_27C     -8.825 / -8.976     0.703 / 0.758       0.572 / 0.492       186.4 / 211.4
+slow_1p08V_0C     -7.846 / -7.940     4.071 / 4.272       3.155 / 2.804       192.9 / 214.3
+fast_1p32V_70C    -8.040 / -9.041     0.113 / 0.120       0.117 / 0.094       186.7 / 211.2
+================  ==================  ==================  ==================  ==================
+
+================  ==================  ==================  ==================  ==================
+Corner            core 2 error, mV    core 2 error, %     output error, mV    core 1 tail, ns
+================  ==================  ==================  ==================  ==================
+typ_1p20V_27C     0.0220 / 0.0212     0.0135 / 0.0153     0.0684 / 0.0796     2.354 / 2.363
+slow_1p08V_0C     0.2024 / 0.2131     0.0961 / 0.0959     0.606 / 0.650       3.001 / 3.003
+fast_1p32V_70C    0.0077 / 0.0091     0.0050 / 0.0084     0.0416 / 0.0435     2.321 / 1.741
+================  ==================  ==================  ==================  ==================
+
+The held phases now fall on other points of the tone, where the largest steps
+are 211 to 214 mV for core 1 and 229 mV for core 2, against 186 to 193 and 214
+to 218 mV before. Core 1's error at the sampling edge is mostly its slow tail,
+which does not grow with the step, so its error in millivolts rose by 5 to
+8 % and its error over the step fell by 11 to 20 %. The tail's time constant
+and the phase delays (within 1 ps) are unchanged, except at fast, where the
+tail fit reads a residue of only 0.15 mV. The judged figure, the summing-node
+offset at the end of a hold, moved by at most 1.0 mV at fast against a tenth
+of its 21 mV margin. A run took 5.6, 5.5 and 5.0 minutes of CPU at typ, slow
+and fast before and 2.7, 2.7 and 2.5 after, and its record holds 31833, 31968
+and 31078 time points before and 19954, 19981 and 19630 after.
+
+Common-mode step
+~~~~~~~~~~~~~~~~
+
+The common-mode step bench ran at its 0.1 ns step limit for four fifths of its
+time points, most of them over the held phases, where the clock is still. The
+holds also came later than they need to. Before: gear, SPARSE, reltol 1e-3,
+0.1 ns, phase 1 held from cycle 30 to 40 and phase 2 from cycle 50. After:
+gear, KLU, reltol 1e-3, 0.2 ns, phase 1 held from cycle 24 to 32 and phase 2
+from cycle 40 (commit 2b8ac39). The alive check still reads cycles 16 to 23,
+and each 200 ns step record ends inside its hold. After the resume the output
+common mode comes within 0.1 mV of its running value in two clocks, so eight
+clocks of running filter before the second hold are enough.
+
+================  ===================  ===================  ===================
+Corner            settle_ns            phase 1, core 2, ns  phase 2, core 1, ns
+================  ===================  ===================  ===================
+typ_1p20V_27C     5.290 / 5.315        5.290 / 5.315        5.162 / 5.158
+slow_1p08V_0C     6.133 / 6.157        6.133 / 6.157        6.123 / 6.126
+fast_1p32V_70C    4.570 / 4.567        4.498 / 4.520        4.570 / 4.567
+================  ===================  ===================  ===================
+
+The largest move is 25 ps against a tenth of the 8.9 ns margin at slow. A run
+took 3.2, 2.7 and 3.1 minutes of CPU at typ, slow and fast before and 1.4, 1.4
+and 1.3 after, and its record holds 21462, 21026 and 21788 time points before
+and 10452, 10282 and 10692 after.
