@@ -305,8 +305,7 @@ Common-mode step
 ~~~~~~~~~~~~~~~~
 
 The common-mode step bench ran at its 0.1 ns step limit for four fifths of its
-time points, most of them over the held phases, where the clock is still. The
-holds also came later than they need to. Before: gear, SPARSE, reltol 1e-3,
+time points, and its holds came later than they need to. Before: gear, SPARSE, reltol 1e-3,
 0.1 ns, phase 1 held from cycle 30 to 40 and phase 2 from cycle 50. After:
 gear, KLU, reltol 1e-3, 0.2 ns, phase 1 held from cycle 24 to 32 and phase 2
 from cycle 40 (commit 2b8ac39). The alive check still reads cycles 16 to 23,
@@ -322,7 +321,7 @@ slow_1p08V_0C     6.133 / 6.157        6.133 / 6.157        6.123 / 6.126
 fast_1p32V_70C    4.570 / 4.567        4.498 / 4.520        4.570 / 4.567
 ================  ===================  ===================  ===================
 
-The largest move is 25 ps against a tenth of the 8.9 ns margin at slow. A run
+The largest move is 25 ps, against a tenth of the 8.8 ns margin at slow. A run
 took 3.2, 2.7 and 3.1 minutes of CPU at typ, slow and fast before and 1.4, 1.4
 and 1.3 after, and its record holds 21462, 21026 and 21788 time points before
 and 10452, 10282 and 10692 after.
