@@ -145,6 +145,11 @@ of the run, taken while two to six other simulations shared the machine, and
 the accepted time points of ngspice's record are given as a second measure
 that does not depend on the load.
 
+Together the five benches took 130 CPU-minutes over the three corners in the
+CI run and 88 in these runs: start-up 50 and 39, tone 43 and 34, settle 16 and
+8, gaps 11 and 2 and the common-mode step 9 and 4. The start-up bench's first
+record, about 13 minutes at every corner, is still the longest single run.
+
 Clock generator gaps
 ~~~~~~~~~~~~~~~~~~~~
 
