@@ -193,10 +193,10 @@ ring is largest. The tone also starts with a kick, a second copy of 0.892 times
 its amplitude, shifted by -0.2635 rad, over its first three half periods. Its
 size and phase come from the ring of a run with a plain start and one whose
 tone started at 1.65 times its amplitude over the same span, both at typical
-on 119 samples, and it leaves about a sixth of the
-ring's amplitude (the ring is 28 dB under the tone at cycle 26, against 12 dB
-with a plain start). The solver is unchanged, and the record starts at cycle
-70, so a run covers 189 clocks in place of 230.
+on 119 samples. It leaves about a sixth of the ring's amplitude (the ring is
+28 dB under the tone at cycle 26, against 12 dB with a plain start). The solver
+is unchanged, and the record starts at cycle 70, so a run covers 189 clocks in
+place of 230.
 
 The deck of commit 584cd23 with the record at cycle 110 gave these THD figures
 at typical for records that start at each cycle:
@@ -224,14 +224,15 @@ fast_1p32V_70C    -82.65 / -85.62      0.58284 / 0.58089    2.9972 / 2.9972
 ================  ===================  ===================  ===================
 
 Every new figure lies between the old one and the fitted one above, within
-1.1 dB of the fit. At the new tone frequency the same fit over cycles 130 to
-229 of the kicked run at typical gives -91.7 dBc. At slow the third harmonic (-76 dBc) sets the figure in
-both. The output falls by about 1 % at slow because the tone moved 34 kHz
-further above the centre frequency, and stays inside the bench's 0.57 to
-0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU at typ, slow and fast
-before, and 10.9, 11.7 and 11.2 after, and its record holds 71167, 72387 and
-68803 time points before and 58082, 59095 and 56233 after. The full-length run
-with the kick took 12.9 minutes at typical beside the same load.
+1.1 dB of the fit. At the new tone frequency the same fit to the full-length
+kicked run at typical gives -91.9 dBc. At slow the third harmonic (-76 dBc)
+sets the figure in both. The output falls by about 1 % at slow because the
+tone moved 34 kHz further above the centre frequency, and stays inside the
+bench's 0.57 to 0.63 Vppd. A run took 14.5, 14.8 and 13.6 minutes of CPU at
+typ, slow and fast before, and 10.9, 11.7 and 11.2 after, and its record holds
+71167, 72387 and 68803 time points before and 58082, 59095 and 56233 after. The
+full-length run with the kick took 12.9 minutes at typical under a similar
+load.
 
 Start-up
 ~~~~~~~~
