@@ -1,16 +1,16 @@
 * suitebiquad ripple: 10 mV at 1 MHz on both supplies, no input
 .include ip/biquad.sp
 * Trapezoidal integration, KLU, reltol 1e-3 and a 0.5 ns step limit in place of
-* gear, SPARSE, 1e-4 and 0.2 ns, and a run without ripple whose start-up
-* transient is taken away. Gear stopped at fast with "timestep too small" at
-* clock edges; doc/solver.rst has the figures.
+* gear, SPARSE, 1e-4 and 0.2 ns. Gear stopped at fast with "timestep too small"
+* at clock edges; doc/solver.rst has the figures.
 .option method=trap reltol=1e-3 klu
 * A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
 * during Newton steps. With 1 Tohm one mismatch sample in ten found no
 * operating point (doc/failures.rst).
 .option rshunt=1e10
 
-* 32 samples hold one ripple period
+* 32 samples hold one ripple period; the post-script fits the filter's ring from
+* reset release out of them
 .param tclk=31.25n tdclk=10n trelease=300n nsamples=32 record_cycle=24
 .param fripple=1meg vripple=10m
 .param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
@@ -90,14 +90,5 @@ let rst = v(xdut.rst)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
 wrdata ripple.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
-* The same sample again without ripple. The filter rings for microseconds after
-* reset, and its differential ring leaks more into the 1 MHz bin than a
-* mismatch sample's ripple gives, so the post-script takes this run away.
-alterparam vripple=0
-reset
-tran 0.1n $&tstop 0 0.5n
-let outp = v(outp)
-let outn = v(outn)
-wrdata quiet.dat outp outn
 .endc
 .end

@@ -196,51 +196,90 @@ def test_folding_record_is_refused():
 
 # ripple
 
-def test_rejection_known_component():
-    period = 1 / CLOCK
-    index = np.arange(128)
-    output = 1e-4 * np.sin(2 * np.pi * 1e6 * index * period) + 0.55
-    assert ripple.rejection_db(0.01, output, 1e6, CLOCK) == pytest.approx(40.0, abs=0.01)
-    assert ripple.rejection_db(0.01, 2 * (output - 0.55), 1e6, CLOCK) == pytest.approx(33.98, abs=0.01)
+def test_rejection_known_amplitude():
+    assert ripple.rejection_db(0.01, 1e-4) == pytest.approx(40.0, abs=1e-9)
+    assert ripple.rejection_db(0.01, 2e-4) == pytest.approx(33.98, abs=0.01)
     with pytest.raises(common.MeasureError):
-        ripple.rejection_db(0.0, output, 1e6, CLOCK)
+        ripple.rejection_db(0.0, 1e-4)
 
 
-
-def ripple_tables(ring=2e-3):
-    # the rippled and quiet runs of one sample: both ring alike after reset, and
-    # only the first carries 10 mV of supply ripple, 0.1 mV of it differential
-    # (40 dB) and 1 mV common mode (20 dB)
+def ripple_table(ring=8e-3, differential=1e-4, common_mode=1e-3, phase=0.3):
+    # 10 mV of supply ripple, 0.1 mV of it differential (40 dB) and 1 mV common
+    # mode (20 dB), under a differential ring from reset release that decays
+    # through the record and a slow common-mode drift
     period = 1 / CLOCK
     params = {"tclk": period, "tdclk": 10e-9, "nsamples": 32, "record_cycle": 24, "fripple": 1e6}
-    time = np.arange(0.0, 10e-9 + 60 * period, 0.25e-9)
-    decay = np.exp(-time / 0.4e-6)
-    # the offsets settle after reset as the filter rings down
-    transient = ring * decay * (np.cos(2 * np.pi * 4.02e6 * time) - 1.0)
-    ripple_wave = np.sin(2 * np.pi * 1e6 * time)
+    time = np.arange(0.0, 10e-9 + 58 * period, 0.25e-9)
+    released = np.clip(time - 0.36e-6, 0, None)
+    transient = ring * (np.exp(-released / 0.42e-6) * np.cos(2 * np.pi * 4.02e6 * released + 0.4) - np.cos(0.4))
+    drift = 3e-4 * np.exp(-time / 2e-6)
+    wave = np.sin(2 * np.pi * 1e6 * time + phase)
     ones = np.ones_like(time)
-    rippled = {
-        "time": time, "vdda": 1.2 + 0.01 * ripple_wave,
-        "outp": 0.55 + transient / 2 + 1e-3 * ripple_wave + 0.5e-4 * ripple_wave,
-        "outn": 0.55 - transient / 2 + 1e-3 * ripple_wave - 0.5e-4 * ripple_wave,
+    table = {
+        "time": time, "vdda": 1.2 + 0.01 * np.sin(2 * np.pi * 1e6 * time),
+        "outp": 0.55 + drift + transient / 2 + (common_mode + differential / 2) * wave,
+        "outn": 0.55 + drift - transient / 2 + (common_mode - differential / 2) * wave,
         "v1p": 0.55 * ones, "v1n": 0.55 * ones, "s1p": 0.25 * ones, "s1n": 0.25 * ones,
         "s2p": 0.25 * ones, "s2n": 0.25 * ones, "vcmo1": 0.55 * ones, "vcmo2": 0.55 * ones,
         "vcmi1": 0.25 * ones, "vcmi2": 0.25 * ones,
         "i(vdda_meter)": -2.1e-3 * ones, "i(vddd_meter)": -0.2e-3 * ones, **clock_columns(time)}
-    quiet = {"time": time + 0.0, "outp": 0.55 + transient / 2, "outn": 0.55 - transient / 2}
-    return rippled, quiet, params
+    return table, params
 
 
-def test_ripple_takes_the_quiet_run_away():
-    rippled, quiet, params = ripple_tables()
-    figures, reasons = ripple.measure(rippled, quiet, params)
+def test_ripple_read_through_the_reset_ring():
+    table, params = ripple_table()
+    figures, reasons = ripple.measure(table, params)
     assert not reasons
     assert figures["psrr_diff_db"] == pytest.approx(40.0, abs=0.05)
     assert figures["psrr_cm_db"] == pytest.approx(20.0, abs=0.05)
-    # without the quiet run the ring would have read as ripple
-    still = {"time": quiet["time"], "outp": 0.55 + 0 * quiet["outp"], "outn": 0.55 + 0 * quiet["outn"]}
-    figures, _ = ripple.measure(rippled, still, params)
-    assert figures["psrr_diff_db"] < 37.0
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+    # a plain DFT of the same record reads the ring as ripple, in either sign
+    instants = common.sample_instants(params, 32, 24)
+    for ring in (8e-3, -8e-3):
+        table, _ = ripple_table(ring=ring)
+        output = common.sample(table["time"], table["outp"] - table["outn"], instants)
+        assert abs(ripple.rejection_db(0.01, common.tone_amplitude(output, 1e6, CLOCK)) - 40.0) > 1.0
+
+
+@pytest.mark.parametrize("settings, diff_db", [
+    ({"differential": 2e-4}, 33.98),
+    ({"differential": -1e-4}, 40.0),
+    ({"ring": -8e-3}, 40.0),
+    ({"ring": 0.0}, 40.0),
+    ({"differential": 1e-5}, 60.0),
+    ({"phase": 2.0}, 40.0),
+])
+def test_ripple_fit_known_answers(settings, diff_db):
+    table, params = ripple_table(**settings)
+    figures, _ = ripple.measure(table, params)
+    assert figures["psrr_diff_db"] == pytest.approx(diff_db, abs=0.05)
+
+
+def test_ripple_refuses_broken_records():
+    with pytest.raises(common.MeasureError):
+        ripple.tone_beside_ring(np.full(32, np.nan), 1e6, CLOCK)
+    with pytest.raises(common.MeasureError):
+        ripple.tone_beside_ring(np.zeros(8), 1e6, CLOCK)
+    table, params = ripple_table()
+    del table["outn"]
+    with pytest.raises(common.MeasureError):
+        ripple.measure(table, params)
+    table, params = ripple_table()
+    params["nsamples"] = 24
+    with pytest.raises(common.MeasureError):
+        ripple.measure(table, params)
+
+
+def test_ripple_script_reads_one_record(tmp_path, monkeypatch, capsys):
+    table, params = ripple_table()
+    write_table(str(tmp_path / "ripple.dat"), table)
+    (tmp_path / "params.txt").write_text("".join(f"{key} = {value:g}\n" for key, value in params.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ripple.run()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psrr_diff_db"]) == pytest.approx(40.0, abs=0.05)
+    assert float(printed["psrr_cm_db"]) == pytest.approx(20.0, abs=0.05)
+
 
 # cmstep
 
