@@ -1,6 +1,6 @@
-* suitebiquad response: differential input step, 40 output samples
+* suitebiquad response: differential input step, 24 output samples
 .include ip/biquad.sp
-* Trapezoidal integration, KLU, a 0.5 ns step limit and 40 samples from cycle
+* Trapezoidal integration, KLU, a 0.5 ns step limit and 24 samples from cycle
 * 24 in place of gear, SPARSE, 0.2 ns and 128 samples from cycle 40. With the
 * faster OTA gear stopped with "timestep too small" at clock edges (fast, and two
 * of ten mismatch samples at typical); doc/solver.rst has the figures.
@@ -11,7 +11,7 @@
 .option rshunt=1e10
 
 * timing, read back by the post-script
-.param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=40 vstep=200m
+.param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=24 vstep=200m
 .param tstep={tdclk + (step_cycle - 1) * tclk + tclk / 4}
 .param tstop={tdclk + (step_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}

@@ -69,9 +69,9 @@ def test_bandpass_other_centre():
     assert centre == pytest.approx(3e6, rel=0.03)
 
 
-def response_record(folder, step=0.05, sign=1.0):
+def response_record(folder, step=0.05, sign=1.0, nsamples=128, gain=1.0):
     period = 1 / CLOCK
-    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 128, "step_cycle": 20, "tsample_lead": 1e-9}
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": nsamples, "step_cycle": 20, "tsample_lead": 1e-9}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
     instants = common.sample_instants({key: float(value) for key, value in params.items()}, 148, 1)
@@ -81,7 +81,7 @@ def response_record(folder, step=0.05, sign=1.0):
     cycle = np.clip(np.floor((time - 10e-9 + 1e-9) / period) - 19, 0, None).astype(int)
     steps = lfilter([0, 0.182 * 0.736, -0.182 * 0.736], [1, 0.736 * 0.736 + 0.736 * 0.197 - 2, 1 - 0.736 * 0.197],
                     np.ones(200))
-    output = sign * step * np.where(cycle > 0, steps[np.maximum(cycle - 1, 0)], 0.0)
+    output = gain * sign * step * np.where(cycle > 0, steps[np.maximum(cycle - 1, 0)], 0.0)
     inputs = sign * step * (cycle > 0)
     ones = np.ones_like(time)
     write_table(os.path.join(folder, "response.dat"), {
@@ -103,6 +103,22 @@ def test_response_script_both_step_signs(tmp_path):
         assert figures["q"] == pytest.approx(5.0, rel=2e-2)
         assert figures["gain_db"] == pytest.approx(0.0, abs=0.1)
         assert figures["idd_ma"] == pytest.approx(2.3, rel=1e-6)
+
+
+def test_response_short_record(tmp_path):
+    # the bench's 24 samples after the step, at twice the gain and with the sign swapped
+    for gain, sign, gain_db in ((1.0, 1.0, 0.0), (2.0, 1.0, 6.02), (1.0, -1.0, 0.0)):
+        response_record(str(tmp_path), sign=sign, nsamples=24, gain=gain)
+        table = common.read_table(str(tmp_path / "response.dat"))
+        figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
+        assert not reasons
+        assert figures["f0_mhz"] == pytest.approx(4.0, rel=3e-3)
+        assert figures["q"] == pytest.approx(5.0, rel=2e-2)
+        assert figures["gain_db"] == pytest.approx(gain_db, abs=0.1)
+    response_record(str(tmp_path), nsamples=16)
+    table = common.read_table(str(tmp_path / "response.dat"))
+    with pytest.raises(common.MeasureError):
+        response.measure(table, common.read_params(str(tmp_path / "params.txt")))
 
 
 def test_response_dead_filter_prints_nothing(tmp_path):
