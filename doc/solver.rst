@@ -131,3 +131,132 @@ gear had stopped. On the first OTA, gear at reltol 1e-4 with 0.1 ns and at
 1e-3 with 0.05 ns gave 3.9572 and 3.9551 MHz at slow, against 3.9562 MHz with
 0.2 ns and 3.9508 MHz with trapezoidal integration, so the trapezoidal figure
 sits about 5 kHz under the converged one there.
+
+Response, 24 samples
+--------------------
+
+The response bench now fits 24 samples after the step in place of 40. The step
+stays at cycle 24 with the 8 samples before it, so a run ends at cycle 49 in
+place of 65. The table gives each figure with 40 and with 24 samples at the
+three corners, each with two mismatch samples (``signoff sim
+signoff/suitebiquad.toml response --corner CORNER --samples 2``, extracted
+core, commit 398abc1 for 40 samples and 55840b0 for 24).
+
+========================  ===================  ===================  ===================
+Run                       f0, MHz              Q                    gain, dB
+========================  ===================  ===================  ===================
+typ_1p20V_27C             4.03041 / 4.03042    5.0069 / 5.0069      -0.0120 / -0.0120
+typ_1p20V_27C, sample 1   4.03032 / 4.03015    5.0044 / 5.0062      -0.0078 / -0.0059
+typ_1p20V_27C, sample 2   4.02889 / 4.02864    5.0227 / 5.0261      0.0017 / 0.0056
+slow_1p08V_0C             3.99885 / 3.99891    5.1190 / 5.1190      0.1492 / 0.1494
+slow_1p08V_0C, sample 1   3.99732 / 3.99721    5.1081 / 5.1064      0.1373 / 0.1359
+slow_1p08V_0C, sample 2   3.99887 / 3.99891    5.1182 / 5.1179      0.1360 / 0.1357
+fast_1p32V_70C            4.03437 / 4.03443    4.9667 / 4.9668      -0.0681 / -0.0680
+fast_1p32V_70C, sample 1  4.03543 / 4.03534    4.9767 / 4.9769      -0.0509 / -0.0505
+fast_1p32V_70C, sample 2  4.03460 / 4.03455    4.9632 / 4.9616      -0.0858 / -0.0879
+========================  ===================  ===================  ===================
+
+The largest move is 0.8 % of the margin to the nearest limit, on the gain of
+sample 2 at typical (+0.0039 dB against 0.498 dB), and no f0 moved by more
+than 0.25 kHz. A run took 92 to 109 s with 40 samples and 65 to 87 s with 24.
+These times run from the deck's first echo to its data file, with two runs of
+this kind at a time on the shared machine.
+
+Shorter records were dropped. With 20 samples (the 40-sample runs cut in the
+post-script) the gain of sample 1 at typical moved by +0.0048 dB, 1.0 % of its
+margin. A step at cycle 22 with 24 samples moved f0 of sample 2 at typical by
++2.15 kHz, Q by -0.020 and the gain by -0.024 dB, about four times the moves
+above, because that sample still rings from reset release when the step comes
+and the fit's state before the step does not take all of it. A step at cycle
+20 put the first sample before the step inside the internal reset, which the
+synchroniser releases at about 354 ns, so every run was refused as held in
+reset.
+
+Ripple, one transient
+---------------------
+
+The ripple bench now runs each sample once, with ripple, over the same record
+(32 samples from cycle 24, so a run ends at cycle 57). The post-script fits the
+sampled output with the 1 MHz tone, an offset with a linear drift and a damped
+sinusoid whose pole radius (0.5 to 0.995 a sample) and frequency (2 to 6 MHz)
+are free, and reads the tone's amplitude from the fit. The damped sinusoid
+takes the filter's ring from reset release, which the run without ripple used
+to take away. A run took 159 to 187 s with two transients and 79 to 100 s with
+one, timed as for the response bench.
+
+The figures with two runs and with one, at the bench's reltol of 1e-3
+(``signoff sim signoff/suitebiquad.toml ripple --corner CORNER --samples 2``,
+extracted core, commit 398abc1 for two runs and 7ff55db for one):
+
+========================  ====================  ====================
+Run                       CM rejection, dB      differential, dB
+========================  ====================  ====================
+typ_1p20V_27C             33.92 / 33.64         79.19 / 86.71
+typ_1p20V_27C, sample 1   33.83 / 33.62         53.94 / 54.58
+typ_1p20V_27C, sample 2   34.05 / 33.79         54.60 / 54.50
+slow_1p08V_0C             38.76 / 38.50         78.82 / 79.31
+slow_1p08V_0C, sample 1   38.72 / 38.38         64.24 / 61.18
+slow_1p08V_0C, sample 2   40.26 / 39.45         57.72 / 61.20
+fast_1p32V_70C            30.83 / 30.67         81.62 / 78.86
+fast_1p32V_70C, sample 1  30.91 / 30.82         60.52 / 62.19
+fast_1p32V_70C, sample 2  31.07 / 30.82         55.70 / 59.23
+========================  ====================  ====================
+
+The common-mode figures read 0.09 to 0.82 dB lower with one run and never
+higher, against a margin of more than 10 dB. The differential figures of the
+mismatch samples moved by -3.1 to +3.5 dB, more than the 1 dB we aimed for, but
+at this reltol neither method reads the circuit. On the mismatch samples the
+ring fit leaves 7 to 14 uV rms on the rippled run's differential output and 4
+to 21 uV on the quiet run's (0.03 uV on one of them), while their differential
+ripple is only 3 to 6 uV. This is solver error, which the filter's band shapes
+into bursts near 4 MHz. Both methods read it, each in its own way, and the
+two-run figure of one and the same run moved by 2 to 4 dB when its 32 samples
+started at cycle 16 or 20 in place of 24.
+
+At reltol 1e-4 the fit leaves 0.03 to 0.4 uV, or up to 5 uV on the slow
+samples, where the ring's sidebands described below are large. The table gives
+the differential figures of copies of both benches that differ only in their
+.option line (two runs from 398abc1, one run from 55840b0), next to the one-run
+fit with those sidebands added:
+
+========================  ===============  ===============  ======================
+Run                       two runs, dB     one run, dB      one run, sidebands, dB
+========================  ===============  ===============  ======================
+typ_1p20V_27C             not run          81.52            81.09
+typ_1p20V_27C, sample 1   not run          67.21            67.21
+typ_1p20V_27C, sample 2   not run          70.54            70.55
+slow_1p08V_0C             79.35            79.24            80.47
+slow_1p08V_0C, sample 1   62.97            64.47            64.89
+slow_1p08V_0C, sample 2   75.21            62.95            56.85
+fast_1p32V_70C            79.83            79.97            79.79
+fast_1p32V_70C, sample 1  stopped          67.34            67.38
+fast_1p32V_70C, sample 2  67.89            67.72            67.43
+========================  ===============  ===============  ======================
+
+The quiet run of sample 1 at fast stopped at 1e-4 with "timestep too small" at
+the reset edge (302.5 ns), so that sample has no two-run figure.
+
+The ripple modulates the filter's ring by about 1 %, which puts sidebands at
+3 and 5 MHz. The two-run DFT reads those sidebands and also a leftover of the
+ring, because the ripple is already on during reset and the two runs leave
+reset in slightly different states. For sample 2 at slow that leftover is
+250 uV just after release and still 90 uV at cycle 26, and the two-run figure
+falls from 75.2 to 57.0 dB when its 32 samples start at cycle 20. A fit of the
+difference of the two runs with the quiet run's ring, its sidebands and the
+tone gives 64.8 to 65.4 dB for that sample over records from cycle 16, 20 and
+24, and 64.9 and 67.4 dB for sample 1 at slow and sample 2 at fast. The
+one-run figures at 1e-4 lie within 0.5 dB of that fit, or below it (by 2.1 dB
+for sample 2 at slow). The one-run fit with sidebands agrees with it to
+0.05 dB on those two samples, but it is not settled over 32 samples of sample
+2 at slow (56.9 dB from cycle 24, 64.7 dB from cycle 20). The bench's fit
+leaves the sidebands out, because at reltol 1e-3 the four extra terms follow
+the solver error (sample 2 at slow then read 43.5 dB).
+
+At the bench's reltol both methods read the mismatch samples' differential
+rejection up to 16 dB below the figures at 1e-4, so the lowest figure (about
+54.5 dB at typical) is a floor set by the solver. The one-run figures at 1e-3
+never read more than 0.1 dB above the one-run figures at 1e-4, except on the
+typical run without mismatch (86.7 against 81.5 dB). At the 40 dB limit the
+differential ripple is 100 uV, where an error of 10 to 20 uV in the tone moves
+the figure by 1 to 2 dB either way, with one run as with two. One run at reltol
+1e-4 took 174 to 197 s at typical, about as long as two runs at 1e-3.
