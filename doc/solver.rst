@@ -260,3 +260,21 @@ typical run without mismatch (86.7 against 81.5 dB). At the 40 dB limit the
 differential ripple is 100 uV, where an error of 10 to 20 uV in the tone moves
 the figure by 1 to 2 dB either way, with one run as with two. One run at reltol
 1e-4 took 174 to 197 s at typical, about as long as two runs at 1e-3.
+
+The one-run bench at four reltols on the typical runs (copies of 55840b0 that
+differ only in the .option line) shows where the figure settles:
+
+========================  ============  ============  ============  ============
+Run                       1e-3, dB      3e-4, dB      1e-4, dB      3e-5, dB
+========================  ============  ============  ============  ============
+typ_1p20V_27C             86.71         80.35         81.52         81.91
+typ_1p20V_27C, sample 1   54.58         65.10         67.21         67.72
+typ_1p20V_27C, sample 2   54.50         75.09         70.54         70.65
+========================  ============  ============  ============  ============
+
+A run took 79 to 94 s, 128 to 141 s, 174 to 197 s and 257 to 287 s. The
+common-mode figures stayed within 0.1 dB. At 3e-4 the figures are not settled
+and can read high (sample 2 at typical by 4.5 dB, sample 1 at fast 70.9 against
+67.3 dB), and sample 2 at slow stopped with "timestep too small" at the reset
+edge (302.6 ns), as the quiet run of sample 1 at fast did at 1e-4. The bench
+keeps reltol 1e-3 for its time.
