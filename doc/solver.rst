@@ -165,12 +165,12 @@ this kind at a time on the shared machine.
 Shorter records were dropped. With 20 samples (the 40-sample runs cut in the
 post-script) the gain of sample 1 at typical moved by +0.0048 dB, 1.0 % of its
 margin. A step at cycle 22 with 24 samples moved f0 of sample 2 at typical by
-+2.15 kHz, Q by -0.020 and the gain by -0.024 dB, about four times the moves
-above, because that sample still rings from reset release when the step comes
-and the fit's state before the step does not take all of it. A step at cycle
-20 put the first sample before the step inside the internal reset, which the
-synchroniser releases at about 354 ns, so every run was refused as held in
-reset.
++2.15 kHz, Q by -0.020 and the gain by -0.024 dB, 4 to 5 % of the margins,
+because that sample still rings from reset release when the step comes and the
+fit's state before the step does not take all of it. With a step at cycle 20
+the alive window, which opens a clock period before the first sample, began
+inside the internal reset that the synchroniser releases at about 354 ns, so
+every run was refused as held in reset.
 
 Ripple, one transient
 ---------------------
