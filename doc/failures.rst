@@ -46,15 +46,38 @@ beyond the 1.65 V allowed across any two terminals (gate to bulk included). A
 charge, so the gate sits 0.90 to 0.96 V above the plate at fast (vmax_device_v
 1.60 V) and 0.71 to 0.77 V above it at slow (ron_max_ohm 236 ohm).
 
-Bootstrap well forward bias, still open
----------------------------------------
+Bootstrap well forward bias, out of reach
+-----------------------------------------
 
-At each switch edge the boot capacitor's top plate dips 0.16 to 0.18 V below
-VDDD for under 1 ns while it shares charge with the discharged gate, which
-forward-biases the charger's source junction in the boot well. This is far
-below conduction, but it breaks the rule that no junction is forward-biased.
-An NMOS charger with a limited gate, or a well switch that follows the higher
-of VDDD and the top plate, would remove it.
+At each switch edge the boot capacitor's top plate dips 0.16 to 0.17 V below
+VDDD for under 1 ns, which forward-biases the charger's source junction in the
+boot well. The turn-on dip comes from the discharged gate (about 94 fF with the
+divider) taking charge from the 296 fF boot capacitor before the follower
+lifts its bottom plate. The turn-off dip comes from the recharge itself, since
+the PMOS charger only delivers current while the top plate is below VDDD and
+its well sits on the top plate. This is far below conduction, but it breaks the
+switch's own rule that no junction is forward-biased. Three repairs were tried
+on the switch bench and none was kept:
+
+==========================================  ==========================  =========================
+Repair                                      Worst forward bias          Slow on-resistance
+==========================================  ==========================  =========================
+none (the cell as it is)                    0.172 / 0.169 / 0.160 V     236 ohm
+cross-coupled well switch                   0.435 V                     not recorded
+well switch driven from gate and gate_bar   74 mV                       236 to 252 ohm
+same, gate_bar delayed by two inverters     64 / 77 / 93 mV             263 ohm
+==========================================  ==========================  =========================
+
+The figures are slow / typ / fast where three are given. The third row is
+from the switch bench on a copy of the cell at commit 398abc1 (schematic),
+with the forward bias read on every junction of the copy, the switched well
+included. Any well switch lags, so the well either follows the top plate
+below VDDD or lets it rise past the well. In the third attempt the worst
+junction became the bottom plate, which the turn-on charge sharing pushes
+60 to 90 mV below VSS through the boot capacitor, in the unchanged cell as
+well. An NMOS charger would need a gate near VDDD plus 0.6 V at slow, which
+is 1.68 V against the 1.65 V allowed across any two terminals. The row stays
+unmet with its best figure, and the cell is unchanged.
 
 Start-up fault not dead at fast
 -------------------------------
