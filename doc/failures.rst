@@ -489,3 +489,15 @@ core those devices are renumbered, so the CI run of 337015f read 0 uA. The
 bench now builds its core from the listed OTA, CMFB and bias schematics, and
 gives 47.8, 28.6 and 84.4 uA at typ, slow and fast (signoff sim slew, after
 commit e938311).
+
+Supply rejection lost in the drawn core
+---------------------------------------
+
+With both cores extracted the output common mode rejected 30.8 to 38.8 dB of
+supply ripple, 7 to 11 dB less than the schematic. The channel router orders
+tracks by position, so the bias gates that must follow VDDA ran beside the
+quiet references. The filtered gate of the stack's current source had 39 fF to
+the VCMI tap and VCMR had 28 fF to VDDA. The references and bias gates are now
+spaced like the signal nets, and the two VDDA-referred MIM capacitors have
+their bottom plates on VDDA, which gives 34.3 to 43.3 dB on the corepsrr bench
+(doc/supply_rejection.rst) for 18 % more area.

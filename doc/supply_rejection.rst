@@ -114,8 +114,55 @@ Filter fed from VCMO, and the drawn core
 Charging the filter's 3 pF from the current-fed stack sagged VCMO and VCMI for
 microseconds after power-up, which took the start-up at slow to 11.9 us, so the
 filter now hangs from the buffered VCMO (commit bb28403). On the schematic that
-gave 41.5 dB at fast (ripple bench, schematic, the netlist of bb28403). With both cores drawn and
-extracted the rejection is lower, and the figures of the CI run are in the
-results table of the README. The extra path has not been traced yet: the
-likeliest is wiring capacitance from VDDA to VCMR, to the filter's middle or to
-the CMFB's reference nodes in the drawn core.
+gave 41.5 dB at fast (ripple bench, schematic, the netlist of bb28403).
+
+The drawn core
+--------------
+
+With both cores drawn and extracted the rejection fell to 33.9, 38.8 and
+30.8 dB at typ, slow and fast (CI run of 337015f). The path was traced on the
+corepsrr bench by taking classes of wiring capacitance out of a copy of the
+extracted netlist (``-D core_extracted=`` on the copy, commit 398abc1). At typ:
+
+=====================================================  ==========  ==========  ==========
+Netlist                                                output CM   VCMR        VCMO
+=====================================================  ==========  ==========  ==========
+schematic                                              44.0 dB     44.8 dB     30.9 dB
+extracted                                              33.2 dB     35.0 dB     20.6 dB
+extracted, no wiring on VCMO                           35.3 dB     38.2 dB     20.8 dB
+extracted, no wiring on VDDA                           36.3 dB     40.2 dB     20.7 dB
+=====================================================  ==========  ==========  ==========
+
+VCMO is set by the stack top (``vcmr_stack``), which carried 19 dB more ripple
+than on the schematic. The filtered gate of the stack's current source
+(``vbpf``) must follow VDDA, and its only anchor is the 0.94 pF capacitor
+``xcfp``. In the drawn core it also had 39 fF to ``vcmiref``, 22 fF to VSS and
+13 fF to ``vbn``, all quiet nets, so it no longer followed VDDA exactly, and
+the stack current carried the difference. VCMR itself had 28 fF to VDDA against
+its 3 pF filter capacitor, about -41 dB on its own. In every channel the
+references and bias gates sat on adjacent tracks, because tracks are ordered by
+position.
+
+The fix is in the layout and in the capacitors' orientation. The references
+(VCMR, VCMO, VCMI, ``vcmr_stack``, ``vcmiref``) and the bias gates (``vbp``,
+``vbpf``, ``vbpc``, ``vbn``, ``vbnf``) now keep a free track and column each
+side, as the signal nets do. ``xcbp`` and ``xcfp`` have their Metal5 bottom
+plate on VDDA, so the plate with the larger stray sits on the supply that the
+gate follows. VCMR's coupling to VDDA fell from 28 to 9 fF and ``vbpf``'s
+coupling to ``vcmiref`` from 39 to 10 fF. The cell grew from 133,317 to
+158,050 um2.
+
+=====================================================  ==========  ==========  ==========
+corepsrr, output CM rejection                          slow        typ         fast
+=====================================================  ==========  ==========  ==========
+extracted, before (398abc1)                            35.9 dB     33.2 dB     30.3 dB
+extracted, spaced references and bias gates            43.3 dB     38.4 dB     34.3 dB
+=====================================================  ==========  ==========  ==========
+
+The clocked ripple bench at fast gave 34.9 dB with the new layout, against
+30.8 dB in the CI run of 337015f (signoff sim ripple, fast, both cores
+extracted). The 40 dB margin is still missed at typ and fast. What is left is
+the VCMO buffer's own rejection of about 24 dB at typ, which reaches VCMR
+through the 0.1 MHz filter, and the remaining wiring on the stack top. The
+next steps are a wider ``xcfp`` and a VCMO buffer whose output device does not
+hang from VDDA.

@@ -14,14 +14,14 @@ xm3 n3 vbp VDDA VDDA sg13_lv_pmos w=4u l=2u $ unit PMOS
 xm3c vbnx vbpc n3 VDDA sg13_lv_pmos w=4u l=1u $ cascode, 0.28 V left for xm3
 * A wide xm2c puts its drain junction on vbp, and the current it draws there at 1 MHz
 * triples the ripple on every output, so xm2c stays one unit wide.
-xcbp VDDA vbp cap_cmim w=20u l=20u $ 0.6 pF, vbp rides on VDDA
+xcbp vbp VDDA cap_cmim w=20u l=20u $ 0.6 pF, vbp rides on VDDA
 xcbn vbn VSS cap_cmim w=20u l=20u $ 0.6 pF, vbn stays on VSS
 * Both caps hold the core in its zero-current state through a supply ramp, so the
 * start-up below is what brings it up.
 
 * gate line filters
 xrfp vbp vbpf VSS rhigh w=0.5u l=34u $ about 100 kohm, pole near 1 MHz with the gate load
-xcfp VDDA vbpf cap_cmim w=25u l=25u $ 0.94 pF to VDDA
+xcfp vbpf VDDA cap_cmim w=25u l=25u $ 0.94 pF to VDDA
 xrfn vbn vbnf VSS rhigh w=0.5u l=34u $ about 100 kohm
 xcfn vbnf VSS cap_cmim w=25u l=25u $ 0.94 pF to VSS
 
