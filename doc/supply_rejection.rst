@@ -163,6 +163,9 @@ The clocked ripple bench at fast gave 34.9 dB with the new layout, against
 30.8 dB in the CI run of 337015f (signoff sim ripple, fast, both cores
 extracted). The 40 dB margin is still missed at typ and fast. What is left is
 the VCMO buffer's own rejection of about 24 dB at typ, which reaches VCMR
-through the 0.1 MHz filter, and the remaining wiring on the stack top. The
-next steps are a wider ``xcfp`` and a VCMO buffer whose output device does not
-hang from VDDA.
+through the 0.1 MHz filter, and the remaining wiring on the stack top. A
+1.9 pF ``xcfp`` in place of 0.94 pF raised VCMO's rejection by 2 to 4 dB, but
+the paths partly cancel, and the output common mode gave 39.9, 37.7 and
+35.5 dB at slow, typ and fast (corepsrr, commit 1d3e0fa with the larger
+capacitor), so it was not kept. The next step is a VCMO buffer with more loop
+gain at 1 MHz.
