@@ -90,11 +90,6 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 # side in the same channels and coupled 16 fF.
 SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
           "xota.GATEP", "xota.GATEN"}
-# The references and the bias gates that ride on VDDA are spaced as well. Their
-# tracks ran side by side, and the coupling from the VDDA-riding gates into the
-# quiet references set the output common mode's supply rejection.
-QUIET = {"VCMR", "VCMO", "VCMI", "xbias.vcmr_stack", "xbias.vcmiref", "xbias.vbp", "xbias.vbpf",
-         "xbias.vbpc", "xbias.vbn", "xbias.vbnf"}
 
 
 # netlist
@@ -556,15 +551,15 @@ def draw_row(drawing, cells, row, units, left, y):
     return right + RING, top + RING, drawing.stubs[first_stub:]
 
 
-def slots(nets, spaced=SPACED | QUIET):
+def slots(nets):
     """Track or column slot of each net in order, with a free slot each side of a spaced net."""
     result = {}
     slot = 0
     for net in nets:
-        if net in spaced:
+        if net in SPACED:
             slot += 1
         result[net] = slot
-        slot += 2 if net in spaced else 1
+        slot += 2 if net in SPACED else 1
     return result
 
 
