@@ -182,7 +182,9 @@ sinusoid whose pole radius (0.5 to 0.995 a sample) and frequency (2 to 6 MHz)
 are free, and reads the tone's amplitude from the fit. The damped sinusoid
 takes the filter's ring from reset release, which the run without ripple used
 to take away. A run took 159 to 187 s with two transients and 79 to 100 s with
-one, timed as for the response bench.
+one, timed as for the response bench. The record keeps its start at cycle 24,
+because 32 samples from cycle 20 or 16 moved sample 1 at slow by +3.8 and
+-3.9 dB even at reltol 1e-4 (the ring's sidebands, below).
 
 The figures with two runs and with one, at the bench's reltol of 1e-3
 (``signoff sim signoff/suitebiquad.toml ripple --corner CORNER --samples 2``,
