@@ -35,15 +35,16 @@ signoff: $(VENV)/ready extracted
 	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
 	done
 
-# drawn core, from the sizes in ip/
+# drawn core and its probed variant, from the sizes in ip/
 layout: $(VENV)/ready
 	$(PYTHON) layout/core.py
 
-# the drawn core extracted by Magic, with its fingers merged for the filter's benches
+# the drawn cores extracted by Magic, with their fingers merged for the filter's benches
 extracted: layout
-	signoff extract $(CONFIG) core -D core_extracted= --to build/magic
+	signoff extract $(CONFIG) core core_split -D core_extracted= -D core_split_extracted= --to build/magic
 	mkdir -p build/extracted
 	$(PYTHON) layout/merge_devices.py build/magic/core.spice build/extracted/core_merged.spice
+	$(PYTHON) layout/merge_devices.py build/magic/core_split.spice build/extracted/core_split_merged.spice
 
 pending:
 	@echo "== signoff/pending"

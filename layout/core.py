@@ -1,4 +1,4 @@
-"""Draw the core (OTA, CMFB and bias) as build/layout/core.gds.
+"""Draw the core (OTA, CMFB and bias) as build/layout/core.gds, and its probed variant.
 
 The devices are the kit's PCells, made by KLayout's Python at the sizes in ip/,
 and sit in rows, each inside its own tie ring. Every terminal goes up on Metal2 to
@@ -83,12 +83,20 @@ ROWS = [
 ]
 BANDS = [["bias_n"], ["bias_p"], ["res"], ["cmfb_n", "cmfb_p"], ["ota_fp", "ota_fn"],
          ["ota_n"], ["ota_in"], ["ota_p"]]
-PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
+PORTS = {
+    "core": ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"],
+    "core_split": ["INP", "INN", "AP", "AN", "BP", "BN", "VCMO", "VCMI", "VDDA", "VSS"],
+}
+# core_split is the same cell with each output cut between the OTA (A) and the
+# CMFB (B). The CMFB side keeps the output's column, and the OTA side gets a new
+# column left of all the others, so the rest of the wiring stays where it was.
+CUT = {"BP": "OUTP", "BN": "OUTN"}
+ADDED_COLUMNS = ["AN", "AP"]
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two halves counts twice in the differential
 # load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
 # side in the same channels and coupled 16 fF.
-SPACED = {"INP", "INN", "OUTP", "OUTN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
+SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
           "xota.GATEP", "xota.GATEN"}
 
 
@@ -120,10 +128,10 @@ def read_subckts(path):
     return subckts
 
 
-def flatten():
-    """Devices of the core with their nets named as the extracted netlist names them."""
-    subckts = read_subckts(os.path.join(ROOT, "ip", "core.sp"))
-    core = subckts["core"]
+def flatten(name="core"):
+    """Devices of a core cell with their nets named as the extracted netlist names them."""
+    subckts = read_subckts(os.path.join(ROOT, "ip", f"{name}.sp"))
+    core = subckts[name]
     devices = {}
     for words in core["lines"]:
         instance, nets, kind = words[0], words[1:-1], words[-1]
@@ -216,8 +224,8 @@ def snap(value):
 
 
 class Drawing:
-    def __init__(self):
-        self.cell = gdstk.Cell("core")
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
         self.stubs = []
         self.cap_stubs = []
         self.tops = []
@@ -398,18 +406,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--png", help="also write a picture of the layout here")
     arguments = parser.parse_args()
-    draw()
+    for name in PORTS:
+        draw(name)
     if arguments.png:
         render(arguments.png)
 
 
-def draw():
-    devices = flatten()
+def draw(cell="core"):
+    devices = flatten(cell)
     placed = {name for row in ROWS for entry in row[3] for name in re.findall(r"[\w.]+(?=:|$|\s|\])", entry)}
     missing = sorted(name for name, device in devices.items()
                      if device["model"] != "cap_cmim" and name not in placed)
     if missing:
-        sys.exit(f"core: devices with no place in the floorplan: {' '.join(missing)}")
+        sys.exit(f"{cell}: devices with no place in the floorplan: {' '.join(missing)}")
     requests = {}
     plan = []
     for row in ROWS:
@@ -440,7 +449,7 @@ def draw():
             device["cell"] = key
     cells = make_pcells(requests)
 
-    drawing = Drawing()
+    drawing = Drawing(cell)
     channels = []
     outlines = {}
     y = 0.0
@@ -472,7 +481,7 @@ def draw():
     # the capacitors hang over the upper rows, with their channel above them
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
-                           for net in device["pins"][:2]})
+                           for net in device["pins"][:2]}, key=lambda net: CUT.get(net, net))
     draw_caps(drawing, cells, devices, y, outlines)
     cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets_of_caps).items()}
     spans = {}
@@ -489,7 +498,10 @@ def draw():
     for tracks, _ in channels:
         for net in tracks:
             count[net] = count.get(net, 0) + 1
-    joined = sorted(net for net in count if count[net] > 1 or net in PORTS)
+    ports = PORTS[cell]
+    added = [net for net in ADDED_COLUMNS if net in count]
+    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added),
+                    key=lambda net: CUT.get(net, net)) + added
     columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
@@ -506,7 +518,7 @@ def draw():
         drawing.rect(METAL[4], x - 0.2, bottom - 0.2, x + 0.2, top + 0.2)
 
     # port labels on a Metal3 stub left of each port's column
-    for net in PORTS:
+    for net in ports:
         for tracks, spans in channels:
             if net in tracks:
                 ty = tracks[net]
@@ -516,10 +528,10 @@ def draw():
                 drawing.cell.add(gdstk.Label(net, (x, ty), layer=PIN3[0], texttype=PIN3[1]))
                 break
 
-    library = gdstk.Library("core", unit=1e-6, precision=1e-9)
+    library = gdstk.Library(cell, unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
-    library.write_gds(os.path.join(OUT, "core.gds"))
-    print(f"core: {len(drawing.stubs)} stubs, {len(joined)} columns, written to build/layout/core.gds")
+    library.write_gds(os.path.join(OUT, f"{cell}.gds"))
+    print(f"{cell}: {len(drawing.stubs)} stubs, {len(joined)} columns, written to build/layout/{cell}.gds")
 
 
 def draw_row(drawing, cells, row, units, left, y):

@@ -5,13 +5,9 @@
 * 1 V) gives Newton a path; 1 Tohm failed at slow once core 2 was extracted.
 .option rshunt=1e10
 
-* core 1 with its OTA outputs (a) split from the CMFB sense gates and the capacitors (b),
-* so that its probes break the CMFB loop too; core 2 is the real cell, probed at its outputs
-.subckt core_probed INP INN AP AN BP BN VCMO VCMI VDDA VSS
-xota INP INN AP AN CMC IBP1 IBP2 IBN1 IBN2 VDDA VSS ota
-xcmfb BP BN VCMR CMC IBN1 IBP2 VDDA VSS cmfb
-xbias IBP1 IBP2 IBN1 IBN2 VCMR VCMO VCMI VDDA VSS bias
-.ends
+* Core 1 is core_split, drawn with its OTA outputs (a) cut from the CMFB sense gates
+* and feedforward plates (b), so that its probes break the CMFB loop too. Core 2 is
+* the real cell, probed at its outputs.
 
 * supplies and held clock
 vdda vdda 0 {vdd}
@@ -34,7 +30,7 @@ rinp inp_src inp 200
 rinn inn_src inn 200
 
 xclk clk rstn phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 clkgen
-xcore1 s1p s1n a1p a1n b1p b1n vcmo1 vcmi1 vdda 0 core_probed
+xcore1 s1p s1n a1p a1n b1p b1n vcmo1 vcmi1 vdda 0 core_split
 xcore2 s2p s2n a2p a2n vcmo2 vcmi2 vdda 0 core
 xsc inp inn s1p s1n b1p b1n s2p s2n b2p b2n vcmo1 vcmi1 vcmo2 vcmi2
 + phi1 phi1d phi2 phi2d phi1b phi1db phi2b phi2db rst rstb vddd 0 swcap

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -9,18 +10,29 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "core.gds"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
 METAL3, METAL3_PIN = (30, 0), (30, 2)
+VIA3, METAL4 = (49, 0), (50, 0)
+CUT = {"AP": "OUTP", "AN": "OUTN", "BP": "OUTP", "BN": "OUTN"}
 
 
 @pytest.fixture(scope="module")
-def top():
+def drawn():
     # The script needs KLayout's Python ($PYTHON_EXE) and the kit; without them it fails.
     run = subprocess.run([sys.executable, str(ROOT / "layout" / "core.py")], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert GDS.is_file()
-    cells = gdstk.read_gds(str(GDS)).top_level()
-    assert [cell.name for cell in cells] == ["core"]
-    return cells[0]
+    tops = {}
+    for name in ("core", "core_split"):
+        path = GDS.with_name(f"{name}.gds")
+        assert path.is_file()
+        cells = gdstk.read_gds(str(path)).top_level()
+        assert [cell.name for cell in cells] == [name]
+        tops[name] = cells[0]
+    return tops
+
+
+@pytest.fixture(scope="module")
+def top(drawn):
+    return drawn["core"]
 
 
 def inside(point, polygon):
@@ -75,3 +87,45 @@ def test_planted_fault_still_applies():
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_split_core_cuts_only_the_outputs():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import core
+    whole, split = core.flatten("core"), core.flatten("core_split")
+    assert sorted(whole) == sorted(split)
+    for name, device in split.items():
+        joined = dict(device, pins=[CUT.get(pin, pin) for pin in device["pins"]])
+        assert joined == whole[name], name
+        # the OTA keeps the A side, and the CMFB's sense gates and feedforward plates take the B side
+        side = {pin[0] for pin in device["pins"] if pin in CUT}
+        assert side <= ({"A"} if name.startswith("xota.") else {"B"}), name
+    uses = Counter(pin for device in split.values() for pin in device["pins"] if pin in CUT)
+    assert set(uses) == set(CUT)
+
+
+def shapes(cell, layers=None):
+    return Counter((polygon.layer, polygon.datatype, polygon.points.round(3).tobytes())
+                   for polygon in cell.polygons
+                   if layers is None or (polygon.layer, polygon.datatype) in layers)
+
+
+def test_split_layout_differs_from_the_core_only_at_the_cut(drawn):
+    whole, split = drawn["core"], drawn["core_split"]
+    assert Counter((reference.cell.name, tuple(reference.origin)) for reference in whole.references) \
+        == Counter((reference.cell.name, tuple(reference.origin)) for reference in split.references)
+
+    # same ports, with the outputs' labels moved to the CMFB side and two pins added for the OTA side
+    labels = {label.text: tuple(label.origin) for label in whole.labels}
+    split_labels = {label.text: tuple(label.origin) for label in split.labels}
+    renamed = {{"OUTP": "BP", "OUTN": "BN"}.get(text, text): origin for text, origin in labels.items()}
+    assert {text: origin for text, origin in split_labels.items() if text not in ("AP", "AN")} == renamed
+    assert {"AP", "AN"} <= set(split_labels)
+
+    # every change is on Metal3, Via3, Metal4 or the Metal3 pins, and two Via3 move to each new column
+    changed = (shapes(whole) - shapes(split)) + (shapes(split) - shapes(whole))
+    assert {key[:2] for key in changed} <= {METAL3, METAL3_PIN, VIA3, METAL4}
+    removed = shapes(whole, {VIA3}) - shapes(split, {VIA3})
+    added = shapes(split, {VIA3}) - shapes(whole, {VIA3})
+    assert sum(removed.values()) == sum(added.values()) == 4
+    assert sum((shapes(split, {METAL4}) - shapes(whole, {METAL4})).values()) == 2
