@@ -183,6 +183,10 @@ its Metal4 column.
      - buffered output and input common-mode references
    * - VDDA, VSS
      - analog supply and ground, VSS also the substrate
+   * - AP, AN (core_split only)
+     - OTA outputs, cut from the CMFB
+   * - BP, BN (core_split only)
+     - CMFB sense gates and feedforward capacitors, cut from the OTA
 
 Results
 -------
@@ -234,6 +238,70 @@ the loop crossed at 59.4 MHz at typical. Deleting every wiring capacitor from
 that extracted netlist gave 69.5 MHz again, deleting only those on the GATE,
 SHIFT and BOOST nets 68.3 MHz, and deleting those on the outputs 61.1 MHz.
 The booster devices were then moved next to the columns.
+
+Split core for the loop bench
+-----------------------------
+
+The loop bench probes core 1 between each OTA output and the CMFB's sense
+gate, a net inside the core, so it needs a core whose outputs are cut there.
+``layout/core.py`` draws this variant as ``core_split`` in
+``build/layout/core_split.gds``, from ``ip/core_split.sp`` and with the same
+rows, devices, tracks and columns as ``core``. On the OTA side (AP, AN) are
+the drains of xm5 and xm7, and on the CMFB side (BP, BN) the gates of xms1 and
+xms2 and the bottom plates of the feedforward capacitors xcfp and xcfn. The
+CMFB side keeps the output's column and port label, and the OTA's tracks in
+the ota_n and ota_p channels lose their Via3 to it and run on to a column of
+their own left of all the others, where AP and AN are labelled. Nothing else
+moves, and ``tests/test_layout.py`` checks that the two cells differ only on
+Metal3, Via3 and Metal4 and in these two columns.
+
+``make extracted`` extracts both cells and merges their fingers. The
+variant's ten ports are INP, INN, AP, AN, BP, BN, VCMO, VCMI, VDDA and VSS.
+It carries 3,989 fF of wiring against the core's 3,972 fF. AP and BP carry
+43.6 and 51.4 fF where OUTP carries 82.3 fF, and the 17 fF more is the new
+columns and the tracks that reach them.
+
+The loop bench's figures with the split core extracted, against the CI run of
+337015f, whose core 1 was built from the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_0C
+     - fast_1p32V_70C
+   * - pm_diff_deg, schematic core 1
+     - 99.7 deg
+     - 114.7 deg
+     - 95.6 deg
+   * - pm_diff_deg, extracted core 1
+     - 96.9 deg
+     - 111.9 deg
+     - 92.4 deg
+   * - pm_cm_deg, schematic core 1
+     - 75.7 deg
+     - 75.5 deg
+     - 76.1 deg
+   * - pm_cm_deg, extracted core 1
+     - 68.6 deg
+     - 69.2 deg
+     - 68.6 deg
+   * - pm_diff_beta070_deg, schematic core 1
+     - 67.6 deg
+     - 70.1 deg
+     - 65.1 deg
+   * - pm_diff_beta070_deg, extracted core 1
+     - 58.9 deg
+     - 60.8 deg
+     - 57.0 deg
+
+The extracted figures are from ``signoff sim signoff/suitebiquad.toml loop
+--samples 0`` at commit ae8663d. The limits are 55 deg on pm_diff_deg and
+60 deg on pm_cm_deg. The CMFB loop loses about 7 deg at every corner, and its
+crossing in phase 1 falls from 278 to 232 MHz at typical. The differential
+loop of the holding phase (feedback factor 0.70, no row of its own) loses 8 to
+9 deg and keeps 2 deg above 55 deg at fast.
 
 Latch-up and wide-line spacing
 ------------------------------
