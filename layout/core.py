@@ -92,12 +92,20 @@ PORTS = {
 # column left of all the others, so the rest of the wiring stays where it was.
 CUT = {"BP": "OUTP", "BN": "OUTN"}
 ADDED_COLUMNS = ["AN", "AP"]
+# Columns and capacitor tracks go in name order, except that the PMOS bias lines,
+# which must ride on VDDA, come last beside it, and VCMR sits between the two
+# buffered references. In name order VDDA ran beside VCMR and the filtered PMOS
+# line beside the quiet nets, which cost the output common mode 4 to 8 dB of
+# supply rejection.
+RIDING = ["xbias.vbp", "xbias.vbpf", "VDDA"]
+AFTER = {"VCMR": "VCMI"}
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two halves counts twice in the differential
 # load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
 # side in the same channels and coupled 16 fF.
-SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP", "xota.SHIFTN",
-          "xota.GATEP", "xota.GATEN"}
+# VCMR and the filtered PMOS line are spaced as well, for the supply rejection.
+SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP",
+          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbpf"}
 
 
 # netlist
@@ -481,7 +489,7 @@ def draw(cell="core"):
     # the capacitors hang over the upper rows, with their channel above them
     cap_channel_base = snap(y + 3.4 + 1.5)
     nets_of_caps = sorted({net for device in devices.values() if device["model"] == "cap_cmim"
-                           for net in device["pins"][:2]}, key=lambda net: CUT.get(net, net))
+                           for net in device["pins"][:2]}, key=order)
     draw_caps(drawing, cells, devices, y, outlines)
     cap_tracks = {net: cap_channel_base + 0.5 + TRACK_PITCH * slot for net, slot in slots(nets_of_caps).items()}
     spans = {}
@@ -501,7 +509,7 @@ def draw(cell="core"):
     ports = PORTS[cell]
     added = [net for net in ADDED_COLUMNS if net in count]
     joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added),
-                    key=lambda net: CUT.get(net, net)) + added
+                    key=order) + added
     columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
@@ -561,6 +569,14 @@ def draw_row(drawing, cells, row, units, left, y):
         drawing.rect(PSD, left + RING + 0.5, y + RING + 0.5, right - 0.5, top - 0.5)
     drawing.tops.append(top + RING)
     return right + RING, top + RING, drawing.stubs[first_stub:]
+
+
+def order(net):
+    """Sort key of a net's column and capacitor track."""
+    if net in RIDING:
+        return (1, RIDING.index(net), "")
+    net = CUT.get(net, net)
+    return (0, AFTER[net], net) if net in AFTER else (0, net, "")
 
 
 def slots(nets):
