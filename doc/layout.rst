@@ -108,6 +108,77 @@ that evens the halves changes when the OTA is resized, and evening them cost
 0.3 deg of extracted margin at typical (79.3 deg at commit 39d7ce9). Every
 figure here is summed from the capacitors of ``build/extracted/core.spice``.
 
+Supply coupling
+---------------
+
+The output common mode follows VCMR, and the PMOS bias lines must follow VDDA,
+so the wiring between these nets and the rest sets much of the core's supply
+rejection. With the columns and the capacitor channel's tracks in name order
+(commit ae8663d), VCMR ran beside VDDA, and the PMOS line vbp beside the
+filtered NMOS line vbnf. The extracted core then rejected 33.2 dB of ripple at
+1 MHz on its output common mode at typical (corepsrr), against 46.7 dB with
+every wiring capacitor deleted from the same netlist and 44.0 dB on the
+schematic. A first-order sensitivity of the output common mode to each wiring
+capacitor (its current with the supply rippled, times the transfer from that
+pair of nodes to the output) found three couplings ahead of the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Capacitance
+     - Share of the output's ripple
+   * - xbias.vbnf to xbias.vbp
+     - 28.8 fF
+     - 0.33
+   * - VDDA to VCMR
+     - 28.0 fF
+     - 0.28
+   * - VCMR to xcmfb.REF
+     - 20.0 fF
+     - 0.18
+
+Moving VCMR and vbnf away from their neighbours only moved the problem,
+because the filtered PMOS line vbpf then ran beside the VCMI reference (39 fF).
+That line hangs on 0.94 pF to VDDA, and every femtofarad from it to a quiet
+net takes some of the ripple off the PMOS gates. The columns and the
+capacitor channel now end with vbp, vbpf and VDDA in that order, so vbpf has
+only neighbours that ride on VDDA, VCMR sits between VCMI and VCMO, and VCMR,
+vbnf and vbpf are spaced. The cell grew from 133,317 to 140,491 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_0C
+     - fast_1p32V_70C
+   * - corepsrr cm_psrr_db, name order (ae8663d)
+     - 33.2 dB
+     - 35.9 dB
+     - 30.3 dB
+   * - corepsrr cm_psrr_db, grouped (bee9fb8)
+     - 39.6 dB
+     - 44.1 dB
+     - 34.7 dB
+   * - ripple psrr_cm_db, name order (CI run of 337015f)
+     - 33.9 dB
+     - 38.8 dB
+     - 30.8 dB
+   * - ripple psrr_cm_db, grouped (bee9fb8)
+     - 41.2 dB
+     - 42.5 dB
+     - 35.4 dB
+
+The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
+run by ngspice on each extracted netlist, and the ripple figures are from
+``signoff sim signoff/suitebiquad.toml ripple --samples 0``. The largest term
+left is vbpf's own capacitance to VSS (about 35 fF over its column and tracks),
+which the order of the tracks cannot remove. A variant without the spacing on
+vbnf read 0.3 dB more at typical in corepsrr, but the ripple bench stopped at
+fast with "timestep too small" at 1.23 us, where the bench has stopped before
+(doc/solver.rst).
+
 Matching
 --------
 
@@ -191,9 +262,9 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit e5e024d passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit bee9fb8 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
-devices and 8 ports. The cell is 133,317 um2 and carries 3,973 fF of extracted
+devices and 8 ports. The cell is 140,491 um2 and carries 3,878 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -226,7 +297,9 @@ differential loop with a Tian probe at the core's outputs.
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit e5e024d, the extracted ones from the sign-off run at
-the same commit. The limit is 55 deg. The extracted loop crosses 1.0 to 1.2 %
+the same commit. The sign-off run at bee9fb8, with the grouped bias lines,
+gives 79.0, 80.0 and 77.9 deg extracted, within 0.1 deg of these. The limit
+is 55 deg. The extracted loop crosses 1.0 to 1.2 %
 lower than the schematic and loses 4.6 to 5.8 deg of margin to the wiring,
 which is now 82 and 83 fF on the outputs, 83 and 85 fF on the folding nodes,
 36 fF on SHIFTP and SHIFTN, 29 fF on GATEP and GATEN, and 8 fF on each BOOST
