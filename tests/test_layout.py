@@ -129,3 +129,11 @@ def test_split_layout_differs_from_the_core_only_at_the_cut(drawn):
     added = shapes(split, {VIA3}) - shapes(whole, {VIA3})
     assert sum(removed.values()) == sum(added.values()) == 4
     assert sum((shapes(split, {METAL4}) - shapes(whole, {METAL4})).values()) == 2
+
+
+def test_bias_lines_that_ride_on_vdda_sort_last_beside_it():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import core
+    nets = ["VSS", "xbias.vbpf", "VCMO", "VDDA", "xbias.vbnf", "VCMR", "xbias.vbp", "VCMI", "xbias.vbn", "BP"]
+    assert sorted(nets, key=core.order) == ["BP", "VCMI", "VCMR", "VCMO", "VSS", "xbias.vbn", "xbias.vbnf",
+                                            "xbias.vbp", "xbias.vbpf", "VDDA"]
