@@ -377,10 +377,10 @@ The loop bench's figures with the split core extracted, against the CI run of
 The extracted figures are from ``signoff sim signoff/suitebiquad.toml loop
 --samples 0`` at commit a6419df, and at ae8663d, before the references were
 spaced, they were within 0.4 deg of these. The limits are 55 deg on
-pm_diff_deg and 60 deg on pm_cm_deg. The CMFB loop loses 6 to 7 deg at every
+pm_diff_deg and 60 deg on pm_cm_deg. The CMFB loop loses 6.2 to 7.3 deg at every
 corner, and its crossing in phase 1 falls from 278 to 230 MHz at typical. The
 differential loop of the holding phase (feedback factor 0.70, no row of its
-own) loses 8 to 9 deg and keeps 2.2 deg above 55 deg at fast.
+own) loses 7.9 to 9.4 deg and keeps 2.2 deg above 55 deg at fast.
 
 Latch-up and wide-line spacing
 ------------------------------
