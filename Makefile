@@ -35,7 +35,7 @@ signoff: $(VENV)/ready extracted
 	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
 	done
 
-# drawn core and its probed variant, from the sizes in ip/
+# drawn core and its split variant, from the sizes in ip/
 layout: $(VENV)/ready
 	$(PYTHON) layout/core.py
 

@@ -1,4 +1,4 @@
-"""Draw the core (OTA, CMFB and bias) as build/layout/core.gds, and its probed variant.
+"""Draw the core (OTA, CMFB and bias) as build/layout/core.gds, and its split variant core_split.
 
 The devices are the kit's PCells, made by KLayout's Python at the sizes in ip/,
 and sit in rows, each inside its own tie ring. Every terminal goes up on Metal2 to
