@@ -95,21 +95,17 @@ ADDED_COLUMNS = ["AN", "AP"]
 # Columns and capacitor tracks go in name order, except that the PMOS bias lines,
 # which must ride on VDDA, come last beside it, and VCMR sits between the two
 # buffered references. In name order VDDA ran beside VCMR and the filtered PMOS
-# line beside quiet nets, and even with the spacing below this order gives the
-# output common mode 1.6 to 2.8 dB more supply rejection.
+# line beside quiet nets, which cost the output common mode 4 to 8 dB of supply
+# rejection.
 RIDING = ["xbias.vbp", "xbias.vbpf", "VDDA"]
 AFTER = {"VCMR": "VCMI"}
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two halves counts twice in the differential
 # load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
 # side in the same channels and coupled 16 fF.
+# VCMR and the two filtered bias lines are spaced as well, for the supply rejection.
 SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP",
-          "xota.SHIFTN", "xota.GATEP", "xota.GATEN"}
-# The references and the bias gates that ride on VDDA are spaced as well. Their
-# tracks ran side by side, and the coupling from the VDDA-riding gates into the
-# quiet references set the output common mode's supply rejection.
-QUIET = {"VCMR", "VCMO", "VCMI", "xbias.vcmr_stack", "xbias.vcmiref", "xbias.vbp", "xbias.vbpf",
-         "xbias.vbpc", "xbias.vbn", "xbias.vbnf"}
+          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbnf", "xbias.vbpf"}
 
 
 # netlist
@@ -583,15 +579,15 @@ def order(net):
     return (0, AFTER[net], net) if net in AFTER else (0, net, "")
 
 
-def slots(nets, spaced=SPACED | QUIET):
+def slots(nets):
     """Track or column slot of each net in order, with a free slot each side of a spaced net."""
     result = {}
     slot = 0
     for net in nets:
-        if net in spaced:
+        if net in SPACED:
             slot += 1
         result[net] = slot
-        slot += 2 if net in spaced else 1
+        slot += 2 if net in SPACED else 1
     return result
 
 
