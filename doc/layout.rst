@@ -114,7 +114,7 @@ Supply coupling
 The output common mode follows VCMR, and the PMOS bias lines must follow VDDA,
 so the wiring between these nets and the rest sets much of the core's supply
 rejection (doc/supply_rejection.rst). With the columns and the capacitor
-channel's tracks in name order and no spacing (commit ae8663d), the extracted
+channel's tracks in name order (commit ae8663d), the extracted
 core rejected 33.2 dB of ripple at 1 MHz on its output common mode at typical
 (corepsrr), against 46.7 dB with every wiring capacitor deleted from the same
 netlist and 44.0 dB on the schematic. A first-order sensitivity of the output
@@ -142,10 +142,11 @@ Two of them come from name order, in which VCMR's column and capacitor track
 ran beside VDDA's, and the PMOS line vbp beside the filtered NMOS line vbnf.
 Moving only these two nets apart let the filtered PMOS line vbpf run beside
 the VCMI reference (39 fF), and every femtofarad from vbpf to a quiet net takes
-some of the ripple off the PMOS gates. The references and bias gates are now
-spaced, and the columns and the capacitor channel also end with vbp, vbpf and
-VDDA in that order, so vbpf has only neighbours that ride on VDDA, and VCMR
-sits between VCMI and VCMO. The order costs 283 um2 on top of the spacing.
+some of the ripple off the PMOS gates. The columns and the capacitor channel
+now end with vbp, vbpf and VDDA in that order, so vbpf has only neighbours that
+ride on VDDA, VCMR sits between VCMI and VCMO, and VCMR, vbnf and vbpf are
+spaced. The two VDDA-referred MIM capacitors (xcbp, xcfp) have their bottom
+plates on VDDA. The cell grew from 133,317 to 140,491 um2.
 
 .. list-table::
    :header-rows: 1
@@ -154,34 +155,36 @@ sits between VCMI and VCMO. The order costs 283 um2 on top of the spacing.
      - typ_1p20V_27C
      - slow_1p08V_0C
      - fast_1p32V_70C
-   * - corepsrr, name order, no spacing (ae8663d)
+   * - corepsrr, name order (ae8663d)
      - 33.2 dB
      - 35.9 dB
      - 30.3 dB
-   * - corepsrr, spaced, name order (1d3e0fa)
-     - 38.4 dB
-     - 43.3 dB
-     - 34.3 dB
-   * - corepsrr, spaced and grouped (a6419df)
-     - 41.0 dB
-     - 46.1 dB
-     - 35.9 dB
-   * - ripple psrr_cm_db, name order, no spacing (CI run of 337015f)
+   * - corepsrr, grouped (bee9fb8)
+     - 39.6 dB
+     - 44.1 dB
+     - 34.7 dB
+   * - corepsrr, grouped, plates on VDDA (05828f2)
+     - 40.1 dB
+     - 45.8 dB
+     - 35.1 dB
+   * - ripple psrr_cm_db, name order (CI run of 337015f)
      - 33.9 dB
      - 38.8 dB
      - 30.8 dB
-   * - ripple psrr_cm_db, spaced and grouped (a6419df)
-     - 42.6 dB
-     - 44.2 dB
-     - 36.6 dB
+   * - ripple psrr_cm_db, grouped, plates on VDDA (05828f2)
+     - RIPPLE_TYP
+     - RIPPLE_SLOW
+     - RIPPLE_FAST
 
 The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
 run by ngspice on each commit's extracted netlist, and the ripple figures are
-from ``signoff sim signoff/suitebiquad.toml ripple --samples 0``. The largest
-term left is vbpf's own capacitance to VSS, over its column and tracks, which
-the order of the tracks cannot remove. The ripple bench is sensitive to small
-changes of the netlist at fast. One grouped variant without the spacing on
-vbnf stopped there with "timestep too small" at 1.23 us, where the bench has
+from ``signoff sim signoff/suitebiquad.toml ripple --samples 0``. A free track
+and column beside every reference and bias gate as well gave 41.0, 46.1 and
+35.9 dB in corepsrr (a6419df), for 158,333 um2. The largest term left is vbpf's
+own capacitance to VSS, over its column and tracks, which the order of the
+tracks cannot remove. The ripple bench is sensitive to small changes of the
+netlist at fast. The grouped order without the spacing on vbnf (aebabeb)
+stopped there with "timestep too small" at 1.23 us, where the bench has
 stopped before (doc/solver.rst).
 
 Matching
@@ -267,9 +270,9 @@ its Metal4 column.
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit a6419df passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit 05828f2 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
-devices and 8 ports. The cell is 158,333 um2 and carries 3,721 fF of extracted
+devices and 8 ports. The cell is 140,491 um2 and carries 3,875 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -302,8 +305,8 @@ differential loop with a Tian probe at the core's outputs.
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit e5e024d, the extracted ones from the sign-off run at
-the same commit. The sign-off run at a6419df, with the spaced and grouped
-references and bias lines, gives 78.8, 79.8 and 77.7 deg extracted. The limit
+the same commit. The sign-off run at 05828f2, with the grouped bias lines,
+gives 79.0, 80.0 and 77.9 deg extracted, within 0.1 deg of these. The limit
 is 55 deg. The extracted loop crosses 1.0 to 1.2 %
 lower than the schematic and loses 4.6 to 5.8 deg of margin to the wiring,
 which is now 82 and 83 fF on the outputs, 83 and 85 fF on the folding nodes,
@@ -335,8 +338,8 @@ Metal3, Via3 and Metal4 and in these two columns.
 
 ``make extracted`` extracts both cells and merges their fingers. The
 variant's ten ports are INP, INN, AP, AN, BP, BN, VCMO, VCMI, VDDA and VSS.
-At commit a6419df it carries 3,743 fF of wiring against the core's 3,721 fF.
-AP and BP carry 46.4 and 49.6 fF where OUTP carries 80.5 fF, and the 22 fF more
+At commit 05828f2 it carries 3,894 fF of wiring against the core's 3,875 fF.
+AP and BP carry 44.5 and 51.6 fF where OUTP carries 82.5 fF, and the 19 fF more
 is the new columns and the tracks that reach them.
 
 The loop bench's figures with the split core extracted, against the CI run of
