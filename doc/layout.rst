@@ -172,9 +172,9 @@ plates on VDDA. The cell grew from 133,317 to 140,491 um2.
      - 38.8 dB
      - 30.8 dB
    * - ripple psrr_cm_db, grouped, plates on VDDA (05828f2)
-     - RIPPLE_TYP
-     - RIPPLE_SLOW
-     - RIPPLE_FAST
+     - 41.8 dB
+     - 45.8 dB
+     - 35.7 dB
 
 The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
 run by ngspice on each commit's extracted netlist, and the ripple figures are
