@@ -357,33 +357,33 @@ The loop bench's figures with the split core extracted, against the CI run of
      - 114.7 deg
      - 95.6 deg
    * - pm_diff_deg, extracted core 1
-     - 96.7 deg
-     - 111.7 deg
-     - 92.1 deg
+     - 96.9 deg
+     - 111.9 deg
+     - 92.4 deg
    * - pm_cm_deg, schematic core 1
      - 75.7 deg
      - 75.5 deg
      - 76.1 deg
    * - pm_cm_deg, extracted core 1
-     - 68.7 deg
-     - 69.2 deg
-     - 68.8 deg
+     - 69.0 deg
+     - 69.6 deg
+     - 69.0 deg
    * - pm_diff_beta070_deg, schematic core 1
      - 67.6 deg
      - 70.1 deg
      - 65.1 deg
    * - pm_diff_beta070_deg, extracted core 1
-     - 59.0 deg
+     - 58.8 deg
      - 60.7 deg
-     - 57.2 deg
+     - 56.9 deg
 
 The extracted figures are from ``signoff sim signoff/suitebiquad.toml loop
---samples 0`` at commit a6419df, and at ae8663d, before the references were
-spaced, they were within 0.4 deg of these. The limits are 55 deg on
-pm_diff_deg and 60 deg on pm_cm_deg. The CMFB loop loses 6.2 to 7.3 deg at every
-corner, and its crossing in phase 1 falls from 278 to 230 MHz at typical. The
-differential loop of the holding phase (feedback factor 0.70, no row of its
-own) loses 7.9 to 9.4 deg and keeps 2.2 deg above 55 deg at fast.
+--samples 0`` at commit 05828f2, and at ae8663d, in name order, they were
+within 0.4 deg of these. The limits are 55 deg on pm_diff_deg and 60 deg on
+pm_cm_deg. The CMFB loop loses 5.8 to 7.1 deg at every corner, and its
+crossing in phase 1 falls from 278 to 232 MHz at typical. The differential
+loop of the holding phase (feedback factor 0.70, no row of its own) loses 8.2
+to 9.5 deg and keeps 1.9 deg above 55 deg at fast.
 
 Latch-up and wide-line spacing
 ------------------------------
