@@ -379,7 +379,7 @@ The loop bench's figures with the split core extracted, against the CI run of
 
 The extracted figures are from ``signoff sim signoff/suitebiquad.toml loop
 --samples 0`` at commit 05828f2, and at ae8663d, in name order, they were
-within 0.4 deg of these. The limits are 55 deg on pm_diff_deg and 60 deg on
+within 0.5 deg of these. The limits are 55 deg on pm_diff_deg and 60 deg on
 pm_cm_deg. The CMFB loop loses 5.8 to 7.1 deg at every corner, and its
 crossing in phase 1 falls from 278 to 232 MHz at typical. The differential
 loop of the holding phase (feedback factor 0.70, no row of its own) loses 8.2
