@@ -180,9 +180,11 @@ The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
 run by ngspice on each commit's extracted netlist, and the ripple figures are
 from ``signoff sim signoff/suitebiquad.toml ripple --samples 0``. A free track
 and column beside every reference and bias gate as well gave 41.0, 46.1 and
-35.9 dB in corepsrr (a6419df), for 158,333 um2. The largest term left is vbpf's
-own capacitance to VSS, over its column and tracks, which the order of the
-tracks cannot remove. The ripple bench is sensitive to small changes of the
+35.9 dB in corepsrr (a6419df), for 158,333 um2. At 05828f2 the largest terms left
+are VCMR's 15.9 fF to the CMFB's reference diode (xcmfb.REF, 0.16 of the
+output's ripple), the stack top's 45.7 fF to the VCMO buffer's node vox (0.12)
+and vbpf's 24.3 fF to VSS over its column and tracks (0.11), which the order of
+the tracks cannot remove. The ripple bench is sensitive to small changes of the
 netlist at fast. The grouped order without the spacing on vbnf (aebabeb)
 stopped there with "timestep too small" at 1.23 us, where the bench has
 stopped before (doc/solver.rst).
