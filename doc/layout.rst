@@ -108,6 +108,87 @@ that evens the halves changes when the OTA is resized, and evening them cost
 0.3 deg of extracted margin at typical (79.3 deg at commit 39d7ce9). Every
 figure here is summed from the capacitors of ``build/extracted/core.spice``.
 
+Supply coupling
+---------------
+
+The output common mode follows VCMR, and the PMOS bias lines must follow VDDA,
+so the wiring between these nets and the rest sets much of the core's supply
+rejection (doc/supply_rejection.rst). With the columns and the capacitor
+channel's tracks in name order (commit ae8663d), the extracted
+core rejected 33.2 dB of ripple at 1 MHz on its output common mode at typical
+(corepsrr), against 46.7 dB with every wiring capacitor deleted from the same
+netlist and 44.0 dB on the schematic. A first-order sensitivity of the output
+common mode to each wiring capacitor (its current with the supply rippled,
+times the transfer from that pair of nodes to the output) found three
+couplings ahead of the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Capacitance
+     - Share of the output's ripple
+   * - xbias.vbnf to xbias.vbp
+     - 28.8 fF
+     - 0.33
+   * - VDDA to VCMR
+     - 28.0 fF
+     - 0.28
+   * - VCMR to xcmfb.REF
+     - 20.0 fF
+     - 0.18
+
+Two of them come from name order, in which VCMR's column and capacitor track
+ran beside VDDA's, and the PMOS line vbp beside the filtered NMOS line vbnf.
+Moving only these two nets apart let the filtered PMOS line vbpf run beside
+the VCMI reference (39 fF), and every femtofarad from vbpf to a quiet net takes
+some of the ripple off the PMOS gates. The columns and the capacitor channel
+now end with vbp, vbpf and VDDA in that order, so vbpf has only neighbours that
+ride on VDDA, VCMR sits between VCMI and VCMO, and VCMR, vbnf and vbpf are
+spaced. The two VDDA-referred MIM capacitors (xcbp, xcfp) have their bottom
+plates on VDDA. The cell grew from 133,317 to 140,491 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output common-mode rejection
+     - typ_1p20V_27C
+     - slow_1p08V_0C
+     - fast_1p32V_70C
+   * - corepsrr, name order (ae8663d)
+     - 33.2 dB
+     - 35.9 dB
+     - 30.3 dB
+   * - corepsrr, grouped (bee9fb8)
+     - 39.6 dB
+     - 44.1 dB
+     - 34.7 dB
+   * - corepsrr, grouped, plates on VDDA (05828f2)
+     - 40.1 dB
+     - 45.8 dB
+     - 35.1 dB
+   * - ripple psrr_cm_db, name order (CI run of 337015f)
+     - 33.9 dB
+     - 38.8 dB
+     - 30.8 dB
+   * - ripple psrr_cm_db, grouped, plates on VDDA (05828f2)
+     - 41.8 dB
+     - 45.8 dB
+     - 35.7 dB
+
+The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
+run by ngspice on each commit's extracted netlist, and the ripple figures are
+from ``signoff sim signoff/suitebiquad.toml ripple --samples 0``. A free track
+and column beside every reference and bias gate as well gave 41.0, 46.1 and
+35.9 dB in corepsrr (a6419df), for 158,333 um2. At 05828f2 the largest terms left
+are VCMR's 15.9 fF to the CMFB's reference diode (xcmfb.REF, 0.16 of the
+output's ripple), the stack top's 45.7 fF to the VCMO buffer's node vox (0.12)
+and vbpf's 24.3 fF to VSS over its column and tracks (0.11), which the order of
+the tracks cannot remove. The ripple bench is sensitive to small changes of the
+netlist at fast. The grouped order without the spacing on vbnf (aebabeb)
+stopped there with "timestep too small" at 1.23 us, where the bench has
+stopped before (doc/solver.rst).
+
 Matching
 --------
 
@@ -183,13 +264,17 @@ its Metal4 column.
      - buffered output and input common-mode references
    * - VDDA, VSS
      - analog supply and ground, VSS also the substrate
+   * - AP, AN (core_split only)
+     - OTA outputs, cut from the CMFB
+   * - BP, BN (core_split only)
+     - CMFB sense gates and feedforward capacitors, cut from the OTA
 
 Results
 -------
 
-``signoff run signoff/core.toml`` at commit e5e024d passed (SIGNOFF PASS
+``signoff run signoff/core.toml`` at commit 05828f2 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
-devices and 8 ports. The cell is 133,317 um2 and carries 3,973 fF of extracted
+devices and 8 ports. The cell is 140,491 um2 and carries 3,875 fF of extracted
 wiring capacitance.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
@@ -222,7 +307,9 @@ differential loop with a Tian probe at the core's outputs.
 
 The schematic figures are from ``signoff sim signoff/core.toml coreloop
 --schematic`` at commit e5e024d, the extracted ones from the sign-off run at
-the same commit. The limit is 55 deg. The extracted loop crosses 1.0 to 1.2 %
+the same commit. The sign-off run at 05828f2, with the grouped bias lines,
+gives 79.0, 80.0 and 77.9 deg extracted, within 0.1 deg of these. The limit
+is 55 deg. The extracted loop crosses 1.0 to 1.2 %
 lower than the schematic and loses 4.6 to 5.8 deg of margin to the wiring,
 which is now 82 and 83 fF on the outputs, 83 and 85 fF on the folding nodes,
 36 fF on SHIFTP and SHIFTN, 29 fF on GATEP and GATEN, and 8 fF on each BOOST
@@ -234,6 +321,71 @@ the loop crossed at 59.4 MHz at typical. Deleting every wiring capacitor from
 that extracted netlist gave 69.5 MHz again, deleting only those on the GATE,
 SHIFT and BOOST nets 68.3 MHz, and deleting those on the outputs 61.1 MHz.
 The booster devices were then moved next to the columns.
+
+Split core for the loop bench
+-----------------------------
+
+The loop bench probes core 1 between each OTA output and the CMFB's sense
+gate, a net inside the core, so it needs a core whose outputs are cut there.
+``layout/core.py`` draws this variant as ``core_split`` in
+``build/layout/core_split.gds``, from ``ip/core_split.sp`` and with the same
+rows, devices, tracks and columns as ``core``. On the OTA side (AP, AN) are
+the drains of xm5 and xm7, and on the CMFB side (BP, BN) the gates of xms1 and
+xms2 and the bottom plates of the feedforward capacitors xcfp and xcfn. The
+CMFB side keeps the output's column and port label, and the OTA's tracks in
+the ota_n and ota_p channels lose their Via3 to it and run on to a column of
+their own left of all the others, where AP and AN are labelled. Nothing else
+moves, and ``tests/test_layout.py`` checks that the two cells differ only on
+Metal3, Via3 and Metal4 and in these two columns.
+
+``make extracted`` extracts both cells and merges their fingers. The
+variant's ten ports are INP, INN, AP, AN, BP, BN, VCMO, VCMI, VDDA and VSS.
+At commit 05828f2 it carries 3,894 fF of wiring against the core's 3,875 fF.
+AP and BP carry 44.5 and 51.6 fF where OUTP carries 82.5 fF, and the 19 fF more
+is the new columns and the tracks that reach them.
+
+The loop bench's figures with the split core extracted, against the CI run of
+337015f, whose core 1 was built from the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_0C
+     - fast_1p32V_70C
+   * - pm_diff_deg, schematic core 1
+     - 99.7 deg
+     - 114.7 deg
+     - 95.6 deg
+   * - pm_diff_deg, extracted core 1
+     - 96.9 deg
+     - 111.9 deg
+     - 92.4 deg
+   * - pm_cm_deg, schematic core 1
+     - 75.7 deg
+     - 75.5 deg
+     - 76.1 deg
+   * - pm_cm_deg, extracted core 1
+     - 69.0 deg
+     - 69.6 deg
+     - 69.0 deg
+   * - pm_diff_beta070_deg, schematic core 1
+     - 67.6 deg
+     - 70.1 deg
+     - 65.1 deg
+   * - pm_diff_beta070_deg, extracted core 1
+     - 58.8 deg
+     - 60.7 deg
+     - 56.9 deg
+
+The extracted figures are from ``signoff sim signoff/suitebiquad.toml loop
+--samples 0`` at commit 05828f2, and at ae8663d, in name order, they were
+within 0.5 deg of these. The limits are 55 deg on pm_diff_deg and 60 deg on
+pm_cm_deg. The CMFB loop loses 5.8 to 7.1 deg at every corner, and its
+crossing in phase 1 falls from 278 to 232 MHz at typical. The differential
+loop of the holding phase (feedback factor 0.70, no row of its own) loses 8.2
+to 9.5 deg and keeps 1.9 deg above 55 deg at fast.
 
 Latch-up and wide-line spacing
 ------------------------------
