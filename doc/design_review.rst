@@ -192,10 +192,10 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - the sign-off took 5353 s for the rows and 1774 s for the faults, near
        the 120-minute limit of CI
      - process
-     - KLU, shorter records with a fit of the sampled step response, a ripple
-       record that takes a quiet run away, merged unit devices, no dead clkgen
-       drivers, the planted fault on the bias bench, and the extracted core's
-       fingers merged
+     - KLU, shorter records with a fit of the sampled step response, one
+       ripple run with the reset ring fitted out, merged unit devices, no dead
+       clkgen drivers, the planted fault on the bias bench, and the extracted
+       core's fingers merged
      - doc/solver.rst (figures before and after at three corners),
        doc/runtime.rst (CPU minutes of the CI run)
      - see doc/runtime.rst; the 30-minute and 200 CPU-minute aims stand in
@@ -232,8 +232,8 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - three rows once met (mismatch f0, Q and differential rejection) stood
        in the pending list
      - process
-     - the fit takes the state before the step, the ripple bench takes a quiet
-       run away, the solver moved to KLU
+     - the fit takes the state before the step, the ripple bench fits the
+       reset ring out, the solver moved to KLU
      - the three locked rows and their slow and fast copies in CI
      - see the results table
    * - C6
@@ -284,9 +284,9 @@ the core was drawn. Each case below has its fix and the run that shows it.
    * - C12
      - the boot charger's junction is forward-biased at each edge
      - margin
-     - two well switches tried and reverted
-     - row boot_junction_reverse (switch bench)
-     - -0.160 to -0.172 V, pending
+     - three well-switch repairs tried and not kept (doc/failures.rst)
+     - row boot_junction_reverse (switch bench), with its three attempts
+     - -0.160 to -0.172 V, out of reach and pending
    * - C13
      - the common-mode rejection was VCMR's own ripple, 33.0, 35.6 and 31.7 dB
      - blocks

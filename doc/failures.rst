@@ -324,9 +324,11 @@ microseconds as it rings down, and the 1 MHz projection of that transient
 over the ripple bench's record (64 samples from cycle 60) was 6 to 15 uV, as
 much as the ripple's own differential output of 2 to 5 uV. Sample 2 at typical
 read 59.7 dB, where the last period of the same record gives 72.5 dB (commit
-67501fb, reltol 1e-4). The ripple bench now runs each sample a second time
-without ripple and takes that run away from the first, so the transient
-cancels and a record from cycle 24 serves.
+67501fb, reltol 1e-4). A second run of each sample without ripple, taken away
+from the first, did not cancel the ring either, because the ripple is on
+during reset and the two runs leave reset in different states (250 uV of
+difference after release in one sample at slow). The bench now fits the ring
+as a damped sinusoid beside the 1 MHz tone and a drifting offset, in one run.
 
 Gear stops at clock edges on the faster OTA
 -------------------------------------------
@@ -463,13 +465,19 @@ benches, schematic, the netlist of bb28403; 8.5 us extracted in the CI run of
 The loop bench on the extracted core
 ------------------------------------
 
-The loop bench builds core 1 from the OTA, CMFB and bias subcircuits so that
-its probes can break the loops inside it. With the core drawn, signoff gave
-the benches Magic's flat core, and the loop bench stopped on an unknown
-subcircuit ota at every corner. The OTA and CMFB are now listed as cells with
-their schematics, so the probed core 1 is built from them while core 2 is the
-extracted cell. Beside the extracted core 2 the loop's operating point then
+The loop bench first built core 1 from the OTA, CMFB and bias subcircuits so
+that its probes could break the loops inside it. With the core drawn, signoff
+gave the benches Magic's flat core, and the loop bench stopped on an unknown
+subcircuit ota at every corner, so the OTA and CMFB were listed as cells with
+their schematics. Beside the extracted core 2 the loop's operating point then
 failed at slow with a 1 Tohm shunt on every node, and converged with 10 Gohm.
+Core 1 is now the drawn core with its outputs cut between the OTA and the CMFB
+(``core_split``, from the same generator), so both cores of the loop bench are
+extracted. A first name for that cell, ``core_probed``, clashed with the slew
+bench's own subcircuit of that name, and signoff refused the configuration.
+The first cut also moved other tracks, because BP and BN sort differently from
+OUTP and OUTN, so the cut nets now sort under the core's names and a test
+checks that only the cut differs.
 
 The offset bench read device parameters of the extracted core
 -------------------------------------------------------------
@@ -494,10 +502,40 @@ Supply rejection lost in the drawn core
 ---------------------------------------
 
 With both cores extracted the output common mode rejected 30.8 to 38.8 dB of
-supply ripple, 7 to 11 dB less than the schematic. The channel router orders
-tracks by position, so the bias gates that must follow VDDA ran beside the
-quiet references. The filtered gate of the stack's current source had 39 fF to
-the VCMI tap and VCMR had 28 fF to VDDA. The references and bias gates are now
-spaced like the signal nets, and the two VDDA-referred MIM capacitors have
-their bottom plates on VDDA, which gives 34.3 to 43.3 dB on the corepsrr bench
-(doc/supply_rejection.rst) for 18 % more area.
+supply ripple, 7 to 11 dB less than the schematic. The columns and the
+capacitor channel's tracks were in name order, so the bias gates that must
+follow VDDA ran beside the quiet references. The filtered gate of the stack's
+current source had 39 fF to the VCMI tap, and VCMR had 28 fF to VDDA. Moving
+only VCMR and ``vbnf`` apart put ``vbpf`` beside ``vcmiref`` again. The PMOS
+bias lines now come last beside VDDA, VCMR, ``vbnf`` and ``vbpf`` are spaced, and
+the two VDDA-referred MIM capacitors have their bottom plates on VDDA, which
+gives 35.7 to 45.8 dB on the ripple bench (doc/supply_rejection.rst) for 5 %
+more area. Without the spacing on ``vbnf`` the ripple bench stopped at fast
+with "timestep too small" on a clock edge at 1.23 us.
+
+Solver error read as differential ripple
+----------------------------------------
+
+At reltol 1e-3 the trapezoidal solver leaves 7 to 21 uV of error on a mismatch
+sample's differential output, shaped by the filter into bursts near 4 MHz,
+while the true differential ripple is 3 to 6 uV. The mismatch samples then
+read 54 to 64 dB where reltol 1e-4 gives 63 to 71 dB, with one run or two.
+The bench stays at 1e-3, because 1e-4 costs as much as the old two-run bench,
+and its figures read low, never more than 0.1 dB above the converged ones on
+the samples compared (doc/solver.rst).
+
+A response step too close to reset
+----------------------------------
+
+A step at cycle 22 read the reset ring, and one sample at typ moved by 2.15 kHz
+in f0, 0.020 in Q and 0.024 dB in gain, 4 to 5 % of the margins. At cycle 20
+the step fell inside the internal reset, which the synchroniser releases at
+about 354 ns, and every run was refused as held in reset. The step stays at
+cycle 24, and only the record after it was shortened.
+
+Trapezoidal integration at a tighter reltol stops at the reset edge
+-------------------------------------------------------------------
+
+At reltol 1e-4 and 3e-4 the ripple bench stopped with "timestep too small" on
+node vdda at 302.5 to 302.6 ns, on the reset edge, in two of the mismatch
+samples. The bench runs at 1e-3, where every sample ran.

@@ -120,52 +120,46 @@ The drawn core
 --------------
 
 With both cores drawn and extracted the rejection fell to 33.9, 38.8 and
-30.8 dB at typ, slow and fast (CI run of 337015f). The path was traced on the
-corepsrr bench by taking classes of wiring capacitance out of a copy of the
-extracted netlist (``-D core_extracted=`` on the copy, commit 398abc1). At typ:
+30.8 dB at typ, slow and fast (CI run of 337015f). On the corepsrr bench at
+typ the extracted core of 398abc1 gave 33.2 dB on the output common mode,
+35.0 dB on VCMR and 20.6 dB on VCMO, against 44.0, 44.8 and 30.9 dB on the
+schematic. VCMO follows the stack top (``vcmr_stack``), which carried 19 dB more
+ripple than on the schematic.
+
+The cause is the wiring between the nets that must ride on VDDA and the quiet
+references. The filtered gate of the stack's current source (``vbpf``) is held
+to VDDA only by the 0.94 pF capacitor ``xcfp``, and in the drawn core it also
+had 39 fF to ``vcmiref``, 22 fF to VSS and 13 fF to ``vbn``, so it no longer
+followed VDDA exactly and the stack current carried the difference. VCMR had
+28 fF to VDDA against its 3 pF filter capacitor, and ``vbnf`` had 29 fF to
+``vbp``. The columns and the capacitor channel's tracks were in name order,
+which put these nets side by side. doc/layout.rst gives the share of the
+output's ripple that each coupling carried.
+
+The fix is in the layout. The PMOS bias lines (``vbp``, ``vbpf``) now come last
+beside VDDA in the column and capacitor-track order, VCMR sits between VCMI and
+VCMO, and VCMR, ``vbnf`` and ``vbpf`` keep a free track and column each side.
+``xcbp`` and ``xcfp`` have their Metal5 bottom plate on VDDA, so the plate with
+the larger stray sits on the supply that the gate follows. The cell grew from
+133,317 to 140,491 um2. Spacing every reference and bias gate in name order was
+tried first and gave 0.8 to 2.5 dB less at 158,050 um2.
 
 =====================================================  ==========  ==========  ==========
-Netlist                                                output CM   VCMR        VCMO
+Output common-mode rejection                           typ         slow        fast
 =====================================================  ==========  ==========  ==========
-schematic                                              44.0 dB     44.8 dB     30.9 dB
-extracted                                              33.2 dB     35.0 dB     20.6 dB
-extracted, no wiring on VCMO                           35.3 dB     38.2 dB     20.8 dB
-extracted, no wiring on VDDA                           36.3 dB     40.2 dB     20.7 dB
-=====================================================  ==========  ==========  ==========
-
-VCMO is set by the stack top (``vcmr_stack``), which carried 19 dB more ripple
-than on the schematic. The filtered gate of the stack's current source
-(``vbpf``) must follow VDDA, and its only anchor is the 0.94 pF capacitor
-``xcfp``. In the drawn core it also had 39 fF to ``vcmiref``, 22 fF to VSS and
-13 fF to ``vbn``, all quiet nets, so it no longer followed VDDA exactly, and
-the stack current carried the difference. VCMR itself had 28 fF to VDDA against
-its 3 pF filter capacitor, about -41 dB on its own. In every channel the
-references and bias gates sat on adjacent tracks, because tracks are ordered by
-position.
-
-The fix is in the layout and in the capacitors' orientation. The references
-(VCMR, VCMO, VCMI, ``vcmr_stack``, ``vcmiref``) and the bias gates (``vbp``,
-``vbpf``, ``vbpc``, ``vbn``, ``vbnf``) now keep a free track and column each
-side, as the signal nets do. ``xcbp`` and ``xcfp`` have their Metal5 bottom
-plate on VDDA, so the plate with the larger stray sits on the supply that the
-gate follows. VCMR's coupling to VDDA fell from 28 to 9 fF and ``vbpf``'s
-coupling to ``vcmiref`` from 39 to 10 fF. The cell grew from 133,317 to
-158,050 um2.
-
-=====================================================  ==========  ==========  ==========
-corepsrr, output CM rejection                          slow        typ         fast
-=====================================================  ==========  ==========  ==========
-extracted, before (398abc1)                            35.9 dB     33.2 dB     30.3 dB
-extracted, spaced references and bias gates            43.3 dB     38.4 dB     34.3 dB
+corepsrr, name order (398abc1)                         33.2 dB     35.9 dB     30.3 dB
+corepsrr, every reference spaced (1d3e0fa)             38.4 dB     43.3 dB     34.3 dB
+corepsrr, grouped (05828f2)                            40.1 dB     45.8 dB     35.1 dB
+ripple bench, name order (CI run of 337015f)           33.9 dB     38.8 dB     30.8 dB
+ripple bench, grouped (05828f2)                        41.8 dB     45.8 dB     35.7 dB
 =====================================================  ==========  ==========  ==========
 
-The clocked ripple bench at fast gave 34.9 dB with the new layout, against
-30.8 dB in the CI run of 337015f (signoff sim ripple, fast, both cores
-extracted). The 40 dB margin is still missed at typ and fast. What is left is
-the VCMO buffer's own rejection of about 24 dB at typ, which reaches VCMR
-through the 0.1 MHz filter, and the remaining wiring on the stack top. A
-1.9 pF ``xcfp`` in place of 0.94 pF raised VCMO's rejection by 2 to 4 dB, but
-the paths partly cancel, and the output common mode gave 39.9, 37.7 and
-35.5 dB at slow, typ and fast (corepsrr, commit 1d3e0fa with the larger
-capacitor), so it was not kept. The next step is a VCMO buffer with more loop
-gain at 1 MHz.
+The ripple figures at 05828f2 are ``signoff sim`` runs with both cores
+extracted (clkgen and swcap schematic). The 40 dB margin is still missed at
+fast. The couplings left at typ are VCMR to the CMFB's reference node (16 fF),
+``vcmr_stack`` to the VCMO buffer's first stage (46 fF) and ``vbpf`` to the
+substrate (24 fF), which no track order removes. A 1.9 pF ``xcfp`` in place of
+0.94 pF raised VCMO's rejection by 2 to 4 dB, but the paths partly cancel and
+the output common mode gave 37.7, 39.9 and 35.5 dB at typ, slow and fast
+(corepsrr, commit 1d3e0fa with the larger capacitor), so it was not kept. The
+next step is a VCMO buffer with more loop gain at 1 MHz.
