@@ -114,8 +114,52 @@ Filter fed from VCMO, and the drawn core
 Charging the filter's 3 pF from the current-fed stack sagged VCMO and VCMI for
 microseconds after power-up, which took the start-up at slow to 11.9 us, so the
 filter now hangs from the buffered VCMO (commit bb28403). On the schematic that
-gave 41.5 dB at fast (ripple bench, schematic, the netlist of bb28403). With both cores drawn and
-extracted the rejection is lower, and the figures of the CI run are in the
-results table of the README. The extra path has not been traced yet: the
-likeliest is wiring capacitance from VDDA to VCMR, to the filter's middle or to
-the CMFB's reference nodes in the drawn core.
+gave 41.5 dB at fast (ripple bench, schematic, the netlist of bb28403).
+
+The drawn core
+--------------
+
+With both cores drawn and extracted the rejection fell to 33.9, 38.8 and
+30.8 dB at typ, slow and fast (CI run of 337015f). On the corepsrr bench at
+typ the extracted core of 398abc1 gave 33.2 dB on the output common mode,
+35.0 dB on VCMR and 20.6 dB on VCMO, against 44.0, 44.8 and 30.9 dB on the
+schematic. VCMO follows the stack top (``vcmr_stack``), which carried 19 dB more
+ripple than on the schematic.
+
+The cause is the wiring between the nets that must ride on VDDA and the quiet
+references. The filtered gate of the stack's current source (``vbpf``) is held
+to VDDA only by the 0.94 pF capacitor ``xcfp``, and in the drawn core it also
+had 39 fF to ``vcmiref``, 22 fF to VSS and 13 fF to ``vbn``, so it no longer
+followed VDDA exactly and the stack current carried the difference. VCMR had
+28 fF to VDDA against its 3 pF filter capacitor, and ``vbnf`` had 29 fF to
+``vbp``. The columns and the capacitor channel's tracks were in name order,
+which put these nets side by side. doc/layout.rst gives the share of the
+output's ripple that each coupling carried.
+
+The fix is in the layout. The PMOS bias lines (``vbp``, ``vbpf``) now come last
+beside VDDA in the column and capacitor-track order, VCMR sits between VCMI and
+VCMO, and VCMR, ``vbnf`` and ``vbpf`` keep a free track and column each side.
+``xcbp`` and ``xcfp`` have their Metal5 bottom plate on VDDA, so the plate with
+the larger stray sits on the supply that the gate follows. The cell grew from
+133,317 to 140,491 um2. Spacing every reference and bias gate in name order was
+tried first and gave 0.8 to 2.5 dB less at 158,050 um2.
+
+=====================================================  ==========  ==========  ==========
+Output common-mode rejection                           typ         slow        fast
+=====================================================  ==========  ==========  ==========
+corepsrr, name order (398abc1)                         33.2 dB     35.9 dB     30.3 dB
+corepsrr, every reference spaced (1d3e0fa)             38.4 dB     43.3 dB     34.3 dB
+corepsrr, grouped (05828f2)                            40.1 dB     45.8 dB     35.1 dB
+ripple bench, name order (CI run of 337015f)           33.9 dB     38.8 dB     30.8 dB
+ripple bench, grouped (05828f2)                        41.8 dB     45.8 dB     35.7 dB
+=====================================================  ==========  ==========  ==========
+
+The ripple figures at 05828f2 are ``signoff sim`` runs with both cores
+extracted (clkgen and swcap schematic). The 40 dB margin is still missed at
+fast. The couplings left at typ are VCMR to the CMFB's reference node (16 fF),
+``vcmr_stack`` to the VCMO buffer's first stage (46 fF) and ``vbpf`` to the
+substrate (24 fF), which no track order removes. A 1.9 pF ``xcfp`` in place of
+0.94 pF raised VCMO's rejection by 2 to 4 dB, but the paths partly cancel and
+the output common mode gave 37.7, 39.9 and 35.5 dB at typ, slow and fast
+(corepsrr, commit 1d3e0fa with the larger capacitor), so it was not kept. The
+next step is a VCMO buffer with more loop gain at 1 MHz.
