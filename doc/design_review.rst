@@ -155,7 +155,8 @@ Second reading
      - a 4 MHz tone at an eighth of the clock folds the fifth harmonic onto the
        third, where they can cancel
      - blocks
-     - 15 tone cycles in 119 clocks (4.034 MHz), exactly 119 samples
+     - a tone on the sample grid whose harmonics fold into bins of their own
+       (now 15 cycles in 118 clocks, 4.068 MHz, read through a Hann window)
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
      - test passes; THD -81.2, -68.6 and -82.5 dBc at typ, slow and fast

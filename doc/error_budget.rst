@@ -174,7 +174,8 @@ output error at phase 2, mV            1.26        0.59
 =====================================  ==========  ==========
 
 The largest steps in a held phase were about 200 mV for core 1 and 220 mV for
-core 2. The filter output, which core 2 holds in phase 2 while K4 samples it,
+core 2 in these runs. With the holds from cycle 24 they are 211 to 214 mV and
+229 mV (doc/solver.rst). The filter output, which core 2 holds in phase 2 while K4 samples it,
 is the last row. At typical and fast core 1 leaves 0.73 and 0.13 mV (0.61 and
 0.12 % of a step) with the faster OTA (settle bench, fa35d62, schematic).
 

@@ -396,12 +396,13 @@ start. The post-script, run on that run's records cut short at 11.25, 12.25
 and 13.25 us, gave the same figures at every corner, to the nanosecond, with a
 live span of 1, 2 or 5 us.
 
-Before: a live span (min_live_span) of 5 us, so records of 15.25 us (0.5 ns
-step limit) and 24.75 us (2 ns). After: a live span of 2 us, 64 clocks of a
-started filter that must also hold the final values of the last 1 us, so
-records of 12.25 us (0.5 ns) and 21.75 us (5 ns, with the clock held). The
-dead span stays at 10.2 us, so a filter that starts after 10 us still prints a
-failing bound (commit 660b6f7).
+A live span of 2 us, 64 clocks of a started filter that must also hold the
+final values of the last 1 us, with records of 12.25 us (0.5 ns) and 21.75 us
+(5 ns, with the clock held), was run at commit 660b6f7 against the 5 us and
+records of 15.25 us (0.5 ns step limit) and 24.75 us (2 ns) before it. The
+start-up row asks for 5 us of live record after the start, so the bench keeps
+the 5 us live span and its two record lengths, and takes only the 5 ns step
+of the slow ramp, with which the clock is held.
 
 ================  ===================  ===================
 Corner            10 ns ramp, us       10 us ramp, us
@@ -412,7 +413,7 @@ fast_1p32V_70C    3.9053 / 3.9053      1.3504 / 1.3501
 ================  ===================  ===================
 
 A run took 16.3, 17.1 and 17.0 minutes of CPU at typ, slow and fast before,
-and 12.9, 13.1 and 13.4 after. The first record holds 64099, 61126 and 66563
+and 12.9, 13.1 and 13.4 with the 2 us live span. The first record holds 64099, 61126 and 66563
 time points before and 51380, 49105 and 53402 after, and the second 12401
 before and about 4380 after. A 1 ns step limit on the first record (commit
 4c0b4ec) moved the figure by one clock at typ and slow (6.0302 and 8.4678 us)

@@ -19,7 +19,7 @@
 * A started filter must run on for min_live_span, and a bound on a later start
 * must pass the 10 us limit, so each record ends min_dead_span plus min_live_span
 * after the 95 % point.
-.param min_dead_span=10.2u min_live_span=2u
+.param min_dead_span=10.2u min_live_span=5u
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
 .csparam min_dead_span={min_dead_span}
@@ -64,9 +64,9 @@ save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(x
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
-* 10 ns ramp, 12.25 us record. A 1 ns step limit stopped with "timestep too
+* 10 ns ramp, 15.25 us record. A 1 ns step limit stopped with "timestep too
 * small" at 5.26 us at fast, so the clocked record keeps 0.5 ns.
-tran 0.1n 12.25u 0 0.5n uic
+tran 0.1n 15.25u 0 0.5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
@@ -86,12 +86,12 @@ let phi2 = v(xdut.phi2)
 wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 destroy all
 
-* 10 us ramp, 95 % at 9.5 us, 21.75 us record. With the clock held off only the
+* 10 us ramp, 95 % at 9.5 us, 24.75 us record. With the clock held off only the
 * cores and bias start, and the absence of clock edges lets the step grow to 5 ns.
 alterparam tramp=10u
 alterparam clock_off_cycles=1000
 reset
-tran 1n 21.75u 0 5n uic
+tran 1n 24.75u 0 5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
