@@ -199,8 +199,9 @@ the core was drawn. Each case below has its fix and the run that shows it.
        core's fingers merged
      - doc/solver.rst (figures before and after at three corners),
        doc/runtime.rst (CPU minutes of the CI run)
-     - see doc/runtime.rst; the 30-minute and 200 CPU-minute aims stand in
-       signoff/pending where missed
+     - 27 min 24 s on 8 cores and 203 CPU-minutes of simulation in the CI run
+       of 9503e2d (doc/runtime.rst), so the 200 CPU-minute aim stands in
+       signoff/pending
    * - C2
      - the loop bench held the on-switches' gates at VDDD, so K5 was nearly off
        at slow and the loop read 88 degrees at 200 MHz
@@ -291,11 +292,14 @@ the core was drawn. Each case below has its fix and the run that shows it.
    * - C13
      - the common-mode rejection was VCMR's own ripple, 33.0, 35.6 and 31.7 dB
      - blocks
-     - a 0.5 Mohm and 3 pF filter on VCMR, the VCMO buffer fed from the stack
-     - ripple and biasripple benches, doc/supply_rejection.rst
+     - a 0.5 Mohm and 3 pF filter on VCMR, the VCMO buffer fed from the stack,
+       and in the drawn core the PMOS bias lines grouped beside VDDA with
+       VCMR spaced from it
+     - ripple, corepsrr and biasripple benches, doc/supply_rejection.rst
      - 47.3, 49.5 and 44.9 dB at typ, slow and fast on the schematic (ripple
-       bench, commit 438ba57), but 33.9, 38.8 and 30.8 dB with both cores
-       extracted (CI run of 337015f); pending as supply_rejection_margin
+       bench, commit 438ba57); 40.9, 44.1 and 35.4 dB with both cores
+       extracted (CI run of 9503e2d), so fast is pending as
+       supply_rejection_margin
    * - C14
      - the settling window of clkgen, timed from the plate switches' boosted
        gates, was 8.9 ns at slow against 11 ns
@@ -304,3 +308,13 @@ the core was drawn. Each case below has its fix and the run that shows it.
        hold NOR
      - gaps bench
      - 12.29 and 12.09 ns at slow (commit 7122699)
+   * - C15
+     - the loop bench built core 1 from the schematics, so its margins were not
+       those of the drawn core
+     - process
+     - core 1 is the drawn core with its outputs cut between the OTA and the
+       CMFB (core_split, from the same layout script), signed off for DRC and
+       LVS beside the core
+     - loop bench; ``tests/test_layout.py``; signoff/core.toml
+     - 96.9, 111.9 and 92.4 deg differential and 69.0, 69.7 and 69.0 deg
+       common-mode at typ, slow and fast (CI run of 9503e2d)

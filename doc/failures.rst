@@ -60,24 +60,25 @@ switch's own rule that no junction is forward-biased. Three repairs were tried
 on the switch bench and none was kept:
 
 ==========================================  ==========================  =========================
-Repair                                      Worst forward bias          Slow on-resistance
+Repair                                      Worst forward bias          On-resistance
 ==========================================  ==========================  =========================
-none (the cell as it is)                    0.172 / 0.169 / 0.160 V     236 ohm
-cross-coupled well switch                   0.435 V                     not recorded
-well switch driven from gate and gate_bar   74 mV                       236 to 252 ohm
-same, gate_bar delayed by two inverters     64 / 77 / 93 mV             263 ohm
+none (the cell as it is)                    0.172 / 0.169 / 0.160 V     236 / 96 / 61 ohm
+cross-coupled well switch                   107 / 105 / 149 mV          241 / 97 / 62 ohm
+well switch driven from gate and gate_bar   85 / 86 / 93 mV             263 / 102 / 64 ohm
+same, gate_bar delayed by two inverters     64 / 77 / 93 mV             263 / 102 / 64 ohm
 ==========================================  ==========================  =========================
 
-The figures are slow / typ / fast where three are given. The third row is
-from the switch bench on a copy of the cell at commit 398abc1 (schematic),
-with the forward bias read on every junction of the copy, the switched well
-included. Any well switch lags, so the well either follows the top plate
-below VDDD or lets it rise past the well. In the third attempt the worst
-junction became the bottom plate, which the turn-on charge sharing pushes
-60 to 90 mV below VSS through the boot capacitor, in the unchanged cell as
-well. An NMOS charger would need a gate near VDDD plus 0.6 V at slow, which
-is 1.68 V against the 1.65 V allowed across any two terminals. The row stays
-unmet with its best figure, and the cell is unchanged.
+The figures are slow / typ / fast, from the switch bench on copies of the cell
+at commit 398abc1 (schematic), with the forward bias read on every junction of
+the copy, the switched well included. The first runs of the first two repairs,
+in an earlier version of the bench, gave 0.435 V and 74 mV. doc/attempts holds
+the record of each attempt with its netlist. Any well switch lags, so the well
+either follows the top plate below VDDD or lets it rise past the well. In the
+third attempt the worst junction became the bottom plate, which the turn-on
+charge sharing pushes 60 to 90 mV below VSS through the boot capacitor, in the
+unchanged cell as well. An NMOS charger would need a gate near VDDD plus 0.6 V
+at slow, which is 1.68 V against the 1.65 V allowed across any two terminals.
+The row stays unmet with its best figure, and the cell is unchanged.
 
 Start-up fault not dead at fast
 -------------------------------

@@ -275,7 +275,9 @@ Results
 ``signoff run signoff/core.toml`` at commit 05828f2 passed (SIGNOFF PASS
 core). DRC found no error in the kit's KLayout deck, and LVS matched 111
 devices and 8 ports. The cell is 140,491 um2 and carries 3,875 fF of extracted
-wiring capacitance.
+wiring capacitance. In the CI run of 9503e2d the configuration also checks the
+split variant (DRC and LVS, 142,340 um2), and passed again with the same
+figures.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
 with the filter's capacitors of phase 2 from ``ip/swcap.sp`` and reads the
