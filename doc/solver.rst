@@ -383,6 +383,12 @@ typ, slow and fast before, and 10.9, 11.7 and 11.2 after, and its record holds
 full-length run with the kick took 12.9 minutes at typical under a similar
 load.
 
+The kicked bench was also run at reltol 1e-3 (``signoff sim ... tone``, commit
+0a8fb5a with the tolerance changed, both cores extracted). It read -80.04,
+-70.30 and -76.79 dBc at typ, slow and fast, against -89.75, -75.90 and
+-85.74 dBc at 1e-4 in the CI run of 9503e2d. Those moves of 5.6 to 9.7 dB are
+more than a tenth of the margin, so the bench keeps 1e-4.
+
 Start-up
 ~~~~~~~~
 
@@ -481,3 +487,23 @@ The largest move is 25 ps, against a tenth of the 8.8 ns margin at slow. A run
 took 3.2, 2.7 and 3.1 minutes of CPU at typ, slow and fast before and 1.4, 1.4
 and 1.3 after, and its record holds 21462, 21026 and 21788 time points before
 and 10452, 10282 and 10692 after.
+
+Noise
+-----
+
+With both cores extracted the noise bench found no operating point at slow
+("timestep too small" in the transient operating point) with a 1 Tohm shunt
+on every node. With 10 Gohm, as the clocked benches have, it runs at every
+corner (``signoff sim ... noise``, commit 0a8fb5a with the shunt changed, both
+cores extracted):
+
+================  ==================  ==================
+Corner            vn_uvrms, 1 Tohm    vn_uvrms, 10 Gohm
+================  ==================  ==================
+typ_1p20V_27C     220.45              220.46
+slow_1p08V_0C     no figure           210.06
+fast_1p32V_70C    235.78              235.79
+================  ==================  ==================
+
+The 1 Tohm figures are from the CI run of 9503e2d. The sampled kT/C sets
+almost all of each figure (219.0 uV of 220.5 at typ).

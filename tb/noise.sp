@@ -2,9 +2,10 @@
 .include ip/biquad.sp
 .option method=gear reltol=1e-4
 * With the clock held and reset released, the integrators have no DC feedback and
-* the operating point failed at slow. A 1 Tohm shunt on every node (1 pA at 1 V)
-* gives Newton a path without moving the summing nodes by more than 0.1 mV.
-.option rshunt=1e12
+* the operating point failed at slow. A 10 Gohm shunt on every node (100 pA at
+* 1 V) gives Newton a path; with 1 Tohm the operating point failed at slow once
+* both cores were extracted (doc/solver.rst).
+.option rshunt=1e10
 
 * supplies and held clock
 vdda vdda 0 {vdd}
