@@ -540,3 +540,24 @@ Trapezoidal integration at a tighter reltol stops at the reset edge
 At reltol 1e-4 and 3e-4 the ripple bench stopped with "timestep too small" on
 node vdda at 302.5 to 302.6 ns, on the reset edge, in two of the mismatch
 samples. The bench runs at 1e-3, where every sample ran.
+
+Tone THD read the start-up ring
+-------------------------------
+
+With 15 tone cycles in 119 samples the seventh and ninth harmonics fold into
+the bins beside the tone, where the filter's reset ring (a time constant of
+about 12.4 clocks) leaks, so the THD read 1.2 to 6.9 dB worse than a fit of a
+later record gives. The bench now takes 118 samples through a Hann window and
+starts the tone with a kick sized from two runs, which cuts the ring by 16 dB.
+A kick of 1.65 times the amplitude for three half periods, from the envelope
+alone, cut it by only 10 dB. A kick that began with a step of a quarter of the
+tone's amplitude at the reset release stopped ngspice with "timestep too
+small" at 302 ns at fast, so the kick starts and ends on its own zero
+crossings.
+
+Start-up with a 1 ns step limit
+-------------------------------
+
+A 1 ns step limit on the start-up bench's clocked record stopped with
+"timestep too small" at 5.26 us at fast (node vdda) and moved the figure by
+one clock at typ and slow, so that record keeps 0.5 ns.
