@@ -507,3 +507,15 @@ fast_1p32V_70C    235.78              235.79
 
 The 1 Tohm figures are from the CI run of 9503e2d. The sampled kT/C sets
 almost all of each figure (219.0 uV of 220.5 at typ).
+
+KLU on the loop and start-up benches
+------------------------------------
+
+Two benches still use ngspice's default sparse solver. With KLU the loop bench
+stopped at typ on a numerical overflow ("out of range for *") and gave the same
+margins as before at slow and fast. With KLU the start-up bench read 5.937 and
+3.843 us at typ and fast, one clock earlier than the 5.968 and 3.874 us of the
+CI run of 9503e2d, in 13.9 and 14.7 minutes of CPU against 15.2 and 16.6 in
+that run, which had a heavier load on the machine. The two time figures cannot
+be compared, so neither bench was changed (``signoff sim``, commit 61b4adb with
+the option added, both cores extracted).
