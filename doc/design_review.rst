@@ -199,8 +199,8 @@ the core was drawn. Each case below has its fix and the run that shows it.
        core's fingers merged
      - doc/solver.rst (figures before and after at three corners),
        doc/runtime.rst (CPU minutes of the CI run)
-     - 27 min 24 s on 8 cores and 203 CPU-minutes of simulation in the CI run
-       of 9503e2d (doc/runtime.rst), so the 200 CPU-minute aim stands in
+     - 27 min 27 s on 8 cores and 206 CPU-minutes of simulation in the CI run
+       of 0119261 (doc/runtime.rst), so the 200 CPU-minute aim stands in
        signoff/pending
    * - C2
      - the loop bench held the on-switches' gates at VDDD, so K5 was nearly off
