@@ -561,3 +561,13 @@ Start-up with a 1 ns step limit
 A 1 ns step limit on the start-up bench's clocked record stopped with
 "timestep too small" at 5.26 us at fast (node vdda) and moved the figure by
 one clock at typ and slow, so that record keeps 0.5 ns.
+
+An earlier reset release stopped the ripple bench
+-------------------------------------------------
+
+Releasing reset at 100 ns in place of 300 ns, with the response step and the
+ripple record six cycles earlier, would have cut about 12 CPU-minutes from the
+sign-off. The ripple bench then stopped on one mismatch sample at fast with
+"timestep too small" on node vdda at 104 ns, on the reset edge (signoff sim
+ripple with two samples at each corner, commit b39cc40 with the release
+moved), so both benches keep the release at 300 ns.
