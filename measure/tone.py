@@ -35,8 +35,9 @@ def thd_db(samples, cycles):
     """THD in dBc and tone amplitude of a coherent record holding exactly `cycles` tone periods.
 
     The Hann window keeps the filter's decaying start-up ring, which sits near the
-    tone, out of the harmonic bins. A coherent line keeps its power in its own bin
-    with the same window gain for every line, so the ratio needs no correction.
+    tone, out of the harmonic bins. Each coherent line is read at its centre bin,
+    where the window's gain is the same for every line, so the ratio needs no
+    correction.
     """
     samples = np.asarray(samples, dtype=float)
     count = len(samples)

@@ -7,7 +7,7 @@
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
 
-* The tone starts with the kick of the tone bench and runs until first_cycle.
+* The tone starts with the kick of tb/tone_kick.sp and runs until first_cycle.
 * In each of the next stretched_cycles cycles phase 1 and then phase 2 are held
 * for hold_cycles clocks, and the input is frozen over each held phase, so every
 * held phase ends at the value that its transfer settles to. The filter resumes
@@ -17,8 +17,7 @@
 .param tone_cycles=15 nsamples=119 vtone=0.3
 .param ftone={tone_cycles / (nsamples * tclk)}
 .param first_cycle=24 stretched_cycles=4 hold_cycles=6
-.param kick_gain=0.892 kick_phase=-0.2635 tkick={1.5 / ftone} wtone={2 * 3.14159265 * ftone}
-.param tkick_start={trelease - kick_phase / wtone}
+.include tb/tone_kick.sp
 .param thold={hold_cycles * tclk}
 .param tcycle={tclk + 2 * thold}
 .param tfirst={tdclk + first_cycle * tclk}
@@ -60,7 +59,6 @@ rrst rst_src rstn 1k
 * phase, so that the held phase settles a step of its own.
 .func frozen(t) { held(t + tclk / 4) }
 * The kick ends before the first hold, so it needs no frozen time.
-.func kick(t) { (t > tkick_start) * (t < tkick_start + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
 binp inp_src 0 v = 0.55 + (time > {trelease}) * {vtone / 2} * (sin(2 * pi * {ftone} * (time - frozen(time) - {trelease})) + kick(time))
 binn inn_src 0 v = 0.55 - (time > {trelease}) * {vtone / 2} * (sin(2 * pi * {ftone} * (time - frozen(time) - {trelease})) + kick(time))
 rinp inp_src inp 200

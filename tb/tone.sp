@@ -36,15 +36,7 @@ vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vddd})
 rrst rst_src rstn 1k
 
 * differential tone from a 200 ohm source, vtone peak differential
-* For its first three half periods the tone carries a second copy of itself,
-* kick_gain times as large and shifted by kick_phase, which charges the
-* resonance near its steady state so that little of the start-up ring is left
-* by the record. The copy was sized from the ring of two runs at typical. It starts and ends on its own zero
-* crossings, because a copy that started with a step at the reset release
-* stopped ngspice with "timestep too small" at fast.
-.param kick_gain=0.892 kick_phase=-0.2635 tkick={1.5 / ftone} wtone={2 * 3.14159265 * ftone}
-.param tkick_start={trelease - kick_phase / wtone}
-.func kick(t) { (t > tkick_start) * (t < tkick_start + tkick) * kick_gain * sin(wtone * (t - trelease) + kick_phase) }
+.include tb/tone_kick.sp
 .func tone(t) { (t > trelease) * (sin(wtone * (t - trelease)) + kick(t)) }
 binp inp_src 0 v = 0.55 + {vtone / 2} * tone(time)
 binn inn_src 0 v = 0.55 - {vtone / 2} * tone(time)
