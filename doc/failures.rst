@@ -510,8 +510,8 @@ current source had 39 fF to the VCMI tap, and VCMR had 28 fF to VDDA. Moving
 only VCMR and ``vbnf`` apart put ``vbpf`` beside ``vcmiref`` again. The PMOS
 bias lines now come last beside VDDA, VCMR, ``vbnf`` and ``vbpf`` are spaced, and
 the two VDDA-referred MIM capacitors have their bottom plates on VDDA, which
-gives 35.7 to 45.8 dB on the ripple bench (doc/supply_rejection.rst) for 5 %
-more area. Without the spacing on ``vbnf`` the ripple bench stopped at fast
+gives 35.7 to 45.8 dB on the ripple bench (signoff sim at commit 05828f2,
+both cores extracted, doc/supply_rejection.rst) for 5 % more area. Without the spacing on ``vbnf`` the ripple bench stopped at fast
 with "timestep too small" on a clock edge at 1.23 us.
 
 Solver error read as differential ripple
@@ -520,7 +520,9 @@ Solver error read as differential ripple
 At reltol 1e-3 the trapezoidal solver leaves 7 to 21 uV of error on a mismatch
 sample's differential output, shaped by the filter into bursts near 4 MHz,
 while the true differential ripple is 3 to 6 uV. The mismatch samples then
-read 54 to 64 dB where reltol 1e-4 gives 63 to 71 dB, with one run or two.
+read 54 to 64 dB where reltol 1e-4 gives 63 to 71 dB, with one run or two
+(signoff sim ripple with two samples at each corner, commits 398abc1 and
+7ff55db and copies of them at 1e-4, both cores extracted).
 The bench stays at 1e-3, because 1e-4 costs as much as the old two-run bench,
 and its figures read low, never more than 0.1 dB above the converged ones on
 the samples compared (doc/solver.rst).
@@ -531,15 +533,18 @@ A response step too close to reset
 A step at cycle 22 read the reset ring, and one sample at typ moved by 2.15 kHz
 in f0, 0.020 in Q and 0.024 dB in gain, 4 to 5 % of the margins. At cycle 20
 the step fell inside the internal reset, which the synchroniser releases at
-about 354 ns, and every run was refused as held in reset. The step stays at
-cycle 24, and only the record after it was shortened.
+about 354 ns, and every run was refused as held in reset (signoff sim
+response with two samples, the bench of commit 55840b0 with the step moved,
+both cores extracted). The step stays at cycle 24, and only the record after
+it was shortened.
 
 Trapezoidal integration at a tighter reltol stops at the reset edge
 -------------------------------------------------------------------
 
 At reltol 1e-4 and 3e-4 the ripple bench stopped with "timestep too small" on
 node vdda at 302.5 to 302.6 ns, on the reset edge, in two of the mismatch
-samples. The bench runs at 1e-3, where every sample ran.
+samples (copies of the bench of 7ff55db at those tolerances, both cores
+extracted). The bench runs at 1e-3, where every sample ran.
 
 Tone THD read the start-up ring
 -------------------------------
@@ -547,7 +552,8 @@ Tone THD read the start-up ring
 With 15 tone cycles in 119 samples the seventh and ninth harmonics fold into
 the bins beside the tone, where the filter's reset ring (a time constant of
 about 12.4 clocks) leaks, so the THD read 1.2 to 6.9 dB worse than a fit of a
-later record gives. The bench now takes 118 samples through a Hann window and
+later record gives (the tone runs of the CI run of 337015f, both cores
+extracted). The bench now takes 118 samples through a Hann window and
 starts the tone with a kick sized from two runs, which cuts the ring by 16 dB.
 A kick of 1.65 times the amplitude for three half periods, from the envelope
 alone, cut it by only 10 dB. A kick that began with a step of a quarter of the
@@ -560,7 +566,8 @@ Start-up with a 1 ns step limit
 
 A 1 ns step limit on the start-up bench's clocked record stopped with
 "timestep too small" at 5.26 us at fast (node vdda) and moved the figure by
-one clock at typ and slow, so that record keeps 0.5 ns.
+one clock at typ and slow (commit 4c0b4ec, both cores extracted), so that
+record keeps 0.5 ns.
 
 An earlier reset release stopped the ripple bench
 -------------------------------------------------
@@ -570,4 +577,12 @@ ripple record six cycles earlier, would have cut about 12 CPU-minutes from the
 sign-off. The ripple bench then stopped on one mismatch sample at fast with
 "timestep too small" on node vdda at 104 ns, on the reset edge (signoff sim
 ripple with two samples at each corner, commit b39cc40 with the release
-moved), so both benches keep the release at 300 ns.
+moved, both cores extracted), so both benches keep the release at 300 ns.
+
+KLU overflow on the loop bench
+------------------------------
+
+With ``.option klu`` the loop bench stopped at typ on a numerical overflow
+("out of range for *") in its ac analyses, while slow and fast gave the same
+margins as the default solver (signoff sim loop, commit 61b4adb with the
+option added, both cores extracted). The loop bench keeps the default solver.

@@ -154,8 +154,10 @@ ripple bench, name order (CI run of 337015f)           33.9 dB     38.8 dB     3
 ripple bench, grouped (05828f2)                        41.8 dB     45.8 dB     35.7 dB
 =====================================================  ==========  ==========  ==========
 
-The ripple figures at 05828f2 are ``signoff sim`` runs with both cores
-extracted (clkgen and swcap schematic). The 40 dB margin is still missed at
+Every row is from the extracted core. The corepsrr rows are that block bench
+on one core, and the ripple rows are the whole filter with both cores
+extracted and clkgen and swcap from their schematics, the 05828f2 row from
+``signoff sim``. The 40 dB margin is still missed at
 fast. The couplings left at typ are VCMR to the CMFB's reference node (16 fF),
 ``vcmr_stack`` to the VCMO buffer's first stage (46 fF) and ``vbpf`` to the
 substrate (24 fF), which no track order removes. A 1.9 pF ``xcfp`` in place of
