@@ -6,6 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from layout import core
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "core.gds"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VCMI", "VDDA", "VSS"]
@@ -52,8 +54,6 @@ def test_every_port_is_labelled_on_metal3(top):
 
 
 def test_every_device_of_the_netlists_is_drawn(top):
-    sys.path.insert(0, str(ROOT / "layout"))
-    import core
     devices = core.flatten()
     names = [reference.cell.name for reference in top.references]
     mos = sum(1 for name in names if name.startswith(("nmos", "pmos")))
@@ -68,8 +68,6 @@ def test_every_device_of_the_netlists_is_drawn(top):
 
 
 def test_unit_split_keeps_the_total_width():
-    sys.path.insert(0, str(ROOT / "layout"))
-    import core
     device = {"model": "sg13_lv_pmos", "pins": [], "w": 120.0, "l": 0.18, "ng": 24}
     unit = core.unit_of(device, 2)
     assert unit["ng"] == 12 and unit["w"] == pytest.approx(60.0)
@@ -90,8 +88,6 @@ def test_planted_fault_still_applies():
 
 
 def test_split_core_cuts_only_the_outputs():
-    sys.path.insert(0, str(ROOT / "layout"))
-    import core
     whole, split = core.flatten("core"), core.flatten("core_split")
     assert sorted(whole) == sorted(split)
     for name, device in split.items():
@@ -132,8 +128,6 @@ def test_split_layout_differs_from_the_core_only_at_the_cut(drawn):
 
 
 def test_bias_lines_that_ride_on_vdda_sort_last_beside_it():
-    sys.path.insert(0, str(ROOT / "layout"))
-    import core
     nets = ["VSS", "xbias.vbpf", "VCMO", "VDDA", "xbias.vbnf", "VCMR", "xbias.vbp", "VCMI", "xbias.vbn", "BP"]
     assert sorted(nets, key=core.order) == ["BP", "VCMI", "VCMR", "VCMO", "VSS", "xbias.vbn", "xbias.vbnf",
                                             "xbias.vbp", "xbias.vbpf", "VDDA"]
