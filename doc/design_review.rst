@@ -199,9 +199,9 @@ the core was drawn. Each case below has its fix and the run that shows it.
        core's fingers merged
      - doc/solver.rst (figures before and after at three corners),
        doc/runtime.rst (CPU minutes of the CI run)
-     - 27 min 27 s on 8 cores and 206 CPU-minutes of simulation in the CI run
-       of 0119261 (doc/runtime.rst), so the 200 CPU-minute aim stands in
-       signoff/pending
+     - 26 min 54 s on 8 cores and 200 CPU-minutes of simulation in the CI run
+       of 29cf0ad (203 and 206 in the two runs before it, doc/runtime.rst), so
+       the 200 CPU-minute aim stands in signoff/pending
    * - C2
      - the loop bench held the on-switches' gates at VDDD, so K5 was nearly off
        at slow and the loop read 88 degrees at 200 MHz
