@@ -5,7 +5,7 @@ module clkgen_tb;
 
     parameter real CLOCK_NS = 31.25;
     parameter real RELEASE_NS = 10.25 * 31.25;
-    parameter integer RUN_CYCLES = 60;
+    parameter integer RUN_CYCLES = 120;
 
     // limits
     parameter real GAP_MIN_NS = 0.3;
@@ -13,7 +13,10 @@ module clkgen_tb;
     parameter integer RELEASE_EDGES = 2;
     parameter real RING_MIN_MHZ = 3.8;
     parameter real RING_MAX_MHZ = 4.2;
-    parameter real STEP_V = 0.05;
+    parameter real STEP_V = 0.1;
+    parameter real STEP_NS = 14.25 * 31.25;
+    parameter integer RING_CYCLES = 32;
+    parameter integer SETTLED_CYCLES = 16;
 
     reg clk = 1'b0;
     reg rstn = 1'b0;
@@ -24,6 +27,14 @@ module clkgen_tb;
         .PHI1(phi1), .PHI1D(phi1d), .PHI2(phi2), .PHI2D(phi2d),
         .PHI1B(phi1b), .PHI1DB(phi1db), .PHI2B(phi2b), .PHI2DB(phi2db),
         .RST(rst), .RSTB(rstb)
+    );
+
+    real vin = 0.0;
+    real vout;
+
+    biquad_model filter (
+        .phi1(phi1), .phi2(phi2), .phi1db(phi1db), .phi2db(phi2db), .rst(rst),
+        .vin(vin), .v1(), .vout(vout), .v1_cm(), .vout_cm()
     );
 
     integer failures = 0;
@@ -51,6 +62,10 @@ module clkgen_tb;
 
     initial begin
         #(RELEASE_NS) rstn = 1'b1;
+    end
+
+    initial begin
+        #(STEP_NS) vin = STEP_V;
     end
 
     // reset hold
@@ -180,9 +195,56 @@ module clkgen_tb;
         end
     end
 
+    // ringing of the model after an input step
+    // The output is read in phase 2, where it holds. Upward crossings of its
+    // settled value over the first few periods of the ring give the frequency.
+    real sample_time [0:1023];
+    real sample_value [0:1023];
+    integer sample_count = 0;
+    real ring_mhz = -1.0;
+
+    always @(posedge phi2) begin
+        if (running && $realtime > STEP_NS && sample_count < 1024) begin
+            sample_time[sample_count] = $realtime;
+            sample_value[sample_count] = vout;
+            sample_count = sample_count + 1;
+        end
+    end
+
+    task automatic measure_ring;
+        real settled, first, last, fraction;
+        integer index, crossings;
+        settled = 0.0;
+        crossings = 0;
+        first = 0.0;
+        last = 0.0;
+        if (sample_count < RING_CYCLES + SETTLED_CYCLES) begin
+            fail("ring", $sformatf("only %0d output samples after the step", sample_count));
+            return;
+        end
+        for (index = sample_count - SETTLED_CYCLES; index < sample_count; index = index + 1)
+            settled = settled + sample_value[index] / SETTLED_CYCLES;
+        for (index = 1; index < RING_CYCLES; index = index + 1) begin
+            if (sample_value[index - 1] < settled && sample_value[index] >= settled) begin
+                fraction = (settled - sample_value[index - 1]) / (sample_value[index] - sample_value[index - 1]);
+                last = sample_time[index - 1] + fraction * (sample_time[index] - sample_time[index - 1]);
+                if (crossings == 0) first = last;
+                crossings = crossings + 1;
+            end
+        end
+        if (crossings < 3) begin
+            fail("ring", $sformatf("%0d upward crossings in %0d samples", crossings, RING_CYCLES));
+            return;
+        end
+        ring_mhz = 1.0e3 * (crossings - 1) / (last - first);
+        if (ring_mhz < RING_MIN_MHZ || ring_mhz > RING_MAX_MHZ)
+            fail("ring", $sformatf("the model rings at %0.3f MHz", ring_mhz));
+    endtask
+
     // summary
     initial begin
         #(RELEASE_NS + RUN_CYCLES * CLOCK_NS);
+        measure_ring;
         if (gap12_count < RUN_CYCLES / 2 || gap21_count < RUN_CYCLES / 2)
             fail("phase_order", $sformatf("only %0d and %0d gaps seen", gap12_count, gap21_count));
         if (lag1_count < RUN_CYCLES / 2 || lag2_count < RUN_CYCLES / 2)
@@ -192,6 +254,7 @@ module clkgen_tb;
         $display("RESULT gap21_ns %0.4f", gap21_count ? gap21_sum / gap21_count : -1.0);
         $display("RESULT lag1_ns %0.4f", lag1_count ? lag1_sum / lag1_count : -1.0);
         $display("RESULT lag2_ns %0.4f", lag2_count ? lag2_sum / lag2_count : -1.0);
+        $display("RESULT ring_mhz %0.4f", ring_mhz);
         $display("RESULT failures %0d", failures);
         $finish;
     end

@@ -152,7 +152,8 @@ def write_sdf(corner, source, modules, work):
 
 def simulate(work, name, corner, sources, sdf):
     binary = work / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", binary.name, "-s", name]
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-I", str(MODEL.parent),
+                               "-o", binary.name, "-s", name]
                               + [str(path) for path in sources],
                               cwd=work, capture_output=True, text=True, timeout=TIMEOUT_S)
     log = compiled.stdout + compiled.stderr
@@ -213,7 +214,7 @@ def main(argv=None):
         reset = results(simulate(work, "reset_tb", corner, library + [HERE / "reset_tb.sv"], sdf),
                         ["unknown_outputs", "known_edges"])
         failures += int(bench["failures"])
-        unknown += int(reset["unknown_outputs"])
+        unknown = max(unknown, int(reset["unknown_outputs"]))
         for key in ("gap12_ns", "gap21_ns", "lag1_ns", "lag2_ns"):
             print(f"{key.replace('_ns', '')}_{corner}_ns = {bench[key]:.4f}")
         print(f"ring_{corner}_mhz = {bench['ring_mhz']:.4f}")
