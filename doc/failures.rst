@@ -586,3 +586,50 @@ With ``.option klu`` the loop bench stopped at typ on a numerical overflow
 ("out of range for *") in its ac analyses, while slow and fast gave the same
 margins as the default solver (signoff sim loop, commit 61b4adb with the
 option added, both cores extracted). The loop bench keeps the default solver.
+
+A gap minimum alone missed a bypassed delay stage
+-------------------------------------------------
+
+With one of phase 1's three delay gates bypassed, the logic bench still saw a
+PHI1-to-PHI2 gap of 0.529 ns with the kit's fast Liberty (0.804 ns at typical,
+1.250 ns at slow), above the 0.3 ns minimum (python3 tb/logic/run.py on
+commit a7dd4e6 with tests/faults/removed_non_overlap_delay.patch applied). The
+two halves of clkgen are drawn alike, so the bench now also requires the two
+gaps, and the two delayed-phase lags, to agree within 50 ps. The clean design
+differs by 13 ps at most, and the bypassed stage by 85 ps or more.
+
+Zero delays in the kit's Verilog
+--------------------------------
+
+Every specify delay in the kit's standard-cell Verilog is zero, Icarus refuses
+the file as a whole ("ifnone with an edge-sensitive path is not supported"),
+and OpenSTA's write_sdf leaves the arc that it cuts in the cross-coupled NOR
+loop at zero. The logic bench therefore compiles only the cells that clkgen
+uses, and writes its own SDF from report_dcalc on every arc at each Liberty
+corner. It gives a typical gap of 0.933 ns, against 0.949 ns from the
+transistor gap bench in the CI run of 29cf0ad.
+
+The clock tree builder and dont_touch
+-------------------------------------
+
+With every clkgen cell dont_touch, the stock flow stopped in clock tree
+synthesis with ODB-0370, first on the synchroniser flops' clock pins and then
+on the phase select gate and its inverter, because the tree builder follows
+CLK through the phase logic. The clock drives two flops and one gate,
+so flow/config.mk names CLK alone as the tree's root, where the tree builder
+finds a single sink and builds nothing.
+
+Open power pins on dont_touch cells
+-----------------------------------
+
+global_connect skips dont_touch cells (ODB-0383), so the first routed clkgen
+had no cell's VDD or VSS pin on a net. flow/dont_touch.tcl now connects the
+power pins before it marks the cells, and flow/run.py fails on any ODB-0383.
+
+Unit inverters on a 0.3 pF load
+-------------------------------
+
+The first flow run reported two max-capacitance violations on the
+sg13g2_inv_1 drivers of PHI1B and PHI2B, because the SDC gave them the 0.3 pF
+of the transistor gap bench. No switch reads those two phases, so the SDC now
+gives them 20 fF, and the flow reports no electrical violation.

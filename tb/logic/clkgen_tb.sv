@@ -6,17 +6,18 @@ module clkgen_tb;
     parameter real CLOCK_NS = 31.25;
     parameter real RELEASE_NS = 10.25 * 31.25;
     parameter integer RUN_CYCLES = 120;
+    parameter real STEP_V = 0.1;
+    parameter real STEP_NS = 14.25 * 31.25;
+    parameter integer RING_CYCLES = 32;
+    parameter integer SETTLED_CYCLES = 16;
 
     // limits
     parameter real GAP_MIN_NS = 0.3;
     parameter real MATCH_NS = 0.05;
     parameter integer RELEASE_EDGES = 2;
+    // The ring only has to be near f0 here. The model bench judges f0 itself.
     parameter real RING_MIN_MHZ = 3.8;
     parameter real RING_MAX_MHZ = 4.2;
-    parameter real STEP_V = 0.1;
-    parameter real STEP_NS = 14.25 * 31.25;
-    parameter integer RING_CYCLES = 32;
-    parameter integer SETTLED_CYCLES = 16;
 
     reg clk = 1'b0;
     reg rstn = 1'b0;

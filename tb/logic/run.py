@@ -2,6 +2,7 @@
 """Logic bench and reset test of rtl/clkgen.sv in Icarus, with SDF delays from the kit's Liberty."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -180,9 +181,12 @@ def results(output, keys):
             if len(fields) != 3:
                 raise LogicError(f"unparsed line: {line}")
             try:
-                found[fields[1]] = float(fields[2])
+                value = float(fields[2])
             except ValueError:
                 raise LogicError(f"unparsed line: {line}") from None
+            if not math.isfinite(value):
+                raise LogicError(f"unparsed line: {line}")
+            found[fields[1]] = value
     missing = [key for key in keys if key not in found]
     if missing:
         raise LogicError(f"no result for {', '.join(missing)}")

@@ -105,6 +105,12 @@ environment in `build/venv` from `requirements.txt` on first use.
   `signoff run` whole on each configuration in `signoff/`, then the pending
   list. `.ci/run` installs the system packages and calls `make test`.
 
+The `logic` bench (`python3 tb/logic/run.py`) runs rtl/clkgen.sv from the
+kit's standard-cell Verilog in Icarus, timed by SDF from the kit's typical,
+slow and fast Liberty, and drives the model with its phases. The `flow` bench
+(`python3 flow/run.py`) takes rtl/clkgen.sv through the kit's stock OpenROAD
+flow at 40 MHz, in build/flow.
+
 `python3 -m scripts.results_table build/signoff/suitebiquad/spec "RUN"` writes
 the table above and `doc/results.rst` from a sign-off run, and
 `python3 -m scripts.runtime_table build/signoff/suitebiquad build/signoff/core "RUN"`
@@ -121,7 +127,8 @@ that failed is on the pending list.
 |---|---|
 | ip/ | one block a file: biquad (top), core, ota, cmfb, bias, swcap, swcap_bootsw, clkgen |
 | rtl/ | clkgen.sv, the structural source of ip/clkgen.sp |
-| tb/ | whole-filter benches (response, tone, ripple, cmstep, loop, settle, startup, noise), the core's loop bench and block benches in tb/blocks |
+| tb/ | whole-filter benches (response, tone, ripple, cmstep, loop, settle, startup, noise), the core's loop bench, block benches in tb/blocks and clkgen's logic bench and reset test in tb/logic |
+| flow/ | clkgen's OpenROAD configuration, constraints and flow script |
 | measure/ | the benches' post-scripts |
 | sizing/ | gm/ID and delay tables, capacitor quantisation, the error-budget model, the clkgen netlister |
 | signoff/ | the sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
