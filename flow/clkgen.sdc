@@ -8,8 +8,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # The clock ends at the phase select gate. Beyond it, CLK becomes the phases,
-# which leave as clocks of the switch network and are timed by the gap benches,
-# and the tree builder would otherwise buffer the non-overlap loop.
+# which leave as clocks of the switch network and are judged by the gap benches.
 set_sense -type clock -stop_propagation [get_pins select_gate/Y]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
@@ -17,6 +16,8 @@ set_load 0.3 [get_ports {PHI1 PHI1D PHI2 PHI2D PHI1DB PHI2DB}]
 # PHI1B and PHI2B reach the switch network's ports but no switch
 set_load 0.02 [get_ports {PHI1B PHI2B}]
 set_load 0.1 [get_ports {RST RSTB}]
+# The outputs get no output delay, because the phases and the reset drive the
+# switch network's gates and no register.
 
 # 5 % on cells and nets, early and late
 set_timing_derate -early 0.95

@@ -20,7 +20,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # ip/clkgen.sp is typed out from rtl/clkgen.sv, so no cell of it may be resized or removed
 export POST_SYNTH_TCL = $(CLKGEN_ROOT)/flow/dont_touch.tcl
 
-# CTS_ARGS = -clk_nets CLK
+# CLK drives two flops and the phase select gate through its own two inverters,
+# so no tree is built. Rooted anywhere lower, the tree builder follows the clock
+# into the phase logic and stops on its dont_touch cells (ODB-0370).
 export CTS_ARGS = -clk_nets CLK
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CLKGEN_ROOT)/flow/post_cts.tcl
