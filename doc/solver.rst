@@ -519,3 +519,30 @@ CI run of 9503e2d, in 13.9 and 14.7 minutes of CPU against 15.2 and 16.6 in
 that run, which had a heavier load on the machine. The two time figures cannot
 be compared, so neither bench was changed (``signoff sim``, commit 61b4adb with
 the option added, both cores extracted).
+
+Start-up record that ends at the start plus 5 us
+------------------------------------------------
+
+The 10 ns ramp used to run for 15.25 us at every corner, so that a start as
+late as 10.2 us past the 95 % point would still leave 5 us of live record. It
+now stops at the first check point (8.5 us, then every 0.5 us) at which the
+post-script would already find the start with 5 us of started record after it.
+At each check point the deck writes the record so far and runs
+``measure.startup --check``, which rewrites ``decide.cir`` to stop the run only
+when its own measurement of that record finds a live start. Otherwise the run
+goes on to the full 15.25 us, so a late or missing start is judged exactly as
+before. The figures are the same at every corner (before: CI run of 29cf0ad;
+after: ``signoff sim ... startup``, commit e490b13 with the check, both cores
+extracted):
+
+================  ===================  ===================  ===============  =================
+Corner            start_us, before     start_us, after      record, after    CPU min, after
+================  ===================  ===================  ===============  =================
+typ_1p20V_27C     5.968                5.9682               11.5 us          12.2
+slow_1p08V_0C     8.406                8.4057               13.5 us          15.1
+fast_1p32V_70C    3.874                3.874                9.0 us           10.0
+================  ===================  ===================  ===============  =================
+
+The three runs shared the machine with eight other simulations, so their CPU
+minutes are high against the 15.2, 15.9 and 15.7 of the CI run; the CI run's
+own table in doc/runtime.rst gives the comparable figures.

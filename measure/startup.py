@@ -10,6 +10,7 @@ min_dead_span.
 """
 
 import os
+import sys
 
 import numpy as np
 
@@ -84,6 +85,47 @@ def measure(table, params, clocked=True):
                       common.need(params, "min_dead_span"), common.need(params, "min_live_span"))
 
 
+def corner_of_supply(vddd):
+    """Corner name of a supply, for a deck that runs without SIGNOFF_CORNER."""
+    names = [name for name, values in common.CORNERS.items() if abs(values["vddd"] - vddd) < 1e-6]
+    return names[0] if len(names) == 1 else None
+
+
+def node_names(table):
+    """The check record's columns under the names of the final record (xdut.vcmo1 as vcmo1)."""
+    renamed = {}
+    for key, values in table.items():
+        name = key.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        renamed[name.removeprefix("xdut.")] = values
+    return renamed
+
+
+def check(vddd):
+    """Decide, from the record so far, whether the fast-ramp run may stop.
+
+    The deck calls this at each check point with startup_check.dat and params.txt in
+    the current folder, and sources decide.cir, which it has set to go on. It is
+    rewritten to stop only when the post-script would already find the start with
+    min_live_span of started record after it. Any error leaves the run going on to
+    its full length, which the post-script then judges as before.
+    """
+    name = corner_of_supply(vddd)
+    if name is None:
+        return
+    os.environ["SIGNOFF_CORNER"] = name
+    try:
+        params = common.read_params("params.txt")
+        table = node_names(common.read_table("startup_check.dat"))
+        _, dead = measure(table, params, clocked=True)
+    except common.MeasureError:
+        return
+    if not dead:
+        with open("decide.cir", "w") as handle:
+            handle.write("*ng_script\nlet done = 1\n")
+
+
 def run():
     folder = common.run_dir()
     params = common.read_params(os.path.join(folder, "params.txt"))
@@ -101,4 +143,7 @@ def run():
 
 
 if __name__ == "__main__":
-    common.main(run)
+    if len(sys.argv) == 3 and sys.argv[1] == "--check":
+        check(float(sys.argv[2]))
+    else:
+        common.main(run)

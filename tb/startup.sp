@@ -20,6 +20,14 @@
 * must pass the 10 us limit, so each record ends min_dead_span plus min_live_span
 * after the 95 % point.
 .param min_dead_span=10.2u min_live_span=5u
+* The fast-ramp record stops at the first check point at which the post-script
+* would already find the start with min_live_span of started record after it,
+* and otherwise runs on to its full length, which bounds a late start.
+.param check_first=8.5u check_step=0.5u tstop_fast=15.25u
+.csparam check_first={check_first}
+.csparam check_step={check_step}
+.csparam tstop_fast={tstop_fast}
+.csparam vdd_check={vddd}
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
 .csparam min_dead_span={min_dead_span}
@@ -64,9 +72,33 @@ save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(x
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
-* 10 ns ramp, 15.25 us record. A 1 ns step limit stopped with "timestep too
-* small" at 5.26 us at fast, so the clocked record keeps 0.5 ns.
-tran 0.1n 15.25u 0 0.5n uic
+* 10 ns ramp, at most 15.25 us of record. A 1 ns step limit stopped with
+* "timestep too small" at 5.26 us at fast, so the clocked record keeps 0.5 ns.
+let check = check_first
+stop when time > $&check
+tran 0.1n $&tstop_fast 0 0.5n uic
+let done = 0
+while done = 0
+  if time[length(time) - 1] > tstop_fast - 1n
+    break
+  end
+  wrdata startup_check.dat v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n)
+  + v(xdut.s2p) v(xdut.s2n) v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2)
+  + i(vdda_meter) i(vddd_meter) v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
+  echo *ng_script > decide.cir
+  echo let done = 0 >> decide.cir
+  shell env PYTHONPATH=$ROOT python3 -m measure.startup --check $&vdd_check
+  source decide.cir
+  if done = 0
+    let check = check + check_step
+    delete all
+    if check < tstop_fast
+      stop when time > $&check
+    end
+    resume
+  end
+end
+delete all
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

@@ -579,6 +579,45 @@ def test_start_up_dead_and_short_records():
     assert value > 11e-6
 
 
+def write_check_record(folder, columns):
+    # as the deck writes it at a check point: node vectors under their own names
+    names = {"time": "time", "i(vdda_meter)": "i(vdda_meter)", "i(vddd_meter)": "i(vddd_meter)",
+             "vdda": "v(vdda)", "outp": "v(outp)", "outn": "v(outn)"}
+    header = [names.get(name, f"v(xdut.{name})") for name in columns]
+    rows = np.column_stack(list(columns.values()))
+    np.savetxt(folder / "startup_check.dat", rows, header=" ".join(header), comments="")
+    (folder / "params.txt").write_text("".join(f"{name} = {value}\n" for name, value in STARTUP_PARAMS.items()))
+    (folder / "decide.cir").write_text("*ng_script\nlet done = 0\n")
+
+
+def test_start_up_check_stops_only_a_record_that_holds_the_start(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "none")
+    # started near 2.2 us: 5.8 us of started record is enough, 4.8 us is not
+    write_check_record(tmp_path, startup_record(stop=8e-6, settle=2e-6, release=1e-6))
+    startup.check(1.2)
+    assert "let done = 1" in (tmp_path / "decide.cir").read_text()
+    write_check_record(tmp_path, startup_record(stop=7e-6, settle=2e-6, release=1e-6))
+    startup.check(1.2)
+    assert "let done = 0" in (tmp_path / "decide.cir").read_text()
+    # a dead record, a supply of no corner and a garbled record all leave the run going on
+    write_check_record(tmp_path, startup_record(stop=11e-6, dead=True))
+    startup.check(1.2)
+    assert "let done = 0" in (tmp_path / "decide.cir").read_text()
+    write_check_record(tmp_path, startup_record(stop=8e-6, settle=2e-6, release=1e-6))
+    startup.check(1.5)
+    assert "let done = 0" in (tmp_path / "decide.cir").read_text()
+    (tmp_path / "startup_check.dat").write_text("time v(vdda)\n0 nan\n")
+    startup.check(1.2)
+    assert "let done = 0" in (tmp_path / "decide.cir").read_text()
+
+
+def test_start_up_corner_of_supply():
+    assert startup.corner_of_supply(1.08) == "slow_1p08V_0C"
+    assert startup.corner_of_supply(1.32) == "fast_1p32V_70C"
+    assert startup.corner_of_supply(1.25) is None
+
+
 # noise
 
 def test_ktc_known_answer():
