@@ -37,5 +37,13 @@ echo "cm_psrr_db = $&cm_psrr_db"
 echo "vcmr_psrr_db = $&vcmr_psrr_db"
 echo "vcmo_psrr_db = $&vcmo_psrr_db"
 echo "vcmi_psrr_db = $&vcmi_psrr_db"
+
+* rejection against ripple frequency, for the datasheet's curve
+ac dec 10 10k 16meg
+let cm_rejection_db = -db(0.5 * (v(OUTP) + v(OUTN)))
+let vcmr_rejection_db = -db(v(x1.VCMR))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep.dat cm_rejection_db vcmr_rejection_db
 .endc
 .end
