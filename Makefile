@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff pending tables clkgen lock clean layout extracted
+.PHONY: sim test pytest signoff pending tables clkgen lock clean layout extracted sweep-clock sweep-twotone model-ratios
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -21,6 +21,18 @@ sim: $(VENV)/ready
 	mkdir -p build
 	signoff sim $(CONFIG) response --corner $(TYP) --samples 0 | tee build/response_typ.txt
 	$(PYTHON) -m measure.plot_response build/signoff/suitebiquad.sim.response/spec/response/$(TYP) doc/response_typ.png
+
+# model sweeps, outside CI: each runs the model bench at the three corners for
+# its parameters, then the model alone, and writes doc/runs/
+sweep-clock: $(VENV)/ready extracted
+	$(PYTHON) -m measure.sweep clock
+
+sweep-twotone: $(VENV)/ready extracted
+	$(PYTHON) -m measure.sweep twotone
+
+# capacitor ratios of the model, from ip/swcap.sp
+model-ratios: $(VENV)/ready
+	$(PYTHON) model/ratios.py
 
 test: pytest signoff pending
 

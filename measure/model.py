@@ -312,7 +312,7 @@ def model_step(folder, name, defines):
 
 
 def transistor_response(folder):
-    """The response bench's circuit with the extracted core, and its fit."""
+    """The response bench's circuit with the extracted core; its fit, or why the filter is not alive."""
     header, netlist = environment()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isfile(os.path.join(pdk, STDCELLS)):
@@ -324,10 +324,7 @@ def transistor_response(folder):
     run_ngspice(folder, deck, ["response.dat", "params.txt"])
     table = common.read_table(os.path.join(folder, "response.dat"))
     params = common.read_params(os.path.join(folder, "params.txt"))
-    figures, reasons = response.measure(table, params)
-    if reasons:
-        raise common.MeasureError("transistor filter not alive: " + "; ".join(reasons))
-    return figures
+    return response.measure(table, params)
 
 
 def model_parameters(corner_name, folder):
@@ -371,11 +368,15 @@ def run():
         "f0_40mhz_mhz": stretch / 1e6,
         "f0_40mhz_error_pct": 100 * abs(stretch / (STRETCH_CLOCK_HZ / 8) - 1),
     }
+    # As in the response bench, a filter that is not alive gives no figure to compare.
     if corner_name == TYPICAL:
-        transistors = transistor_response(folder)
-        printed["transistor_f0_mhz"] = transistors["f0_mhz"]
-        printed["transistor_q"] = transistors["q"]
-        printed["f0_error_pct"] = 100 * abs(centre / 1e6 / transistors["f0_mhz"] - 1)
+        transistors, reasons = transistor_response(folder)
+        if reasons:
+            print("transistor filter not alive, no comparison: " + "; ".join(reasons))
+        else:
+            printed["transistor_f0_mhz"] = transistors["f0_mhz"]
+            printed["transistor_q"] = transistors["q"]
+            printed["f0_error_pct"] = 100 * abs(centre / 1e6 / transistors["f0_mhz"] - 1)
     common.report(printed)
 
 

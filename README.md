@@ -95,7 +95,7 @@ simulation (doc/runtime.rst).
 
 Two commands do all the set-up and work on a fresh machine with the tools of
 this project's machine (ngspice 45, Magic, Netgen, KLayout with its Python,
-the IHP SG13G2 kit under `PDK_ROOT`, `signoff`). Each makes its own Python
+Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`). Each makes its own Python
 environment in `build/venv` from `requirements.txt` on first use.
 
 - `make sim`: the nominal response bench at typical, its figures in
@@ -104,6 +104,24 @@ environment in `build/venv` from `requirements.txt` on first use.
   `make layout` and `make extracted` (the drawn core and its extraction), then
   `signoff run` whole on each configuration in `signoff/`, then the pending
   list. `.ci/run` installs the system packages and calls `make test`.
+- `make sweep-clock` and `make sweep-twotone`: the model's clock sweep (24 to
+  40 MHz in 2 MHz steps) and two-tone sweep at the three corners, outside CI.
+  Each writes its table and plot to `doc/runs/`, failed runs included.
+
+The real-number model (model/biquad.sv) is event-driven SystemVerilog for
+Icarus. It keeps the charge on each summing node, and on every phase the
+output settles towards the level that the charge and the OTA's DC transfer
+allow, slew-limited and then with one pole. The ratios come from ip/swcap.sp
+through `make model-ratios`, and the OTA's figures from the `model` bench, which
+simulates block benches of the extracted core at its corner and leaves them in
+`model_params.json` in its run folder. For example,
+`signoff sim signoff/suitebiquad.toml model --corner slow_1p08V_0C --samples 0 -j 1 --out /tmp/runs/model`
+prints the block figures and the model's f0, Q and gain at 32 MHz and its f0
+at 40 MHz. At typical it also runs the transistor response and prints the
+model's centre-frequency error against it. The model can run alone with
+`iverilog -g2012 -I model -s biquad_bench model/biquad.sv model/bench.sv` and
+`vvp -n a.out +out=step.dat +cycles=60 +step_v=0.2 +step_cycle=24`, which
+writes one output sample a cycle.
 
 `python3 -m scripts.results_table build/signoff/suitebiquad/spec "RUN"` writes
 the table above and `doc/results.rst` from a sign-off run, and
@@ -121,6 +139,7 @@ that failed is on the pending list.
 |---|---|
 | ip/ | one block a file: biquad (top), core, ota, cmfb, bias, swcap, swcap_bootsw, clkgen |
 | rtl/ | clkgen.sv, the structural source of ip/clkgen.sp |
+| model/ | the real-number model of the biquad, its stand-alone testbench and the writer of its capacitor ratios |
 | tb/ | whole-filter benches (response, tone, ripple, cmstep, loop, settle, startup, noise), the core's loop bench and block benches in tb/blocks |
 | measure/ | the benches' post-scripts |
 | sizing/ | gm/ID and delay tables, capacitor quantisation, the error-budget model, the clkgen netlister |
