@@ -1,6 +1,6 @@
 // Stand-alone testbench of the biquad model: a step or two tones in, one sample a cycle out.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module biquad_bench #(
     parameter real TCLK_NS = 31.25,

@@ -6,7 +6,7 @@
 // The output common mode follows the CMFB's square-law shift with its own time
 // constant, and any lag eats into the swing that the DC transfer allows.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 `include "swcap_ratios.svh"
 
@@ -243,8 +243,16 @@ module biquad_model_clock #(
 
   localparam real HALF_NS = TCLK_NS / 2.0;
 
+  // Each edge is placed at its own time within the cycle, so that rounding to
+  // the time precision never builds up into a drift of the clock period.
+  task automatic edge_at(input real when);
+    #(when - $realtime);
+  endtask
+
   // Reset holds phase 1, as clkgen does. The plate switches open halfway
   // through each gap, after their own summing-node switch.
+  real cycle_start;
+
   initial begin
     phi1 = 1'b1;
     phi2 = 1'b0;
@@ -252,16 +260,25 @@ module biquad_model_clock #(
     phi2db = 1'b1;
     rst = 1'b1;
     #(RESET_CYCLES * TCLK_NS) rst = 1'b0;
-    #(HALF_NS - GAP_NS) phi1 = 1'b0;
+    cycle_start = $realtime;
     forever begin
-      #(GAP_NS / 2.0) phi1db = 1'b1;
-      #(GAP_NS / 2.0) phi2 = 1'b1;
-      #(ON_DELAY_NS) phi2db = 1'b0;
-      #(HALF_NS - GAP_NS - ON_DELAY_NS) phi2 = 1'b0;
-      #(GAP_NS / 2.0) phi2db = 1'b1;
-      #(GAP_NS / 2.0) phi1 = 1'b1;
-      #(ON_DELAY_NS) phi1db = 1'b0;
-      #(HALF_NS - GAP_NS - ON_DELAY_NS) phi1 = 1'b0;
+      edge_at(cycle_start + HALF_NS - GAP_NS);
+      phi1 = 1'b0;
+      edge_at(cycle_start + HALF_NS - GAP_NS / 2.0);
+      phi1db = 1'b1;
+      edge_at(cycle_start + HALF_NS);
+      phi2 = 1'b1;
+      edge_at(cycle_start + HALF_NS + ON_DELAY_NS);
+      phi2db = 1'b0;
+      edge_at(cycle_start + TCLK_NS - GAP_NS);
+      phi2 = 1'b0;
+      edge_at(cycle_start + TCLK_NS - GAP_NS / 2.0);
+      phi2db = 1'b1;
+      edge_at(cycle_start + TCLK_NS);
+      phi1 = 1'b1;
+      edge_at(cycle_start + TCLK_NS + ON_DELAY_NS);
+      phi1db = 1'b0;
+      cycle_start = cycle_start + TCLK_NS;
     end
   end
 

@@ -214,3 +214,45 @@ def test_ratio_header_is_current():
                         "model", "swcap_ratios.svh")
     with open(path) as handle:
         assert handle.read() == ratios.text()
+
+
+# two-tone sweep
+
+def two_tone_record(low=0.1, high=0.12, lower_product=1e-4, upper_product=3e-5):
+    from measure import sweep
+    n = np.arange(sweep.RECORD)
+    first, second = sweep.TONE_BINS
+
+    def tone(k, amplitude):
+        return amplitude * np.cos(2 * np.pi * k * n / sweep.RECORD + 0.3 * k)
+
+    return (tone(first, low) + tone(second, high) + tone(2 * first - second, lower_product)
+            + tone(2 * second - first, upper_product) + 0.05)
+
+
+def test_intermodulation_known_answer_both_orders():
+    from measure import sweep
+    fundamental, product = sweep.intermodulation(two_tone_record())
+    assert fundamental == pytest.approx(0.1, rel=1e-9)
+    assert product == pytest.approx(1e-4, rel=1e-9)
+    fundamental, product = sweep.intermodulation(two_tone_record(0.12, 0.1, 3e-5, 1e-4))
+    assert fundamental == pytest.approx(0.1, rel=1e-9)
+    assert product == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_intermodulation_garbled_fails():
+    from measure import sweep
+    with pytest.raises(common.MeasureError):
+        sweep.intermodulation(two_tone_record()[:-1])
+    record = two_tone_record()
+    record[7] = np.nan
+    with pytest.raises(common.MeasureError):
+        sweep.intermodulation(record)
+
+
+def test_intercept_known_answer():
+    from measure import sweep
+    # a product 80 dB below a -20 dBV tone, rising 3 dB a dB
+    assert sweep.intercept_db([-20.0, -10.0], [-100.0, -70.0]) == pytest.approx(20.0)
+    with pytest.raises(common.MeasureError):
+        sweep.intercept_db([-20.0], [-100.0])
