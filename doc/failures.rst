@@ -586,3 +586,23 @@ With ``.option klu`` the loop bench stopped at typ on a numerical overflow
 ("out of range for *") in its ac analyses, while slow and fast gave the same
 margins as the default solver (signoff sim loop, commit 61b4adb with the
 option added, both cores extracted). The loop bench keeps the default solver.
+
+The model bench's settling fit stopped at a crossing
+----------------------------------------------------
+
+The first settling fit of the model bench took the error from its last pass
+above 10 % to its first pass below 0.2 %. Core 1's step at the phase 1
+feedback factor crosses its final value early, so the fit found 0.16 ns in
+place of about 2.6 ns (core_settle bench at slow, extracted core, the first cut
+of measure/model.py before commit 02378c6). The fit now takes the envelope of
+the error from the right, the largest error at or after each instant.
+
+The model's stand-alone clock drifted at fast
+---------------------------------------------
+
+The model's own phase source waited each gap and delay in turn, and each wait
+was rounded to the 1 ps time precision. With the fast corner's 0.6507 ns gap
+the period came out 31.248 ns, so the two tones left their bins and every
+level of the two-tone sweep showed products near -53 dBc (make sweep-twotone
+at commit a0e97f8). Each edge is now placed from the start of its cycle, with
+a time precision of 1 fs.
