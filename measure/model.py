@@ -1,11 +1,4 @@
-"""Model bench: block benches of the core, the real-number model in Icarus, and the transistor response at typical.
-
-The block benches give the OTA's DC transfer (gain, the swing where it falls,
-and the common-mode shift), the linear settling at the three feedback factors
-of the filter, the slew rate and the common-mode loop's time constant. The
-model then runs the response bench's step at 32 MHz and at 40 MHz, and its
-samples go through the same two-pole fit as the transistors'.
-"""
+"""Model bench: block benches of the core, the real-number model, and the transistor response at typical."""
 
 import json
 import os

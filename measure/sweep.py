@@ -1,9 +1,4 @@
-"""Clock and two-tone sweeps of the real-number model, with parameters from the model bench at each corner.
-
-python -m measure.sweep clock|twotone runs the model bench through signoff
-at each corner for its block-bench figures, then the model alone, and writes
-a table and a plot to doc/runs/.
-"""
+"""Clock and two-tone sweeps of the real-number model, written to doc/runs/."""
 
 import argparse
 import json

@@ -1,10 +1,9 @@
 // Real-number model of the suitebiquad switched-capacitor bandpass biquad.
-// Each integrator keeps the differential charge on its summing node. When a
-// branch connects, the output settles towards the level that this charge and
-// the OTA's DC transfer allow, first at the slew limit and then with one pole,
-// until the summing-node switch opens and the branch takes its own charge away.
-// The output common mode follows the CMFB's square-law shift with its own time
-// constant, and any lag eats into the swing that the DC transfer allows.
+// Each integrator keeps the differential charge on its summing node, and on
+// every phase its output settles towards the level that this charge and the
+// OTA's DC transfer allow, slew-limited and then with one pole. A branch that
+// opens takes its own charge away, and the output common mode follows the
+// CMFB's square-law shift with its own time constant.
 
 `timescale 1ns / 1fs
 
@@ -112,39 +111,34 @@ module biquad_model #(
   endfunction
 
   // reset shorts the outputs and ties the summing nodes to VCMI
-  always @(posedge rst) begin
-    q1 = 0.0;
-    q2 = 0.0;
-    plate5 = 0.0;
-    v1 = 0.0;
-    vout = 0.0;
-    v1_cm = 0.0;
-    vout_cm = 0.0;
-    total1 = 1.0 + K2 + K6 + CP;
-    total2 = 1.0 + CP;
-    cm_time1 = $realtime;
-    cm_time2 = $realtime;
-  end
+  task automatic clear;
+    begin
+      q1 = 0.0;
+      q2 = 0.0;
+      plate5 = 0.0;
+      v1 = 0.0;
+      vout = 0.0;
+      v1_cm = 0.0;
+      vout_cm = 0.0;
+      total1 = 1.0 + K2 + K6 + CP;
+      total2 = 1.0 + CP;
+      start1 = $realtime;
+      start2 = $realtime;
+      from1 = 0.0;
+      from2 = 0.0;
+      cm_time1 = $realtime;
+      cm_time2 = $realtime;
+    end
+  endtask
+
+  initial clear();
+
+  always @(posedge rst) clear();
 
   // the input branch keeps the charge it had when reset released
-  always @(negedge rst) q1 = -K2 * vin;
-
-  initial begin
-    q1 = 0.0;
-    q2 = 0.0;
-    plate5 = 0.0;
-    v1 = 0.0;
-    vout = 0.0;
-    v1_cm = 0.0;
-    vout_cm = 0.0;
-    total1 = 1.0 + K2 + K6 + CP;
-    total2 = 1.0 + CP;
-    start1 = 0.0;
-    start2 = 0.0;
-    from1 = 0.0;
-    from2 = 0.0;
-    cm_time1 = 0.0;
-    cm_time2 = 0.0;
+  always @(negedge rst) begin
+    q1 = -K2 * vin;
+    start1 = $realtime;
   end
 
   // phase 1: the top plate of K5 meets core 2's summing node with its sample
