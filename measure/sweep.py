@@ -194,7 +194,7 @@ def plot_twotone(rows, path, note):
         line, = axis.plot([r["out_dbv"] for r in good], [r["im3_dbv"] for r in good], marker="o",
                           label=f"{corner} third-order")
         axis.plot([r["out_dbv"] for r in good], [r["out_dbv"] for r in good], color=line.get_color(),
-                  linestyle=":", linewidth=0.8)
+                  linestyle=":", linewidth=0.8, label=f"{corner} each tone")
     axis.set_xlabel("each tone at the output (dBV, differential)")
     axis.set_ylabel("level (dBV)")
     axis.legend(fontsize=7)
