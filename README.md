@@ -121,7 +121,8 @@ at 40 MHz. At typical it also runs the transistor response and prints the
 model's centre-frequency error against it. The model can run alone with
 `iverilog -g2012 -I model -s biquad_bench model/biquad.sv model/bench.sv` and
 `vvp -n a.out +out=step.dat +cycles=60 +step_v=0.2 +step_cycle=24`, which
-writes one output sample a cycle.
+writes one output sample a cycle. doc/model.rst describes the model and its
+figures at the three corners.
 
 `python3 -m scripts.results_table build/signoff/suitebiquad/spec "RUN"` writes
 the table above and `doc/results.rst` from a sign-off run, and
@@ -147,4 +148,4 @@ that failed is on the pending list.
 | layout/ | the core's layout script, the rule script and the extraction's device merger |
 | scripts/ | the writers of the results and run-time tables |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | datasheet, error budget, design review, failures, layout, supply rejection, solver settings and run times |
+| doc/ | datasheet, error budget, design review, failures, layout, model, supply rejection, solver settings and run times, and the model's sweeps in doc/runs |
