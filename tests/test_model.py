@@ -256,3 +256,32 @@ def test_intercept_known_answer():
     assert sweep.intercept_db([-20.0, -10.0], [-100.0, -70.0]) == pytest.approx(20.0)
     with pytest.raises(common.MeasureError):
         sweep.intercept_db([-20.0], [-100.0])
+
+
+# simulations
+
+def test_deck_keeps_title_and_drops_project_includes(tmp_path, monkeypatch):
+    body = tmp_path / "bench.sp"
+    body.write_text("* a bench\n.include ip/biquad.sp\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(model, "ROOT", str(tmp_path))
+    deck = model.spice_deck(str(tmp_path), "run", "bench.sp", ["/x/header.spice"])
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    assert lines[:2] == ["* a bench", ".include /x/header.spice"]
+    assert ".include ip/biquad.sp" not in lines
+    with pytest.raises(common.MeasureError):
+        model.spice_deck(str(tmp_path), "run", "missing.sp", [])
+
+
+def test_failed_simulation_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken deck\nx1 a b nosuchcell\n.control\nop\nwrdata out.dat v(a)\n.endc\n.end\n")
+    with pytest.raises(common.MeasureError):
+        model.run_ngspice(str(tmp_path), str(deck), ["out.dat"])
+
+
+def test_missing_output_fails(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(common.MeasureError):
+        model.run_ngspice(str(tmp_path), str(deck), ["out.dat"])
