@@ -54,8 +54,9 @@ cwcn SCN 0 15f $ estimated wire load
 clcp CP 0 880.8f
 clcn CN 0 880.8f
 
-* plate steps, differential about 0.55 V; core A takes a small step, then a
-* large one that makes the OTA slew
+* plate steps about 0.55 V, each the wanted differential output step over its
+* branch ratio (K4 0.721, K6 0.1916, K5 0.7647). Core A takes a small step and
+* then a large one that makes the OTA slew.
 vp4ap P4AP 0 pwl(0 0.55 {tsmall} 0.55 {tsmall + 20p} {0.55 + small / 2 / 0.721} {tlarge} {0.55 + small / 2 / 0.721} {tlarge + 20p} {0.55 + large / 2 / 0.721})
 vp4an P4AN 0 pwl(0 0.55 {tsmall} 0.55 {tsmall + 20p} {0.55 - small / 2 / 0.721} {tlarge} {0.55 - small / 2 / 0.721} {tlarge + 20p} {0.55 - large / 2 / 0.721})
 vp6bp P6BP 0 pwl(0 0.55 {tsmall} 0.55 {tsmall + 20p} {0.55 + small / 2 / 0.1916})
