@@ -71,11 +71,12 @@ model against transistors (%)       0.13     not run  not run
 ==================================  =======  =======  =======
 
 The model's f0 sits about 0.9 % above one eighth of the clock at every corner
-because the capacitor ratios are predistorted by 1.0 %. At slow it is 0.8 %
-above the transistor filter of the CI run of 29cf0ad (3.999 MHz). The model has
-no switch resistance, charge injection or parasitics beyond CP, and no
-mismatch, which is the likely part of that difference. The model bench does
-not run the transistors at slow or fast.
+because the capacitor ratios are predistorted by 1.0 %. Against the response
+bench of the CI run of 29cf0ad it is 0.8 % above the transistor filter at slow
+(3.999 MHz) and 0.06 % above it at fast (4.034 MHz). The model has no switch
+resistance, charge injection or parasitics beyond CP, and no mismatch, which is
+the likely part of the difference at slow, where the switches are slowest. The
+model bench itself does not run the transistors at slow or fast.
 
 The project holds the model's f0 and Q within the specification's windows and,
 more tightly, within the error budget's share of the errors that the model
