@@ -32,12 +32,13 @@ def test_corners_and_samples(tmp_path):
           "psrr_differential,typ_1p20V_27C seed 1,48,dB,schematic\n")
     table = {line[0]: line for line in results_table.build(str(tmp_path))}
     gain = table["Centre gain at every corner"]
-    assert gain[3:6] == ["0.07", "not run", "0.3"]
-    assert gain[6] == "met on the schematic"
+    assert gain[3] == "extracted"
+    assert gain[4:7] == ["0.07", "not run", "0.3"]
+    assert gain[7] == "met on the schematic"
     rows = results_table.read_rows(results_table.CONFIG)
     about = next(row["about"] for row in rows if row["name"] == "psrr_differential")
-    assert table[about][3] == "48 .. 61 (2 runs)"
-    assert table[about][6] == "not run"
+    assert table[about][4] == "48 .. 61 (2 runs)"
+    assert table[about][7] == "not run"
 
 
 def test_missing_input_fails(tmp_path):
@@ -55,3 +56,12 @@ def test_unknown_corner_fails(tmp_path):
     write(tmp_path, "row,where,value,unit,netlist\ncentre_gain,nokit_corner,1,dB,schematic\n")
     with pytest.raises(results_table.TableError):
         results_table.build(str(tmp_path))
+
+
+def test_every_bench_has_a_netlist_mark():
+    for config in (results_table.CONFIG, results_table.CORE_CONFIG):
+        for row in results_table.read_rows(config):
+            assert results_table.mark(row) in ("extracted", "schematic", "model",
+                                                "schematic (gate level)", "extracted (routed)")
+    with pytest.raises(results_table.TableError):
+        results_table.mark({"name": "x", "figure": "nobench.value"})
