@@ -82,6 +82,11 @@ while done = 0
   if time[length(time) - 1] > tstop_fast - 1n
     break
   end
+  * a run that stopped short of its check point was aborted, and resuming it
+  * would only start it again
+  if time[length(time) - 1] < check - 1n
+    break
+  end
   wrdata startup_check.dat v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n)
   + v(xdut.s2p) v(xdut.s2n) v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2)
   + i(vdda_meter) i(vddd_meter) v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
