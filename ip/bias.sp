@@ -21,7 +21,9 @@ xcbn vbn VSS cap_cmim w=20u l=20u $ 0.6 pF, vbn stays on VSS
 
 * gate line filters
 xrfp vbp vbpf VSS rhigh w=0.5u l=34u $ about 100 kohm, pole near 1 MHz with the gate load
-xcfp vbpf VDDA cap_cmim w=25u l=25u $ 0.94 pF to VDDA
+* The drawn vbpf has about 30 fF to quiet nets, so xcfp is twice the size that the
+* schematic needs. The stack current follows vbpf's error from VDDA.
+xcfp vbpf VDDA cap_cmim w=35.4u l=35.4u $ 1.9 pF to VDDA
 xrfn vbn vbnf VSS rhigh w=0.5u l=34u $ about 100 kohm
 xcfn vbnf VSS cap_cmim w=25u l=25u $ 0.94 pF to VSS
 
@@ -67,12 +69,13 @@ xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 * that. What is left is the ripple that the CMFB's reference pair couples back
 * from its diode drains, which is why the capacitor is large. The VCMO buffer
 * takes vcmr_stack, because its own input pair couples as much again. The
-* filter hangs from the buffered VCMO: charging 3 pF from the current-fed stack
-* sagged VCMO and VCMI for microseconds after power-up, and start-up at slow
-* took 11.9 us against 8.3 us now (startup bench, schematic).
-xrvf VCMO VCMR VSS rhigh w=0.5u l=170u $ about 0.5 Mohm, no DC current
-xcvf VCMR VSS cap_cmim w=45u l=45u $ 3 pF
-
+* filter hangs from the buffered VCMO: charging the capacitor from the current-fed
+* stack sagged VCMO and VCMI for microseconds after power-up.
+* xrvf is rppd, whose spread is a fifth of rhigh's. It is sized for the time
+* constant that rhigh gave at slow, where start-up is longest, so the fast corner
+* now keeps 1.6 times the attenuation that rhigh left it.
+xrvf VCMO VCMR VSS rppd w=0.5u l=657u $ 0.33 Mohm at typ, no DC current
+xcvf VCMR VSS cap_cmim w=64u l=64u $ 6 pF
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
 xmoa vox vcmr_stack vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
