@@ -21,8 +21,8 @@ xcbn vbn VSS cap_cmim w=20u l=20u $ 0.6 pF, vbn stays on VSS
 
 * gate line filters
 xrfp vbp vbpf VSS rhigh w=0.5u l=34u $ about 100 kohm, pole near 1 MHz with the gate load
-* The drawn vbpf has about 30 fF to quiet nets, so xcfp is twice the size that the
-* schematic needs. The stack current follows vbpf's error from VDDA.
+* The drawn vbpf has about 30 fF to quiet nets, and the stack current and the OTA's
+* NMOS bias follow vbpf's error from VDDA, so xcfp is twice what the schematic needs.
 xcfp vbpf VDDA cap_cmim w=35.4u l=35.4u $ 1.9 pF to VDDA
 xrfn vbn vbnf VSS rhigh w=0.5u l=34u $ about 100 kohm
 xcfn vbnf VSS cap_cmim w=25u l=25u $ 0.94 pF to VSS
@@ -32,6 +32,9 @@ xms1 st VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u $ weak pull-up, 0.4 to 0.7 uA
 xms2 st vbn VSS VSS sg13_lv_nmos w=10u l=2u $ unit NMOS, holds st near 10 mV once vbn is up
 xms3 vbp st VSS VSS sg13_lv_nmos w=1u l=0.5u $ pulls vbp down while vbn is low
 xms4 vbpc st VSS VSS sg13_lv_nmos w=1u l=0.5u $ opens the cascodes, which vbn alone cannot do
+* The multiplier has to draw xcfp's charge through xrfp at power-up, which took
+* bias start-up at slow from 1.5 to 2.5 us, so xms5 shorts xrfp until vbn is up.
+xms5 vbpf st vbp VSS sg13_lv_nmos w=1u l=0.5u
 
 * cascode biases
 xmpc vbpc vbpc VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ VSG 0.79 V, np1 0.28 V below VDDA
