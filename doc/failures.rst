@@ -586,3 +586,13 @@ With ``.option klu`` the loop bench stopped at typ on a numerical overflow
 ("out of range for *") in its ac analyses, while slow and fast gave the same
 margins as the default solver (signoff sim loop, commit 61b4adb with the
 option added, both cores extracted). The loop bench keeps the default solver.
+
+A larger vbpf capacitor slowed the bias start-up
+------------------------------------------------
+
+Doubling ``xcfp`` to 1.9 pF for the supply rejection at fast took the bias
+start-up at slow from 1.48 to 2.45 us, against the 2 us row (biasstart at
+c83d6c0, schematic). At power-up ``vbpf`` sits at VDDA on the capacitor, and the
+beta multiplier has to pull it down through the 100 kohm of ``xrfp``. The
+start-up node now drives a switch across ``xrfp`` (``xms5``), which gives 1.25,
+1.27 and 1.04 us at typ, slow and fast (biasstart at 20079ff).

@@ -33,8 +33,10 @@ the filtered stack current when VCMR has 1 pF on it.
 The fix
 -------
 
-VCMR is now a filtered copy of the stack top (``vcmr_stack``). A 0.5 Mohm rhigh
-resistor (``xrvf``) and a 3 pF capacitor (``xcvf``) add a pole near 0.1 MHz.
+VCMR is now a filtered copy of the stack top (``vcmr_stack``). A resistor
+(``xrvf``) and a capacitor (``xcvf``) add a pole near 0.1 MHz. They were 0.5 Mohm
+of rhigh and 3 pF, and are now 0.33 Mohm of rppd and 6 pF (see the margin at
+fast, below).
 The resistor carries no DC current, because only gates hang on VCMR, so it
 costs no accuracy. The capacitor is large because of the reference pair's
 coupling, which only a larger capacitance on VCMR dilutes. The VCMO buffer
@@ -42,10 +44,12 @@ takes its input from ``vcmr_stack`` rather than from VCMR, because its input
 device's coupling doubled the output ripple when it sat on the filtered node.
 VCMO and VCMR still agree at DC, since no current flows in ``xrvf``.
 
-The filter's time constant is about 1.5 us at typical. At start-up VCMR lags
-VCMO by that time constant, and the output common mode follows VCMR, so the
-start-up time of the whole filter grows by a few microseconds against the
-10 us row. The start-up bench has not been rerun since this change.
+At start-up VCMR lags VCMO by the filter's time constant, and the output
+common mode follows VCMR, so the filter sets much of the start-up time against
+the 10 us row. With rhigh the time constant was about 1.6 us at typical,
+2.2 us at slow and 1.1 us at fast. The rppd resistor keeps 2.2 us at slow and
+gives about 2.0 us at typical and 1.8 us at fast. The start-up bench has not
+been run on the rppd filter.
 
 Results
 -------
@@ -163,5 +167,66 @@ fast. The couplings left at typ are VCMR to the CMFB's reference node (16 fF),
 substrate (24 fF), which no track order removes. A 1.9 pF ``xcfp`` in place of
 0.94 pF raised VCMO's rejection by 2 to 4 dB, but the paths partly cancel and
 the output common mode gave 37.7, 39.9 and 35.5 dB at typ, slow and fast
-(corepsrr, commit 1d3e0fa with the larger capacitor), so it was not kept. The
-next step is a VCMO buffer with more loop gain at 1 MHz.
+(corepsrr, commit 1d3e0fa with the larger capacitor), so it was not kept then.
+
+Margin at fast
+--------------
+
+The 40 dB aimed at over the 20 dB row was met at typ and slow (40.9 and
+44.1 dB, CI run of 29cf0ad) and missed at fast (35.4 dB). We split the fast
+figure into its paths on the corepsrr bench, editing the extracted netlist of
+e490b13 (35.1 dB there) one coupling or one gate at a time:
+
+=========================================================  ==============
+Path at fast, e490b13                                      Ripple, V/V
+=========================================================  ==============
+VCMO through the filter to VCMR                            0.012
+CMFB reference diode to VCMR (device and 16 fF of wiring)  0.009
+OTA bias currents (IBN1 and IBP1 paths, mostly cancelled)  0.005
+output common mode, all paths                              0.017
+=========================================================  ==============
+
+The first two are at right angles, so they add to 0.014 V/V on VCMR. VCMO
+carried 0.078 V/V, and most of it was the stack's own ripple, because the
+drawn ``vbpf`` missed VDDA by 3.6 % and the stack current follows that error.
+The VCMO buffer's own rejection added about 0.03 V/V, nearly at right angles
+to it. With the
+stack's gate held ideally to VDDA in the edited netlist, VCMO fell only to
+0.056 V/V and the output gained nothing, so the buffer's loop gain alone is
+not the lever. The third path is the difference between two large terms. The
+OTA's PMOS loads and tail follow IBN1, and its folding sinks follow IBP1,
+whose mirror hangs from ``vbpf``. On the netlist of c83d6c0 each alone gives
+36 to 40 dB at the three corners, and their sum depends on how far ``vbpf``
+misses VDDA.
+
+Three changes took fast above 40 dB (doc/attempts, supply_rejection_1 and
+supply_rejection_2):
+
+- ``xcvf`` is 6 pF, which halves the reference pair's coupling into VCMR.
+- ``xrvf`` is rppd, sized for the time constant that rhigh gave at slow. rppd
+  spreads by about 9 % over the corners where rhigh spreads by a factor of two,
+  so at fast the pole sits 1.6 times lower than before.
+- ``xcfp`` is 1.9 pF, which brings ``vbpf`` closer to VDDA. That lowers the
+  stack's ripple and leaves the IBP1 path cancelling more of the IBN1 path. A
+  switch (``xms5``) shorts ``xrfp`` while the start-up node is high, because
+  the larger capacitor alone took the bias start-up at slow from 1.48 to
+  2.45 us.
+
+=====================================================  ==========  ==========  ==========
+Figure, both cores extracted                           typ         slow        fast
+=====================================================  ==========  ==========  ==========
+ripple psrr_cm_db, CI run of 29cf0ad                   40.86       44.12       35.43
+ripple psrr_cm_db, 20079ff                             46.66       46.98       41.19
+corepsrr cm_psrr_db, e490b13                           40.13       45.83       35.14
+corepsrr cm_psrr_db, 20079ff                           45.27       52.72       40.48
+corepsrr vcmr_psrr_db, 20079ff                         44.52       45.36       42.56
+corepsrr vcmo_psrr_db, 20079ff                         25.14       26.41       23.37
+=====================================================  ==========  ==========  ==========
+
+The 20079ff rows are ``signoff sim signoff/suitebiquad.toml BENCH --samples 0``
+on that commit. Each filter change alone gave less at fast on the edited
+netlist: 35.9 dB with only the 6 pF capacitor and rhigh, 38.1 dB with the
+rppd filter and the old ``xcfp``. A 9 pF capacitor read 0.7 dB more on
+corepsrr at fast, but the ripple bench then stopped there with "timestep too
+small" at a clock edge (attempt 1).
+
