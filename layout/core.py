@@ -103,9 +103,11 @@ AFTER = {"VCMR": "VCMI"}
 # because the coupling between the two halves counts twice in the differential
 # load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
 # side in the same channels and coupled 16 fF.
-# VCMR and the two filtered bias lines are spaced as well, for the supply rejection.
+# VCMR, the stack top and the two filtered bias lines are spaced as well, for the
+# supply rejection.
 SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP",
-          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbnf", "xbias.vbpf"}
+          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbnf", "xbias.vbpf",
+          "xbias.vcmr_stack"}
 
 
 # netlist
