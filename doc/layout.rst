@@ -70,12 +70,14 @@ come first, next to the columns, then the output cascodes, and the large
 current sources last.
 
 The MIM capacitors hang from a common top edge over the upper OTA rows. This
-band is no wider than the widest row and holds the biggest capacitors first,
-so the two 3.75 pF capacitors with their bottom plates on VSS sit over the
-left part of the OTA, followed by the 3 pF VCMR filter and the 2.6 pF stack
-capacitor. The two CMFB capacitors on OUTP and OUTN close the band, which
-keeps the output tracks in its channel short. The bias capacitors that do not
-fit are placed in shelves in the free space right of the resistor row. Each
+band is no wider than the widest row. It holds every capacitor on a spaced
+net (see below) and, ahead of them, the biggest of the rest that fit. Since
+commit aa989cf these are VCMO's 3.75 pF and ``xcbp`` over the left part of the
+OTA, followed by the 6 pF VCMR filter, the 2.6 pF stack capacitor and the
+capacitors of the two filtered bias lines. The two CMFB capacitors on OUTP and
+OUTN close the band, which keeps the output tracks in its channel short. The
+other bias capacitors, VCMI's 3.75 pF among them, are placed in shelves in the
+free space right of the resistor row. Each
 plate is taken up on Metal4 to the channel above the band: the top plate
 through a TopMetal1 tab and a Metal5 patch, the bottom plate through a Metal5
 tab. The Metal4 of a shelved capacitor runs up past the rows and under the
@@ -175,6 +177,22 @@ plates on VDDA. The cell grew from 133,317 to 140,491 um2.
      - 41.8 dB
      - 45.8 dB
      - 35.7 dB
+   * - corepsrr, 6 pF rppd VCMR filter, 1.9 pF xcfp (20079ff)
+     - 45.3 dB
+     - 52.7 dB
+     - 40.5 dB
+   * - ripple psrr_cm_db, 6 pF rppd VCMR filter, 1.9 pF xcfp (20079ff)
+     - 46.7 dB
+     - 47.0 dB
+     - 41.2 dB
+   * - corepsrr, the same with the stack top spaced (aa989cf)
+     - 47.5 dB
+     - 57.1 dB
+     - 41.8 dB
+   * - ripple psrr_cm_db, the same with the stack top spaced (aa989cf)
+     - 48.5 dB
+     - 46.3 dB
+     - 42.5 dB
 
 The corepsrr figures are the deck that ``signoff sim`` wrote for that bench,
 run by ngspice on each commit's extracted netlist, and the ripple figures are
@@ -184,7 +202,9 @@ and column beside every reference and bias gate as well gave 41.0, 46.1 and
 are VCMR's 15.9 fF to the CMFB's reference diode (xcmfb.REF, 0.16 of the
 output's ripple), the stack top's 45.7 fF to the VCMO buffer's node vox (0.12)
 and vbpf's 24.3 fF to VSS over its column and tracks (0.11), which the order of
-the tracks cannot remove. The ripple bench is sensitive to small changes of the
+the tracks cannot remove. The stack top now keeps a free track and column
+on each side (aa989cf), which cuts its coupling to ``vox`` and ``voy`` from
+45.7 and 20.6 fF to 21.9 and 7.3 fF for 2 % more area. The ripple bench is sensitive to small changes of the
 netlist at fast. The grouped order without the spacing on vbnf (aebabeb)
 stopped there with "timestep too small" at 1.23 us, where the bench has
 stopped before (doc/solver.rst).
@@ -278,6 +298,14 @@ devices and 8 ports. The cell is 140,491 um2 and carries 3,875 fF of extracted
 wiring capacitance. In the CI run of 9503e2d the configuration also checks the
 split variant (DRC and LVS, 142,340 um2), and passed again with the same
 figures.
+
+With the 6 pF VCMR filter, its resistor in rppd (eight segments), the 1.9 pF
+``xcfp`` and the start-up switch ``xms5`` (commit 20079ff) the configuration
+passed again (``signoff run signoff/core.toml -j 2``), with 141,286 um2 for
+the cell and 143,151 um2 for the split variant. With the stack top spaced as
+well (commit aa989cf) it passed at 144,165 and 146,058 um2, with 3,923 and
+3,942 fF of wiring, and the coreloop margins are 79.0, 79.9 and 77.8 deg at
+typ, slow and fast, within 0.1 deg of the figures below.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
 with the filter's capacitors of phase 2 from ``ip/swcap.sp`` and reads the

@@ -161,8 +161,8 @@ ripple bench, grouped (05828f2)                        41.8 dB     45.8 dB     3
 Every row is from the extracted core. The corepsrr rows are that block bench
 on one core, and the ripple rows are the whole filter with both cores
 extracted and clkgen and swcap from their schematics, the 05828f2 row from
-``signoff sim``. The 40 dB margin is still missed at
-fast. The couplings left at typ are VCMR to the CMFB's reference node (16 fF),
+``signoff sim``. With these layouts the 40 dB margin was still missed at
+fast. The couplings left at typ were VCMR to the CMFB's reference node (16 fF),
 ``vcmr_stack`` to the VCMO buffer's first stage (46 fF) and ``vbpf`` to the
 substrate (24 fF), which no track order removes. A 1.9 pF ``xcfp`` in place of
 0.94 pF raised VCMO's rejection by 2 to 4 dB, but the paths partly cancel and
@@ -190,17 +190,17 @@ The first two are at right angles, so they add to 0.014 V/V on VCMR. VCMO
 carried 0.078 V/V, and most of it was the stack's own ripple, because the
 drawn ``vbpf`` missed VDDA by 3.6 % and the stack current follows that error.
 The VCMO buffer's own rejection added about 0.03 V/V, nearly at right angles
-to it. With the
-stack's gate held ideally to VDDA in the edited netlist, VCMO fell only to
-0.056 V/V and the output gained nothing, so the buffer's loop gain alone is
-not the lever. The third path is the difference between two large terms. The
+to it. With the stack's gate held ideally to VDDA in the edited netlist, VCMO
+fell only to 0.056 V/V and the output gained nothing, and doubling the
+buffer's tail current gained 0.2 dB, so the buffer's loop gain alone is not
+the lever. The third path is the difference between two large terms. The
 OTA's PMOS loads and tail follow IBN1, and its folding sinks follow IBP1,
 whose mirror hangs from ``vbpf``. On the netlist of c83d6c0 each alone gives
 36 to 40 dB at the three corners, and their sum depends on how far ``vbpf``
 misses VDDA.
 
-Three changes took fast above 40 dB (doc/attempts, supply_rejection_1 and
-supply_rejection_2):
+Four changes took fast above 40 dB (doc/attempts, supply_rejection_1 to
+supply_rejection_3):
 
 - ``xcvf`` is 6 pF, which halves the reference pair's coupling into VCMR.
 - ``xrvf`` is rppd, sized for the time constant that rhigh gave at slow. rppd
@@ -211,22 +211,35 @@ supply_rejection_2):
   switch (``xms5``) shorts ``xrfp`` while the start-up node is high, because
   the larger capacitor alone took the bias start-up at slow from 1.48 to
   2.45 us.
+- The stack top keeps a free track and column on each side in the layout,
+  which cuts its coupling to the VCMO buffer's ``vox`` and ``voy`` from 45.7
+  and 20.6 fF to 21.9 and 7.3 fF. Both nodes ride on VDDA, and VCMO follows
+  the stack top.
 
 =====================================================  ==========  ==========  ==========
 Figure, both cores extracted                           typ         slow        fast
 =====================================================  ==========  ==========  ==========
 ripple psrr_cm_db, CI run of 29cf0ad                   40.86       44.12       35.43
 ripple psrr_cm_db, 20079ff                             46.66       46.98       41.19
+ripple psrr_cm_db, aa989cf                             48.51       46.28       42.49
+ripple psrr_diff_db, aa989cf                           80.54       84.31       81.38
 corepsrr cm_psrr_db, e490b13                           40.13       45.83       35.14
 corepsrr cm_psrr_db, 20079ff                           45.27       52.72       40.48
-corepsrr vcmr_psrr_db, 20079ff                         44.52       45.36       42.56
-corepsrr vcmo_psrr_db, 20079ff                         25.14       26.41       23.37
+corepsrr cm_psrr_db, aa989cf                           47.45       57.07       41.80
+corepsrr vcmr_psrr_db, aa989cf                         45.45       46.01       43.68
+corepsrr vcmo_psrr_db, aa989cf                         26.90       28.31       24.87
 =====================================================  ==========  ==========  ==========
 
-The 20079ff rows are ``signoff sim signoff/suitebiquad.toml BENCH --samples 0``
-on that commit. Each filter change alone gave less at fast on the edited
-netlist: 35.9 dB with only the 6 pF capacitor and rhigh, 38.1 dB with the
-rppd filter and the old ``xcfp``. A 9 pF capacitor read 0.7 dB more on
-corepsrr at fast, but the ripple bench then stopped there with "timestep too
-small" at a clock edge (attempt 1).
+The 20079ff and aa989cf rows are ``signoff sim signoff/suitebiquad.toml BENCH
+--samples 0`` on those commits. The ripple bench reads the clocked filter and
+corepsrr one core in small signal, and the two differ by up to 11 dB where the
+rejection is above 45 dB, because what is left there is a sum of paths that
+nearly cancel. Over the crossings corepsrr at aa989cf gives 40.96 dB at ff,
+1.08 V and 70 C, 43.33 dB at ff, 1.32 V and 0 C, 49.85 dB at ss, 1.08 V and 70
+C and 45.39 to 48.82 dB at tt from 0 to 70 C and 1.08 to 1.32 V (``--at
+temp=0,70`` and ``--at vdd=1.08,1.32``). Each filter change alone gave less at
+fast on edited extracted netlists: 35.9 dB with only the 6 pF capacitor and rhigh,
+38.1 dB with the rppd filter and the old ``xcfp``. A 9 pF capacitor read 0.7
+dB more on corepsrr at fast, but the ripple bench then stopped there with
+"timestep too small" at a clock edge (attempt 1).
 

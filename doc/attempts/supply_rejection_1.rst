@@ -48,8 +48,8 @@ cmoffset cm_offset_mv                     0.042       2.169       -2.193
 cmshift cm_shift_mv                       10.70       12.63       9.72
 ========================================  ==========  ==========  ==========
 
-The biasstart, biasripple and cmshift figures are from the schematic bias
-cell and CMFB, as those benches run them. The row bias_start (2 us) fails at
+The biasstart and biasripple figures are from the schematic bias cell, as
+those benches run it. The row bias_start (2 us) fails at
 slow. Before the change it read 0.899, 1.483 and 0.314 us, and the same bench
 with only ``xcfp`` back at 0.94 pF gives 0.899, 1.483 and 0.313 us, so the
 larger ``xcfp`` alone costs the time. The bias cell has to draw its charge

@@ -11,8 +11,8 @@ gate line then filters less of ``vbp``'s own error.
 
 Change (commit 20079ff): an NMOS switch across ``xrfp``, on the start-up node
 ``st``, which is high until ``vbn`` comes up and then sits near 10 mV. Once the
-bias runs the switch has about -0.7 V on its gate, so it leaves the filter
-alone.
+bias runs, the switch's gate sits 0.6 to 0.8 V below its source and drain, so
+it leaves the filter alone.
 
 .. code-block:: spice
 
@@ -38,8 +38,8 @@ cmshift cm_shift_mv                       10.70       12.63       9.72
 ========================================  ==========  ==========  ==========
 
 Every run is ``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at the
-commit named. The biasstart, biasripple and cmshift benches run the schematic
-bias cell and CMFB. The start-up at slow is now shorter than before the first
+commit named. The biasstart and biasripple benches run the schematic bias
+cell. The start-up at slow is now shorter than before the first
 attempt (1.483 us), while typ and fast take 0.35 and 0.72 us longer, because
 ``vbpf`` still settles through ``xrfp`` once ``st`` lets go.
 
