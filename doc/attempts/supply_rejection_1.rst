@@ -13,8 +13,8 @@ extracted netlist and reading the phasors at 1 MHz:
   wiring.
 - The rest came from the bias currents of the OTA. The PMOS loads and tail
   (gate IBN1) and the NMOS folding sinks (fed from IBP1, whose mirror hangs
-  from ``vbpf``) each carry a ripple current that alone would give 37 to
-  38 dB, and the two cancel to within 0.005 V/V.
+  from ``vbpf``) each carry a ripple current that alone gives 36 to 40 dB
+  (on the netlist of c83d6c0), and the two cancel to within 0.005 V/V.
 
 VCMO itself followed ``vcmr_stack``, whose ripple came from the stack source's
 gate ``vbpf`` missing VDDA by 3.6 %, because the drawn ``vbpf`` has about
@@ -48,12 +48,13 @@ cmoffset cm_offset_mv                     0.042       2.169       -2.193
 cmshift cm_shift_mv                       10.70       12.63       9.72
 ========================================  ==========  ==========  ==========
 
-The biasstart and biasripple figures are from the schematic bias cell, as
-those benches run it. The row bias_start (2 us) fails at
-slow. Before the change it read 0.899, 1.483 and 0.314 us, and the same bench
-with only ``xcfp`` back at 0.94 pF gives 0.899, 1.483 and 0.313 us, so the
-larger ``xcfp`` alone costs the time. The bias cell has to draw its charge
-through the 100 kohm of ``xrfp`` at power-up.
+Every run is ``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at
+c83d6c0. The biasstart and biasripple figures are from the schematic bias
+cell, as those benches run it. The row bias_start (2 us) fails at slow. Before
+the change it read 0.899, 1.483 and 0.314 us, and the same bench with only
+``xcfp`` back at 0.94 pF gives 0.899, 1.483 and 0.313 us, so the larger
+``xcfp`` alone costs the time. The bias cell has to draw its charge through
+the 100 kohm of ``xrfp`` at power-up.
 
 A 9 pF filter capacitor with 0.22 Mohm of rppd (the same change otherwise)
 gave 45.4, 52.3 and 41.1 dB on corepsrr, and 47.1 and 50.2 dB on the ripple

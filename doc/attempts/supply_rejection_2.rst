@@ -18,8 +18,8 @@ it leaves the filter alone.
 
    xms5 vbpf st vbp VSS sg13_lv_nmos w=1u l=0.5u
 
-The layout script places ``xms5`` in the bias_n row after ``xms4``. The cell
-stays at 140,491 um2. The planted fault ``dead_startup.patch`` was rewritten
+The layout script places ``xms5`` in the bias_n row after ``xms4``, and the
+cell grows from 140,491 to 141,286 um2. The planted fault ``dead_startup.patch`` was rewritten
 for the new line numbers. Its change is the same.
 
 ========================================  ==========  ==========  ==========
@@ -39,8 +39,12 @@ cmshift cm_shift_mv                       10.70       12.63       9.72
 
 Every run is ``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at the
 commit named. The biasstart and biasripple benches run the schematic bias
-cell. The start-up at slow is now shorter than before the first
-attempt (1.483 us), while typ and fast take 0.35 and 0.72 us longer, because
-``vbpf`` still settles through ``xrfp`` once ``st`` lets go.
+cell. The start-up at slow is now shorter than before the first attempt
+(1.483 us), while typ and fast take 0.35 and 0.72 us longer, because ``vbpf``
+still settles through ``xrfp`` once ``st`` lets go. ``signoff run
+signoff/core.toml -j 2`` passed at this commit. With the planted fault's patch
+applied by hand at aa989cf, whose bias cell is the same, biasstart gave
+19.96 us and 19.5 uA at typ, no start at slow and 5.99 us at fast, so both
+rows of that fault still fail.
 
 Kept.
