@@ -74,11 +74,12 @@ xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 * takes vcmr_stack, because its own input pair couples as much again. The
 * filter hangs from the buffered VCMO: charging the capacitor from the current-fed
 * stack sagged VCMO and VCMI for microseconds after power-up.
-* xrvf is rppd, whose spread is a fifth of rhigh's. It is sized for the time
-* constant that rhigh gave at slow, where start-up is longest, so the fast corner
-* now keeps 1.6 times the attenuation that rhigh left it.
+* xrvf is rppd, whose spread over the corners is about a third of rhigh's. It is
+* sized for the time constant that rhigh gave at slow, where start-up is longest,
+* so the fast corner now keeps 1.6 times the attenuation that rhigh left it.
 xrvf VCMO VCMR VSS rppd w=0.5u l=657u $ 0.33 Mohm at typ, no DC current
 xcvf VCMR VSS cap_cmim w=64u l=64u $ 6 pF
+
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
 xmoa vox vcmr_stack vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
