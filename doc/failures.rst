@@ -653,3 +653,13 @@ the period came out 31.248 ns, so the two tones left their bins and every
 level of the two-tone sweep showed products near -53 dBc (make sweep-twotone
 at commit a0e97f8). Each edge is now placed from the start of its cycle, with
 a time precision of 1 fs.
+
+A larger vbpf capacitor slowed the bias start-up
+------------------------------------------------
+
+Doubling ``xcfp`` to 1.9 pF for the supply rejection at fast took the bias
+start-up at slow from 1.48 to 2.45 us, against the 2 us row (biasstart at
+c83d6c0, schematic). At power-up ``vbpf`` sits at VDDA on the capacitor, and the
+beta multiplier has to pull it down through the 100 kohm of ``xrfp``. The
+start-up node now drives a switch across ``xrfp`` (``xms5``), which gives 1.25,
+1.27 and 1.04 us at typ, slow and fast (biasstart at 20079ff).

@@ -55,7 +55,7 @@ HEAD_SHARE = 0.009
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
-                            "xbias.xms3", "xbias.xms4", "xbias.xmnpc", "xbias.xmnc",
+                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xmnpc", "xbias.xmnc",
                             "[xbias.xmn1:2 xbias.xmn2:2]", "[xbias.xmn1c:2 xbias.xmn2c:2]",
                             "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos",
                             "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
@@ -103,9 +103,11 @@ AFTER = {"VCMR": "VCMI"}
 # because the coupling between the two halves counts twice in the differential
 # load. The booster nets are spaced too, because SHIFTP and SHIFTN ran side by
 # side in the same channels and coupled 16 fF.
-# VCMR and the two filtered bias lines are spaced as well, for the supply rejection.
+# VCMR, the stack top and the two filtered bias lines are spaced as well, for the
+# supply rejection.
 SPACED = {"INP", "INN", "OUTP", "OUTN", "AP", "AN", "BP", "BN", "xota.FOLDP", "xota.FOLDN", "xota.SHIFTP",
-          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbnf", "xbias.vbpf"}
+          "xota.SHIFTN", "xota.GATEP", "xota.GATEN", "VCMR", "xbias.vbnf", "xbias.vbpf",
+          "xbias.vcmr_stack"}
 
 
 # netlist
