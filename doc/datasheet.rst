@@ -1,129 +1,165 @@
 suitebiquad datasheet
 =====================
 
-Fully differential switched-capacitor bandpass biquad, IHP SG13G2, sg13_lv
-devices, 1.2 V. Centre 4 MHz at a 32 MHz clock (one eighth of the clock), Q 5,
-0 dB centre gain. Each core is a folded-cascode OTA with a continuous-time
-common-mode feedback loop that senses the outputs with a source-degenerated
-pseudodifferential NMOS pair, and its own self-biased references.
+suitebiquad is a fully differential switched-capacitor bandpass biquad for the
+receive path of a wearable ultrasound patch, on IHP SG13G2 with sg13_lv
+devices at 1.2 V. It is centred at 4 MHz, one eighth of its 32 MHz clock, with
+a Q of 5 and 0 dB centre gain. Each of its two cores is a folded-cascode OTA
+with gain boosters, a continuous-time common-mode feedback loop that senses
+the outputs with a source-degenerated pseudodifferential NMOS pair, and its own
+self-biased references. The loop keeps supply ripple out of the output common
+mode, which is the figure that matters beside the beamforming logic.
 
-Every figure in this sheet is from the **schematic** (transistor level, with
-junction areas and estimated wire loads). No figure is from an extracted layout
-or from the model yet: the core is not drawn and the model is not written (see
-signoff/pending). Each figure names the run that made it.
+Every figure below is marked with the netlist it was simulated on:
 
-Ports
------
+- **extracted**: both cores from their drawn layout, extracted by Magic, with
+  the switch network and the clock generator from their schematics and
+  estimated wire loads;
+- **schematic**: a block's schematic alone, with junction areas and estimated
+  wire loads;
+- **model**: the real-number SystemVerilog model, whose parameters come from
+  block benches of the extracted core at the same corner (doc/model.rst).
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    CLK, RSTN --> clkgen --> PHI1 PHI1D PHI2 PHI2D RST (and complements)
+                                 (to every switch in swcap)
+
+    INP/INN --K2 (unswitched)------------>+
+    OUT ------K6 (unswitched)------------>[core 1] --V1--K5 (switched, delaying)--> [core 2] --OUT--> OUTP/OUTN
+    OUT ------K4 (switched, non-delaying)->+
+    core = folded-cascode OTA + CT CMFB + self-biased references (one drawn cell)
+
+Pins
+----
 
 ========  ====================================================================
-Port      Function
+Pin       Function
 ========  ====================================================================
 INP, INN  differential input into the unswitched capacitors K2, so its DC level
           does not reach the summing nodes; the benches drive it at 0.55 V
           through 200 ohm
-OUTP,     differential output of core 2, common mode at VCMO (about 0.55 V);
-OUTN      settles in phase 1 (CLK high) and is valid in phase 2 (CLK low)
-CLK       32 MHz clock, VDDD levels; high is phase 1
+OUTP,     differential output of core 2, common mode at VCMO (about 0.56 V);
+OUTN      settles in phase 1 (CLK high) and is valid in phase 2 (CLK low);
+          the benches load each side with 0.5 pF, as a next sampling stage
+CLK       32 MHz clock at VDDD levels; high is phase 1
 RSTN      active-low reset, released through a two-flop synchroniser
 VDDA      analog supply, 1.08 to 1.32 V
-VDDD      clock generator and bootstrap supply, at the same level as VDDA
+VDDD      clock generator and bootstrap supply, at the level of VDDA
 VSS       ground
 ========  ====================================================================
 
 While RSTN is low the clock generator holds phase 1 and asserts its reset
-phase: each summing node is tied to its core's VCMI and each core's outputs
-are shorted together, so that the CMFB charges the integrating capacitors to
-VCMO minus VCMI. The filter starts from that state when RSTN rises.
+phase. Each summing node is then tied to its core's VCMI and each core's
+outputs are shorted together, so the CMFB charges the integrating capacitors
+to VCMO minus VCMI. The filter starts from that state two clock edges after
+RSTN rises.
+
+Operating conditions
+--------------------
+
+=====================  ===========================================================
+Condition              Range
+=====================  ===========================================================
+Supply (VDDA, VDDD)    1.08 to 1.32 V, together
+Temperature            0 to 70 C
+Clock                  32 MHz nominal; the model runs from 24 to 40 MHz
+Output swing           0.6 Vppd differential for the THD figure
+Corners signed off     typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives
+                       wcs) and fast (ff, 1.32 V, 70 C, passives bcs), with ten
+                       fixed-seed mismatch samples at each for f0, Q and the
+                       differential ripple rejection
+=====================  ===========================================================
+
+The crossings (ss at 70 C, ff at 1.08 V and 70 C, ff at 0 C, and passives on
+the side opposite the transistors) were run once on each block's shortest
+bench (doc/crossings.rst), and f0 at ss, 1.08 V, 70 C and at ff, 1.32 V, 0 C is
+a row of every sign-off run.
 
 Transfer function
 -----------------
 
 H(z) = K2 K5 (z - 1) / (z^2 + (K4 K5 + K5 K6 - 2) z + 1 - K5 K6), with the
 output sampled at the end of phase 2. The capacitors are integer counts of a
-98.49 fF cap_cmim unit (8.05 um square), C_I of 17 units (1.674 pF), with one
-4.05 um plate in K4 and one in K6. The ratios are predistorted for a centre
-1.0 % above 4 MHz, the middle of the settling error that the transistor filter
-showed at the three corners; the netlist's H(z) centres at 4.0394 MHz with Q
-4.996 and -0.01 dB (``python3 -m sizing.caps --check``).
-
-Operating conditions
---------------------
-
-Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and
-fast (ff, 1.32 V, 70 C, passives bcs). Mismatch: ten fixed-seed samples.
+98.49 fF cap_cmim unit (8.05 um square), with C_I of 17 units (1.674 pF) and
+one 4.05 um plate in K4 and one in K6. The ratios are predistorted for a
+centre 1.0 % above 4 MHz, which is about the settling error of the transistor
+filter, and the netlist's H(z) centres at 4.0394 MHz with Q 4.996 and -0.01 dB
+(``python3 -m sizing.caps --check``).
 
 Figures
 -------
 
-The table below is generated from the values that the sign-off run wrote
-(``scripts/results_table.py``); rows that the run did not reach say "not run".
-Rows that are not met are listed, with their measured figure and reason, in
-signoff/pending.
+The table is generated from the values of the sign-off run that it names
+(``scripts/results_table.py``). Each row holds at every corner that it lists.
+The noise row is an estimate: ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise bench folds the sampled kT/C of
+each branch through the sampled transfer functions and adds the OTAs' .noise in
+each held phase. Rows that are not met stand, with their figures and reasons,
+in signoff/pending.
 
 .. include:: results.rst
 
-The three mismatch rows print no figure in that run because sample 4 is not
-alive (a summing node 30.6 mV from VCMI against 30 mV) and sample 5 of the
-response bench finds no operating point. The live samples gave 4.0134 to
-4.0214 MHz, Q 5.023 to 5.057 and 50.5 to 66.7 dB of differential ripple
-rejection. The noise estimate was 220.9 uV at typ and 236.3 uV at fast, and
-the slow run found no operating point (doc/failures.rst).
+Curves
+------
 
-Response at typical
--------------------
-
-.. image:: response_typ.png
+.. image:: response_corners.png
    :width: 480
 
-|H| from the differenced step response of the response bench at typical, from
-``signoff sim signoff/suitebiquad.toml response --corner typ_1p20V_27C``, the run
-that ``make sim`` makes (schematic): 4.020 MHz, Q 5.03, +0.02 dB. The plot was
-made by ``python3 -m measure.plot_response`` from that run's record.
+|H| of the two-pole fit to the sampled step response of the response bench at
+each corner (extracted, from the run named in the table, drawn by
+``scripts/datasheet_plots.py``).
 
-Block figures
--------------
+.. image:: psrr_sweep.png
+   :width: 480
 
-The project's own rows (switch on-resistance, device stress, cascode current
-while slewing, CMFB shift, settling windows, non-overlap, VCMR ripple, bias
-start-up, summing-node hold) come from block benches on the schematic and
-stand in the table above at every corner.
+Rejection of ripple on VDDA against its frequency, for the output common mode
+and for VCMR, on one extracted core with its capacitive load (the corepsrr
+bench, small signal). The specification's row is 20 dB at 1 MHz on the whole
+clocked filter, and the project holds 40 dB there.
 
-Output common mode under mismatch (``tb/blocks/core_offset.sp``, row
-cm_offset_mismatch, ten fixed-seed samples, one core, ``signoff sim``,
-schematic): -20.5 to +7.4 mV from VCMO at typical, -18.0 to +9.2 mV at slow and
--23.6 to +6.0 mV at fast.
+.. image:: runs/sweep_clock.png
+   :width: 480
+
+Centre frequency against clock frequency from 24 to 40 MHz (model,
+``make sweep-clock``, doc/runs/sweep_clock.rst).
+
+.. image:: runs/sweep_twotone.png
+   :width: 480
+
+Third-order products of two tones near 4 MHz against output level (model,
+``make sweep-twotone``, doc/runs/sweep_twotone.rst).
+
+.. image:: core_layout.png
+   :width: 480
+
+The drawn core (OTA, CMFB and bias) from ``layout/core.py``: common-centroid
+input, sense and reference pairs with dummies, matched bias mirrors, guard
+rings and substrate ties, and MIM capacitors over the devices (doc/layout.rst).
 
 Supply current
 --------------
 
-The design budget is 1.8 mA for the whole filter (the specification allows
-3.6 mA at typical): two OTAs of about 670 uA with their gain boosters, two CMFBs
-of about 148 uA, two bias generators and the clock generator with the switch
-drivers and bootstraps. The boosters and the CMFB's doubled sense current take
-the filter above that budget (doc/error_budget.rst). The measured total is the
-tone bench's idd_ma in the table above.
+The design budget is 1.8 mA for the whole filter and the specification allows
+3.6 mA at typical. The measured total is the tone bench's idd_ma in the table.
+The gain boosters and the CMFB's doubled sense current take the filter above
+the design budget (doc/error_budget.rst).
 
 Known limits of this version
 ----------------------------
 
-- Noise is an estimate: ngspice has no periodic noise analysis, so the noise
-  bench folds the sampled kT/C of each branch through the sampled transfer
-  functions and adds the OTAs' .noise in each held phase.
-- The OTA's unity-gain frequency at slow is about 143 MHz at a feedback factor
-  of 0.46, short of the 175 MHz of the error budget; the centre frequency and Q
-  at slow are in the table.
-- At each plate-switch edge the boot capacitor's top plate dips up to 0.18 V
+- Noise is the estimate above, and misses the 200 uV stretch row. The sampled
+  kT/C sets almost all of it, and about 3 pF of C_I and 3 mA would be needed.
+- At each plate-switch edge the boot capacitor's top plate dips up to 0.17 V
   below VDDD for under 1 ns, a brief forward bias of the charger's well
-  junction (doc/failures.rst).
-- VCMO dips about 20 mV after each plate transfer and its buffer recovers
-  with an overshoot, standing about 15 mV above its quiet value at the sample
-  instant (tone bench, typical).
+  junction (row boot_junction_reverse, out of reach after three attempts in
+  doc/attempts).
 - The output common mode falls with the square of the differential swing, by
   up to about 13 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift). This is
   the pseudodifferential sense pair's own behaviour, which the resistors in its
   sources reduce.
-- Mismatch runs ten fixed-seed samples at each of the three corners in the
-  sign-off run.
-- VCMR spans 0.531 to 0.565 V over ss, tt and ff at 0, 27 and 70 C
-  (doc/crossings.rst), and f0 at the crossings ss, 1.08 V, 70 C and ff,
-  1.32 V, 0 C is a row of the sign-off run.
+- VCMR is filtered by a 2 us pole to keep supply ripple out of it, and it sets
+  the start-up time after a supply ramp.

@@ -38,6 +38,10 @@ vdda_meter vdda_src 0 pwl(0 0 {tramp} {vdd})
 rdda vdda_src vdda 0.5
 vddd_meter vddd_src 0 pwl(0 0 {tramp} {vddd})
 rddd vddd_src vddd 0.5
+* 100 pF of supply decoupling at the pins. Without it ngspice stopped
+* with "timestep too small" on vdda at a clock edge at fast (doc/failures.rst).
+cdda vdda 0 100p
+cddd vddd 0 100p
 
 * clock on the sample grid, and held off for the whole slow-ramp record; reset
 * through real source impedances and edges
