@@ -3,6 +3,7 @@
 import os
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from measure import common
 
@@ -11,52 +12,81 @@ HARMONICS = range(2, 10)
 # THD is specified at 0.6 Vppd, so a record outside this window gives no THD figure
 VOUT_PPD_RANGE = (0.57, 0.63)
 
+# search range of the start-up ring, per sample: pole radius and angle in cycles
+RING_RADIUS = (0.5, 0.97)
+RING_CYCLES = (2 / 32, 6 / 32)
 
-def harmonic_bins(cycles, count):
-    """Bins of harmonics 2 to 9 after folding.
 
-    The record is Hann-windowed, which spreads every coherent line over its own
-    bin and the two beside it, so the tone, DC and each harmonic must lie at
-    least two bins from one another.
+def folded_lines(frequency, count):
+    """Folded frequencies of the tone and harmonics 2 to 9, in cycles per sample.
+
+    The fit parts two lines only when the record holds at least one cycle of
+    their difference, and a line on DC or at half the clock has no sine term.
+    A line near DC or half the clock also meets its own mirror image.
     """
-    bins = {}
-    for order in HARMONICS:
-        folded = (order * cycles) % count
-        folded = min(folded, count - folded)
-        bins[order] = folded
-    taken = sorted([0, cycles] + list(bins.values()))
-    if min(np.diff(taken)) < 2:
-        raise common.MeasureError(f"{cycles} cycles in {count} samples fold harmonics "
-                                  "within a bin of each other, the tone or DC")
-    return bins
+    lines = {order: (order * frequency) % 1.0 for order in range(1, 10)}
+    images = [0.0] + list(lines.values()) + [(-line) % 1.0 for line in lines.values()]
+    images = np.sort(images)
+    gaps = np.diff(np.append(images, images[0] + 1.0))
+    if count * gaps.min() < 1.0:
+        raise common.MeasureError(f"{count} samples hold less than a cycle between two folded lines "
+                                  f"of a tone at {frequency:.5f} of the clock, so the fit cannot part them")
+    return lines
 
 
-def thd_db(samples, cycles):
-    """THD in dBc and tone amplitude of a coherent record holding exactly `cycles` tone periods.
+def harmonics_beside_ring(samples, frequency):
+    """Amplitudes of the tone (order 1) and its harmonics 2 to 9, fitted together with
+    an offset, a drift and the filter's start-up ring.
 
-    The Hann window keeps the filter's decaying start-up ring, which sits near the
-    tone, out of the harmonic bins. Each coherent line is read at its centre bin,
-    where the window's gain is the same for every line, so the ratio needs no
-    correction.
+    The record starts while the filter still rings at its resonance, right beside
+    the tone and the folded seventh and ninth. The ring's rate and frequency are
+    left free because they move with corner.
     """
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
-    if count < 16:
-        raise common.MeasureError("record too short")
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft((samples - samples.mean()) * window)
-    fundamental = abs(spectrum[cycles])
-    if fundamental == 0:
+    if not np.all(np.isfinite(samples)):
+        raise common.MeasureError("tone record not finite")
+    folded_lines(frequency, count)
+    index = np.arange(count, dtype=float)
+    columns = [np.ones(count), index / count]
+    for order in range(1, 10):
+        angle = 2 * np.pi * order * frequency
+        columns += [np.cos(angle * index), np.sin(angle * index)]
+    fixed = np.column_stack(columns)
+    if count < 2 * (fixed.shape[1] + 4):
+        raise common.MeasureError("tone record too short")
+
+    def solve(ring):
+        radius, cycles = ring
+        envelope = radius ** index
+        matrix = np.column_stack([fixed, envelope * np.cos(2 * np.pi * cycles * index),
+                                  envelope * np.sin(2 * np.pi * cycles * index)])
+        weights, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+        return weights, samples - matrix @ weights
+
+    # coarse grid first, so the local search starts near the ring
+    grid = [(radius, cycles) for radius in np.linspace(0.80, 0.96, 5)
+            for cycles in np.linspace(3 / 32, 5 / 32, 9)]
+    start = min(grid, key=lambda ring: np.sum(solve(ring)[1] ** 2))
+    bounds = ([RING_RADIUS[0], RING_CYCLES[0]], [RING_RADIUS[1], RING_CYCLES[1]])
+    best = least_squares(lambda ring: solve(ring)[1], start, bounds=bounds, xtol=1e-12, ftol=1e-12)
+    weights, _ = solve(best.x)
+    return {order: float(np.hypot(weights[2 * order], weights[2 * order + 1]))
+            for order in range(1, 10)}
+
+
+def thd_db(amplitudes):
+    """THD in dBc from the amplitudes of the tone and harmonics 2 to 9."""
+    if amplitudes[1] <= 0:
         raise common.MeasureError("no tone in the record")
-    bins = harmonic_bins(cycles, count)
-    power = sum(abs(spectrum[index]) ** 2 for index in bins.values())
-    return 10 * np.log10(power / fundamental ** 2), 2 * fundamental / window.sum()
+    power = sum(amplitudes[order] ** 2 for order in HARMONICS)
+    return 10 * np.log10(power / amplitudes[1] ** 2)
 
 
 def measure(table, params):
     time = common.column(table, "time")
     count = int(common.need(params, "nsamples"))
-    cycles = int(common.need(params, "tone_cycles"))
+    frequency = common.need(params, "tone_cycles") / common.need(params, "tone_clocks")
     first = int(common.need(params, "record_cycle"))
     period = common.need(params, "tclk")
     instants = common.sample_instants(params, count, first)
@@ -67,13 +97,13 @@ def measure(table, params):
         return None, reasons
     output = (common.sample(time, common.column(table, "outp"), instants)
               - common.sample(time, common.column(table, "outn"), instants))
-    distortion, amplitude = thd_db(output, cycles)
+    amplitudes = harmonics_beside_ring(output, frequency)
     least = min(common.sample(time, common.column(table, name), instants).min()
                 for name in ("outp", "outn", "v1p", "v1n"))
     vcmo = common.sample(time, common.column(table, "vcmo2"), instants)
     cm = 0.5 * (common.sample(time, common.column(table, "outp"), instants)
                 + common.sample(time, common.column(table, "outn"), instants))
-    return {"thd_db": distortion, "idd_ma": idd, "vout_ppd": 2 * amplitude,
+    return {"thd_db": thd_db(amplitudes), "idd_ma": idd, "vout_ppd": 2 * amplitudes[1],
             "vout_min_v": least, "cm_shift_mv": 1e3 * np.max(np.abs(cm - vcmo))}, []
 
 

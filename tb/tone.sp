@@ -9,16 +9,21 @@
 * operating point (doc/failures.rst).
 .option rshunt=1e10
 
-* 118 samples hold 15 tone cycles, so harmonics 2 to 9 fold at least two bins
-* from each other, the tone and DC, as the Hann window of measure/tone.py needs
-.param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 nsamples=118 record_cycle=70
-.param ftone={tone_cycles / (nsamples * tclk)} vtone=0.3
+* 15 tone cycles in 118 clocks fold harmonics 2 to 9 at least two bins from
+* each other, the tone and DC. measure/tone.py fits the start-up ring along with
+* the harmonics, so the record may start while the filter still rings. It starts
+* at cycle 44 all the same, because from cycle 24 the ring lowered the least
+* output by up to 5 mV.
+.param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 tone_clocks=118
+.param nsamples=80 record_cycle=44
+.param ftone={tone_cycles / (tone_clocks * tclk)} vtone=0.3
 .param tstop={tdclk + (record_cycle + nsamples + 1) * tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}
 .csparam nsamples={nsamples}
 .csparam tone_cycles={tone_cycles}
+.csparam tone_clocks={tone_clocks}
 .csparam record_cycle={record_cycle}
 
 * supplies, each with a meter and a source resistance
@@ -70,6 +75,7 @@ echo "tclk = $&tclk" > params.txt
 echo "tdclk = $&tdclk" >> params.txt
 echo "nsamples = $&nsamples" >> params.txt
 echo "tone_cycles = $&tone_cycles" >> params.txt
+echo "tone_clocks = $&tone_clocks" >> params.txt
 echo "record_cycle = $&record_cycle" >> params.txt
 save v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)

@@ -157,52 +157,96 @@ def test_script_exits_non_zero_without_data(tmp_path):
 
 # tone
 
+TONE = 15 / 118
+
+
+def tone_phase(count=118):
+    return 2 * np.pi * TONE * np.arange(count)
+
+
+def thd_of(record):
+    return tone.thd_db(tone.harmonics_beside_ring(record, TONE))
+
+
 def test_thd_known_harmonic():
-    index = np.arange(118)
-    phase = 2 * np.pi * 15 * index / 118
+    phase = tone_phase()
     record = 0.3 * np.sin(phase) + 0.003 * np.sin(3 * phase + 0.4)
-    distortion, amplitude = tone.thd_db(record, 15)
-    assert distortion == pytest.approx(-40.0, abs=0.05)
-    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    amplitudes = tone.harmonics_beside_ring(record, TONE)
+    assert tone.thd_db(amplitudes) == pytest.approx(-40.0, abs=0.05)
+    assert amplitudes[1] == pytest.approx(0.3, rel=1e-6)
     doubled = 0.3 * np.sin(phase) + 0.006 * np.sin(3 * phase + 0.4)
-    assert tone.thd_db(doubled, 15)[0] == pytest.approx(-33.98, abs=0.05)
+    assert thd_of(doubled) == pytest.approx(-33.98, abs=0.05)
 
 
 def test_thd_fifth_does_not_cancel_third():
-    # in 118 samples the fifth harmonic has a bin of its own, so opposite third and fifth add in power
-    index = np.arange(118)
-    phase = 2 * np.pi * 15 * index / 118
+    phase = tone_phase()
     record = np.sin(phase) + 0.004 * np.sin(3 * phase) - 0.004 * np.sin(5 * phase)
-    assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
+    assert thd_of(record) == pytest.approx(20 * np.log10(0.004 * np.sqrt(2)), abs=0.05)
 
 
 def test_thd_seventh_beside_the_tone():
-    # the seventh folds to bin 13, two from the tone, and is read in full
-    index = np.arange(118)
-    phase = 2 * np.pi * 15 * index / 118
+    # the seventh folds to 13 cycles in 118, two from the tone
+    phase = tone_phase()
     record = np.sin(phase) + 0.002 * np.sin(7 * phase + 1.0)
-    assert tone.thd_db(record, 15)[0] == pytest.approx(20 * np.log10(0.002), abs=0.05)
+    assert thd_of(record) == pytest.approx(20 * np.log10(0.002), abs=0.05)
 
 
-def test_thd_keeps_a_decaying_ring_out():
-    # a ring at the resonance, 1 % of the tone at the record start, decaying over 12 clocks,
-    # reads 16 dB lower through the window than without it
-    index = np.arange(118)
-    phase = 2 * np.pi * 15 * index / 118
-    ring = 0.01 * np.exp(-index / 12.4) * np.sin(2 * np.pi * 14.86 * index / 118 + 0.3)
-    distortion = tone.thd_db(np.sin(phase) + ring, 15)[0]
-    assert distortion < -74
-    unwindowed = np.fft.rfft(np.sin(phase) + ring)
-    leak = sum(abs(unwindowed[b]) ** 2 for b in tone.harmonic_bins(15, 118).values())
-    assert 10 * np.log10(leak / abs(unwindowed[15]) ** 2) > distortion + 12
+def ringing_record(third, fifth, count=118, ring=0.05):
+    # the filter's ring from reset release, near the tone and decaying over 12.4 clocks
+    phase = tone_phase(count)
+    index = np.arange(count)
+    return (0.29 * np.sin(phase + 0.2) + third * np.sin(3 * phase + 0.4) + fifth * np.cos(5 * phase)
+            + 2e-5 * np.sin(9 * phase + 1.0) + ring * np.exp(-index / 12.4) * np.sin(2 * np.pi * 0.1256 * index + 0.3)
+            + 1e-3 + 2e-5 * index / count)
+
+
+@pytest.mark.parametrize("third, fifth", [(1e-4, 3e-5), (3e-5, 1e-4)])
+def test_thd_read_beside_a_decaying_ring(third, fifth):
+    known = 20 * np.log10(np.sqrt(third ** 2 + fifth ** 2 + 2e-5 ** 2) / 0.29)
+    for count in (118, 80):
+        amplitudes = tone.harmonics_beside_ring(ringing_record(third, fifth, count), TONE)
+        assert tone.thd_db(amplitudes) == pytest.approx(known, abs=0.5)
+        assert amplitudes[1] == pytest.approx(0.29, rel=1e-4)
+        assert amplitudes[3] == pytest.approx(third, rel=0.05)
+        assert amplitudes[5] == pytest.approx(fifth, rel=0.05)
+    # a DFT of the whole tone period reads the ring in the harmonics' bins
+    spectrum = np.fft.rfft(ringing_record(third, fifth))
+    bins = [min(order * 15 % 118, 118 - order * 15 % 118) for order in tone.HARMONICS]
+    plain = 10 * np.log10(sum(abs(spectrum[index]) ** 2 for index in bins) / abs(spectrum[15]) ** 2)
+    assert plain > known + 10
+
+
+def test_thd_refuses_broken_records():
+    record = ringing_record(1e-4, 3e-5)
+    garbled = record.copy()
+    garbled[40] = np.nan
+    with pytest.raises(common.MeasureError):
+        tone.harmonics_beside_ring(garbled, TONE)
+    with pytest.raises(common.MeasureError):
+        tone.harmonics_beside_ring(record[:40], TONE)
+    with pytest.raises(common.MeasureError):
+        tone.thd_db({order: 0.0 for order in range(1, 10)})
+
+
+@pytest.mark.parametrize("frequency, count", [(16 / 128, 128), (1 / 4, 100), (15 / 119, 80), (TONE, 50)])
+def test_folding_record_is_refused(frequency, count):
+    # 16 in 128 puts the eighth on DC and 1 in 4 the second at half the clock; 15 in 119 puts
+    # the seventh one cycle in 119 from the tone, and 15 in 118 the eighth two in 118 from DC
+    with pytest.raises(common.MeasureError):
+        tone.folded_lines(frequency, count)
+
+
+def test_bench_record_parts_its_lines():
+    assert len(tone.folded_lines(TONE, 60)) == 9
 
 
 def tone_record(folder, vppd):
     period = 1 / CLOCK
-    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 118, "tone_cycles": 15, "record_cycle": 80}
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 80, "tone_cycles": 15, "tone_clocks": 118,
+              "record_cycle": 44}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
-    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 118, 80)
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 80, 44)
     time = np.sort(np.concatenate([[0.0], instants, instants - period / 4, instants - 3 * period / 4,
                                    [instants[-1] + 5e-9]]))
     tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (118 * period))
@@ -226,11 +270,14 @@ def test_tone_needs_its_output_level(tmp_path, monkeypatch, capsys, vppd, printe
     assert ("no thd figure" in output) != printed
 
 
-@pytest.mark.parametrize("cycles, count", [(16, 128), (15, 119), (8, 63)])
-def test_folding_record_is_refused(cycles, count):
-    # 16 in 128 folds harmonics together, the others put the seventh beside the tone
+def test_tone_needs_the_tone_period(tmp_path, monkeypatch):
+    tone_record(str(tmp_path), 0.6)
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line for line in params.read_text().splitlines(keepends=True)
+                              if not line.startswith("tone_clocks")))
+    monkeypatch.setattr(common, "run_dir", lambda: str(tmp_path))
     with pytest.raises(common.MeasureError):
-        tone.harmonic_bins(cycles, count)
+        tone.run()
 
 
 # ripple
