@@ -156,7 +156,7 @@ Second reading
        third, where they can cancel
      - blocks
      - a tone on the sample grid whose harmonics fold into bins of their own
-       (now 15 cycles in 118 clocks, 4.068 MHz, read through a Hann window)
+       (now 15 cycles in 118 clocks, 4.068 MHz, fitted together with the start-up ring)
      - tone bench; ``tests/test_measure.py`` shows opposite third and fifth
        adding in power
      - test passes; THD -81.2, -68.6 and -82.5 dBc at typ, slow and fast

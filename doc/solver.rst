@@ -546,3 +546,79 @@ fast_1p32V_70C    3.874                3.874                9.0 us           10.
 The three runs shared the machine with eight other simulations, so their CPU
 minutes are high against the 15.2, 15.9 and 15.7 of the CI run; the CI run's
 own table in doc/runtime.rst gives the comparable figures.
+
+Tone record fitted beside the ring
+----------------------------------
+
+The tone bench no longer waits for the start-up ring to decay. Its
+post-script fits the sampled differential output with an offset and a linear
+drift, the tone and its harmonics 2 to 9 (a cosine and a sine each) and a
+damped sinusoid whose pole radius (0.5 to 0.97 a sample) and frequency (2 to
+6 MHz) are free, as the ripple bench does, and takes the THD and the output
+amplitude from the fitted lines. The fit needs no window, so the record may
+start soon after the kick ends at cycle 21. The tone stays at 15 cycles in 118
+clocks (4.068 MHz), and the record is now 80 samples from cycle 44, so a run
+covers 125 clocks in place of 189.
+
+The candidates were read from the records of one run of the former bench at
+each corner (118 samples from cycle 70, ``signoff sim
+signoff/suitebiquad.toml tone --corner CORNER --samples 0 -j 1`` at commit
+78ac0bd, extracted core), cut at their start and end, which is what a shorter
+run gives. The table gives the fitted THD of 80 samples from each first cycle
+and how much lower the least output read than in the former record:
+
+==============  =================  =================  =================
+First cycle     typ_1p20V_27C      slow_1p08V_0C      fast_1p32V_70C
+==============  =================  =================  =================
+24              -91.71, 4.2 mV     -75.96, 3.1 mV     -86.71, 5.0 mV
+30              -91.85, 3.1 mV     -76.03, 2.0 mV     -86.77, 3.4 mV
+36              -91.90, 1.8 mV     -75.98, 2.0 mV     -86.77, 2.4 mV
+44              -91.69, 0 mV       -76.06, 1.0 mV     -86.86, 0 mV
+70, 118 samples -91.86, 0 mV       -76.13, 0 mV       -86.83, 0 mV
+==============  =================  =================  =================
+
+The fitted THD is settled from cycle 22 on, but before cycle 44 the ring
+still adds a few millivolts to the output's swing, which lowers the least
+output. With 80 samples the THD stays within 0.3 dB at every corner for
+records that start anywhere from cycle 36 to 52. Shorter records are not
+settled. The seventh and ninth harmonics fold to 13 and 17 cycles in 118,
+two from the tone, and the fit parts them from the tone only over a record
+that holds a cycle or more of that difference (59 samples). At typical, 60
+samples from cycle 48 read -85.53 dBc, with the seventh and ninth taking up
+the solver's residue of about 1 uV rms near the tone. The post-script refuses
+a record too short to part two of its folded lines.
+
+The changed bench was run once at each corner (commit 6ae8b03, otherwise as
+above). Before is the former bench, after the new one:
+
+================  ===================  ===================  ===================
+Corner            THD, dBc             output, Vppd         current, mA
+================  ===================  ===================  ===================
+typ_1p20V_27C     -89.75 / -91.69      0.58061 / 0.58059    2.3155 / 2.3156
+slow_1p08V_0C     -75.90 / -76.06      0.58205 / 0.58201    1.8186 / 1.8187
+fast_1p32V_70C    -85.74 / -86.86      0.58090 / 0.58088    2.9975 / 2.9975
+================  ===================  ===================  ===================
+
+================  ===================  ===================
+Corner            least output, V      CM shift, mV
+================  ===================  ===================
+typ_1p20V_27C     0.39209 / 0.39209    22.46 / 22.39
+slow_1p08V_0C     0.40088 / 0.39990    18.20 / 18.15
+fast_1p32V_70C    0.37841 / 0.37841    26.33 / 26.33
+================  ===================  ===================
+
+The THD moved by -1.94, -0.16 and -1.13 dB at typ, slow and fast, against
+tenths of the margins of 3.98, 2.59 and 3.57 dB. The move is the ring that the
+Hann window still read from cycle 70, because the same fit of the former
+record gives -91.86, -76.13 and -86.83 dBc, within 0.17 dB of the new
+figures. The output moved by at most 0.04 mVppd, a twenty-fifth of a tenth of
+its distance to the 0.57 Vppd edge of the window, and the current and the
+common-mode shift by no more than 0.1 uA and 0.07 mV. The least output fell
+by 1.0 mV at slow and not at all at typ and fast.
+
+A run took 11.3, 12.6 and 10.7 minutes before and 8.3, 8.7 and 7.7 after at
+typ, slow and fast, each with the three corners running together, and its
+record holds 58119, 59087 and 56225 time points before and 37687, 38311 and
+36491 after. The runs before are timed from the deck's start to its data file
+and those after by the CPU time of ngspice. No mismatch sample was run, and
+the settle bench, which shares the kick, is unchanged.
