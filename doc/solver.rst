@@ -567,15 +567,15 @@ signoff/suitebiquad.toml tone --corner CORNER --samples 0 -j 1`` at commit
 run gives. The table gives the fitted THD of 80 samples from each first cycle
 and how much lower the least output read than in the former record:
 
-==============  =================  =================  =================
-First cycle     typ_1p20V_27C      slow_1p08V_0C      fast_1p32V_70C
-==============  =================  =================  =================
-24              -91.71, 4.2 mV     -75.96, 3.1 mV     -86.71, 5.0 mV
-30              -91.85, 3.1 mV     -76.03, 2.0 mV     -86.77, 3.4 mV
-36              -91.90, 1.8 mV     -75.98, 2.0 mV     -86.77, 2.4 mV
-44              -91.69, 0 mV       -76.06, 1.0 mV     -86.86, 0 mV
-70, 118 samples -91.86, 0 mV       -76.13, 0 mV       -86.83, 0 mV
-==============  =================  =================  =================
+================  =================  =================  =================
+First cycle       typ_1p20V_27C      slow_1p08V_0C      fast_1p32V_70C
+================  =================  =================  =================
+24                -91.71, 4.2 mV     -75.96, 3.1 mV     -86.71, 5.0 mV
+30                -91.85, 3.1 mV     -76.03, 2.0 mV     -86.77, 3.4 mV
+36                -91.90, 1.8 mV     -75.98, 2.0 mV     -86.77, 2.4 mV
+44                -91.69, 0 mV       -76.06, 1.0 mV     -86.86, 0 mV
+70, 118 samples   -91.86, 0 mV       -76.13, 0 mV       -86.83, 0 mV
+================  =================  =================  =================
 
 The fitted THD is settled from cycle 22 on, but before cycle 44 the ring
 still adds a few millivolts to the output's swing, which lowers the least
@@ -611,8 +611,8 @@ The THD moved by -1.94, -0.16 and -1.13 dB at typ, slow and fast, against
 tenths of the margins of 3.98, 2.59 and 3.57 dB. The move is the ring that the
 Hann window still read from cycle 70, because the same fit of the former
 record gives -91.86, -76.13 and -86.83 dBc, within 0.17 dB of the new
-figures. The output moved by at most 0.04 mVppd, a twenty-fifth of a tenth of
-its distance to the 0.57 Vppd edge of the window, and the current and the
+figures. The output moved by at most 0.04 mVppd, against a tenth of its 10.6 mV
+distance to the 0.57 Vppd edge of the window, and the current and the
 common-mode shift by no more than 0.1 uA and 0.07 mV. The least output fell
 by 1.0 mV at slow and not at all at typ and fast.
 
