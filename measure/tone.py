@@ -24,14 +24,14 @@ def folded_lines(frequency, count):
     their difference, and a line on DC or at half the clock has no sine term.
     A line near DC or half the clock also meets its own mirror image.
     """
-    lines = {order: (order * frequency) % 1.0 for order in range(1, 10)}
-    images = [0.0] + list(lines.values()) + [(-line) % 1.0 for line in lines.values()]
+    aliases = [(order * frequency) % 1.0 for order in range(1, 10)]
+    images = [0.0] + aliases + [1.0 - alias for alias in aliases]
     images = np.sort(images)
     gaps = np.diff(np.append(images, images[0] + 1.0))
     if count * gaps.min() < 1.0:
         raise common.MeasureError(f"{count} samples hold less than a cycle between two folded lines "
                                   f"of a tone at {frequency:.5f} of the clock, so the fit cannot part them")
-    return lines
+    return {order: min(alias, 1.0 - alias) for order, alias in enumerate(aliases, start=1)}
 
 
 def harmonics_beside_ring(samples, frequency):

@@ -237,7 +237,8 @@ def test_folding_record_is_refused(frequency, count):
 
 
 def test_bench_record_parts_its_lines():
-    assert len(tone.folded_lines(TONE, 60)) == 9
+    lines = tone.folded_lines(TONE, 60)
+    assert [round(118 * lines[order]) for order in range(1, 10)] == [15, 30, 45, 58, 43, 28, 13, 2, 17]
 
 
 def tone_record(folder, vppd):
