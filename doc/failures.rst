@@ -663,3 +663,24 @@ c83d6c0, schematic). At power-up ``vbpf`` sits at VDDA on the capacitor, and the
 beta multiplier has to pull it down through the 100 kohm of ``xrfp``. The
 start-up node now drives a switch across ``xrfp`` (``xms5``), which gives 1.25,
 1.27 and 1.04 us at typ, slow and fast (biasstart at 20079ff).
+
+The start-up bench stopped at fast on a clock edge
+--------------------------------------------------
+
+With the wider VCMR filter and the larger ``xcfp`` of the supply-rejection
+work, the start-up bench stopped at fast with "timestep too small" on node vdda
+at 354 ns, on a clock edge (``signoff sim ... startup`` at 96d60f1 merged with
+main). The supplies reached the filter through 0.5 ohm with no capacitance,
+so the vdda node was as stiff as the 0.5 ohm let it be. Trapezoidal damping
+(xmu 0.45) let that run pass the edge but stopped the landed circuit at 135 ns
+in the same way, so the solver was left alone. The bench now decouples each
+supply at the pins with 100 pF, as a board would, which takes 50 ps off the
+10 ns ramp's shape and nothing off the 1 MHz ripple.
+
+A loop that resumed an aborted run
+----------------------------------
+
+The first cut of the start-up bench's check loop resumed a run that ngspice
+had aborted. Each resume started the aborted run again at once, so the loop
+never ended. The loop now leaves as soon as a run stops short of its check
+point, and the bench then fails on the error as before.
