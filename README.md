@@ -95,7 +95,8 @@ simulation (doc/runtime.rst).
 
 Two commands do all the set-up and work on a fresh machine with the tools of
 this project's machine (ngspice 45, Magic, Netgen, KLayout with its Python,
-Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`). Each makes its own Python
+Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under
+`FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`). Each makes its own Python
 environment in `build/venv` from `requirements.txt` on first use.
 
 - `make sim`: the nominal response bench at typical, its figures in
@@ -130,10 +131,12 @@ slow and fast Liberty, and drives the model with its phases. The `flow` bench
 (`python3 flow/run.py`) takes rtl/clkgen.sv through the kit's stock OpenROAD
 flow at 40 MHz, in build/flow.
 
-`python3 -m scripts.results_table build/signoff/suitebiquad/spec "RUN"` writes
-the table above and `doc/results.rst` from a sign-off run, and
+`python3 -m scripts.results_table build/signoff/suitebiquad/spec build/signoff/core/spec "RUN"`
+writes the table above and `doc/results.rst` from a sign-off run,
 `python3 -m scripts.runtime_table build/signoff/suitebiquad build/signoff/core "RUN"`
-writes the CPU time of each bench and corner into `doc/runtime.rst`.
+writes the CPU time of each bench and corner into `doc/runtime.rst`, and
+`python3 -m scripts.datasheet_plots build/signoff/suitebiquad/spec "RUN"` draws
+the datasheet's response and supply-rejection curves.
 
 `signoff` is the project's sign-off tool and a tool this project needs; it is
 installed on the build machines, not kept here. Only a run whose last line is
@@ -153,6 +156,6 @@ that failed is on the pending list.
 | sizing/ | gm/ID and delay tables, capacitor quantisation, the error-budget model, the clkgen netlister |
 | signoff/ | the sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
 | layout/ | the core's layout script, the rule script and the extraction's device merger |
-| scripts/ | the writers of the results and run-time tables |
+| scripts/ | the writers of the results and run-time tables and of the datasheet's curves |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, error budget, design review, failures, layout, model, supply rejection, solver settings and run times, and the model's sweeps in doc/runs |
