@@ -622,3 +622,21 @@ record holds 58119, 59087 and 56225 time points before and 37687, 38311 and
 36491 after. The runs before are timed from the deck's start to its data file
 and those after by the CPU time of ngspice. No mismatch sample was run, and
 the settle bench, which shares the kick, is unchanged.
+
+Supply decoupling in the start-up bench
+---------------------------------------
+
+With the wider VCMR filter of the supply-rejection work the start-up bench
+stopped at fast with "timestep too small" on vdda at a clock edge
+(doc/failures.rst). Each supply now has 100 pF at the filter's pins, after its
+0.5 ohm source. The figures at typ and slow are unchanged to the tenth of a
+nanosecond (``signoff sim ... startup``, circuit of commit 96d60f1 on main
+without and with the capacitors, both cores extracted):
+
+================  ===================  ===================
+Corner            start_us, before     start_us, after
+================  ===================  ===================
+typ_1p20V_27C     7.4369               7.4368
+slow_1p08V_0C     9.0619               9.0619
+fast_1p32V_70C    no figure            5.9682
+================  ===================  ===================
