@@ -16,19 +16,10 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = common.read_table(os.path.join(folder, "response.dat"))
-    params = common.read_params(os.path.join(folder, "params.txt"))
-    period = common.need(params, "tclk")
-    instants = response.record_instants(params)
-    time = common.column(table, "time")
-    output = (common.sample(time, common.column(table, "outp"), instants)
-              - common.sample(time, common.column(table, "outn"), instants))
-    inputs = (common.sample(time, common.column(table, "inp"), instants)
-              - common.sample(time, common.column(table, "inn"), instants))
-    numerator, denominator, _ = response.fit_step(inputs, output)
-    centre, quality, gain = response.bandpass_figures(numerator, denominator, 1 / period)
-    frequency = np.linspace(0.1e6, 0.5 / period, 2000)
-    magnitude = 20 * np.log10(response.magnitude(numerator, denominator, frequency, 1 / period))
+    numerator, denominator, rate = response.fit_folder(folder)
+    centre, quality, gain = response.bandpass_figures(numerator, denominator, rate)
+    frequency = np.linspace(0.1e6, 0.5 * rate, 2000)
+    magnitude = 20 * np.log10(response.magnitude(numerator, denominator, frequency, rate))
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.plot(frequency / 1e6, magnitude)

@@ -143,6 +143,21 @@ def measure(table, params):
             "fit_residual_pct": 100 * share}, []
 
 
+def fit_folder(folder):
+    """Numerator, denominator and sample rate of the fit to a response run's record."""
+    table = common.read_table(os.path.join(folder, "response.dat"))
+    params = common.read_params(os.path.join(folder, "params.txt"))
+    period = common.need(params, "tclk")
+    instants = record_instants(params)
+    time = common.column(table, "time")
+    output = (common.sample(time, common.column(table, "outp"), instants)
+              - common.sample(time, common.column(table, "outn"), instants))
+    inputs = (common.sample(time, common.column(table, "inp"), instants)
+              - common.sample(time, common.column(table, "inn"), instants))
+    numerator, denominator, _ = fit_step(inputs, output)
+    return numerator, denominator, 1.0 / period
+
+
 def run():
     folder = common.run_dir()
     table = common.read_table(os.path.join(folder, "response.dat"))

@@ -18,20 +18,6 @@ from measure import common, response
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_0C", "fast_1p32V_70C"]
 
 
-def fitted_response(folder):
-    table = common.read_table(os.path.join(folder, "response.dat"))
-    params = common.read_params(os.path.join(folder, "params.txt"))
-    period = common.need(params, "tclk")
-    instants = response.record_instants(params)
-    time = common.column(table, "time")
-    output = (common.sample(time, common.column(table, "outp"), instants)
-              - common.sample(time, common.column(table, "outn"), instants))
-    inputs = (common.sample(time, common.column(table, "inp"), instants)
-              - common.sample(time, common.column(table, "inn"), instants))
-    numerator, denominator, _ = response.fit_step(inputs, output)
-    return numerator, denominator, 1 / period
-
-
 def run_folder(spec_folder, bench, corner):
     folder = os.path.join(spec_folder, bench, corner)
     if not os.path.isdir(folder):
@@ -42,7 +28,7 @@ def run_folder(spec_folder, bench, corner):
 def response_plot(spec_folder, run, picture, plt):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        numerator, denominator, rate = fitted_response(run_folder(spec_folder, "response", corner))
+        numerator, denominator, rate = response.fit_folder(run_folder(spec_folder, "response", corner))
         centre, quality, gain = response.bandpass_figures(numerator, denominator, rate)
         frequency = np.linspace(0.1e6, 0.5 * rate, 2000)
         magnitude = 20 * np.log10(response.magnitude(numerator, denominator, frequency, rate))
