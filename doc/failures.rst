@@ -684,3 +684,14 @@ The first cut of the start-up bench's check loop resumed a run that ngspice
 had aborted. Each resume started the aborted run again at once, so the loop
 never ended. The loop now leaves as soon as a run stops short of its check
 point, and the bench then fails on the error as before.
+
+The ripple bench stopped at fast with the start-up sense on VCMO
+----------------------------------------------------------------
+
+With the gate of the filter's start-up sense device (``xms8``) moved from VCMR
+to VCMO, the ripple bench stopped at fast with "timestep too small" on node
+vdda at 1.29 us (``signoff sim ... ripple`` on the extracted cores of that
+change, fast_1p32V_70C). Typ and slow ran. Supply decoupling at the pins, as
+the start-up bench now has, was not tried on the ripple bench. The sense stays
+on VCMR, which runs at every corner, and its cost in supply rejection is given
+in doc/supply_rejection.rst.
