@@ -263,7 +263,9 @@ the switch's gate directly, VCMR came within 50 mV of its level 5.5 us after
 the ramp at slow, against 3.1 us with the inverters, because ``st2`` sagged as
 soon as ``xms8`` began to conduct (the same copy of the deck). In steady state
 ``st2`` sits at 0.1 to 0.2 V and the switch's gate at VSS, 0.55 V below its
-source and drain, which carry no DC voltage between them.
+source and drain, which carry no DC voltage between them. The seven devices sit
+in the bias rows beside ``xms5`` and ``xms1``, and the core grew from 144,165
+to 147,719 um2 (``make layout`` at dc8e207 and at 454e0ce).
 
 ================================================  ==========  ==========  ==========
 Figure                                            typ         slow        fast
