@@ -1,8 +1,9 @@
 """Write doc/runtime.rst, the simulation time of each bench and corner of a sign-off run.
 
 Every run folder that `signoff run` leaves under build/signoff/NAME/ holds the
-deck it ran (run.sp) and the logs it wrote last. A run's time is the span from
-the deck's modification time to that of the newest file in its folder. Each
+deck it ran (run.sp), or for a command bench its command line
+(command.log.cmd), and the logs it wrote last. A run's time is the span from
+that file's modification time to that of the newest file in its folder. Each
 ngspice run has one thread and the tool starts no more runs than it has
 cores, so this wall time stands for the run's CPU time.
 
@@ -22,9 +23,14 @@ class TableError(Exception):
     pass
 
 
+# the file that a run writes first: the deck of a deck bench, or the command line of a
+# command bench (model, logic, flow)
+STARTS = ("run.sp", "command.log.cmd")
+
+
 def run_seconds(folder):
-    deck = os.path.join(folder, "run.sp")
-    start = os.path.getmtime(deck)
+    first = next(name for name in STARTS if os.path.isfile(os.path.join(folder, name)))
+    start = os.path.getmtime(os.path.join(folder, first))
     stop = max(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
     return max(stop - start, 0.0)
 
@@ -35,7 +41,7 @@ def collect(root):
         raise TableError(f"{root}: no such folder")
     runs = defaultdict(lambda: defaultdict(list))
     for folder, _, files in os.walk(root):
-        if "run.sp" not in files:
+        if not any(name in files for name in STARTS):
             continue
         parts = os.path.relpath(folder, root).split(os.sep)
         if len(parts) < 3:
