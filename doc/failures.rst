@@ -685,13 +685,15 @@ had aborted. Each resume started the aborted run again at once, so the loop
 never ended. The loop now leaves as soon as a run stops short of its check
 point, and the bench then fails on the error as before.
 
-The ripple bench stopped at fast with the start-up sense on VCMO
-----------------------------------------------------------------
+A start-up switch across the VCMR filter stopped the response bench
+-------------------------------------------------------------------
 
-With the gate of the filter's start-up sense device (``xms8``) moved from VCMR
-to VCMO, the ripple bench stopped at fast with "timestep too small" on node
-vdda at 1.29 us (``signoff sim ... ripple`` on the extracted cores of that
-change, fast_1p32V_70C). Typ and slow ran. Supply decoupling at the pins, as
-the start-up bench now has, was not tried on the ripple bench. The sense stays
-on VCMR, which runs at every corner, and its cost in supply rejection is given
-in doc/supply_rejection.rst.
+A switch across the VCMR filter, driven from a second start-up node with two
+small inverters, took the start-up time from 7.44, 9.06 and 5.97 us to 4.44,
+5.94 and 3.16 us at typ, slow and fast (startup bench, commit 454e0ce) for
+1.7 dB of common-mode rejection at fast. In the CI run of 13756bd the response
+bench then stopped at fast with "timestep too small" on vdda in mismatch
+sample 6, and with 100 pF of supply decoupling added it stopped there again and
+also at fast and 70 C (``signoff sim ... response --samples 6`` at 13756bd
+with the capacitors). The switch was taken out again, and the start-up at slow
+keeps 0.94 us of margin against the 10 us row.

@@ -48,8 +48,8 @@ At start-up VCMR lags VCMO by the filter's time constant, and the output
 common mode follows VCMR, so the filter sets much of the start-up time against
 the 10 us row. With rhigh the time constant was about 1.6 us at typical,
 2.2 us at slow and 1.1 us at fast. The rppd resistor keeps 2.2 us at slow and
-gives about 2.0 us at typical and 1.8 us at fast. A switch across ``xrvf``
-now removes most of that lag (see the start-up switch, below).
+gives about 2.0 us at typical and 1.8 us at fast. The start-up bench has not
+been run on the rppd filter.
 
 Results
 -------
@@ -243,63 +243,13 @@ fast on edited extracted netlists: 35.9 dB with only the 6 pF capacitor and rhig
 dB more on corepsrr at fast, but the ripple bench then stopped there with
 "timestep too small" at a clock edge (attempt 1).
 
-Start-up switch
----------------
 
-With the 6 pF filter the start-up bench read 7.44, 9.06 and 5.97 us at typ,
-slow and fast against the 10 us row, because VCMR settled 3 to 5 us behind
-VCMO and the cores' output common mode follows VCMR. An NMOS switch (``xms6``)
-now shorts ``xrvf`` while the filter starts, so VCMR rises with VCMO.
+Start-up switch, tried and taken out
+------------------------------------
 
-The bias cell's start-up node ``st`` cannot drive it. It falls 40 to 80 ns
-after a 10 ns supply ramp, as soon as ``vbn`` is up, while VCMO comes within
-50 mV of its level only 1.8 to 2.6 us later (a copy of the biasstart deck that
-also records ``st``, VCMO and VCMR, at the three corners). The switch therefore
-has a start-up node of its own, ``st2``. A weak PMOS (``xms7``, the size of
-``xms1``) pulls it up, and a long, narrow NMOS (``xms8``) with its gate on VCMR
-pulls it down once VCMR is within 50 to 60 mV of its level. Two small inverters
-square up the slow fall of ``st2`` and drive the switch's gate. With ``st2`` on
-the switch's gate directly, VCMR came within 50 mV of its level 5.5 us after
-the ramp at slow, against 3.1 us with the inverters, because ``st2`` sagged as
-soon as ``xms8`` began to conduct (the same copy of the deck). In steady state
-``st2`` sits at 0.1 to 0.2 V and the switch's gate at VSS, 0.55 V below its
-source and drain, which carry no DC voltage between them. The seven devices sit
-in the bias rows beside ``xms5`` and ``xms1``, and the core grew from 144,165
-to 147,719 um2 (``make layout`` at dc8e207 and at 454e0ce).
-
-================================================  ==========  ==========  ==========
-Figure                                            typ         slow        fast
-================================================  ==========  ==========  ==========
-startup start_us, before                          7.44        9.06        5.97
-startup start_us, with the switch                 4.44        5.94        3.16
-startup start_slow_ramp_us, before                2.13        4.32        1.13
-startup start_slow_ramp_us, with the switch       1.44        1.44        1.16
-biasstart startf_us, with the switch              1.24        1.26        1.04
-ripple psrr_cm_db, before (aa989cf)               48.51       46.28       42.49
-ripple psrr_cm_db, with the switch                46.13       48.68       40.77
-corepsrr cm_psrr_db, before (aa989cf)             47.45       57.07       41.80
-corepsrr cm_psrr_db, with the switch              44.90       53.27       40.16
-biasripple vcmr_ripple_mv, before (dc8e207)       0.0229      0.0213      0.0272
-biasripple vcmr_ripple_mv, with the switch        0.0296      0.0272      0.0343
-================================================  ==========  ==========  ==========
-
-Every row is ``signoff sim signoff/suitebiquad.toml BENCH --samples 0``, the
-startup, ripple and corepsrr rows with both cores extracted and the rows with
-the switch on commit 454e0ce. The startup rows before the switch are the runs
-given in doc/solver.rst (the circuit of 96d60f1 with the bench's supply
-decoupling). The circuits of 96d60f1, aa989cf and dc8e207 differ only in
-comments. The start-up bench's records end at its first check point once the
-start is found, and its runs with the switch took 12.8, 15.6 and 11.6 CPU
-minutes at typ, slow and fast.
-
-The switch costs common-mode rejection, 2.4 dB at typ and 1.7 dB at fast on
-the ripple bench (slow gained 2.4 dB) and 1.6 to 3.8 dB on corepsrr, so fast
-keeps 0.8 dB over the 40 dB margin. ``st2`` rides on VDDA, because it is a
-high-impedance node with 27 fF of wiring to the first inverter's output, and it
-couples into VCMR through ``xms8``'s gate and 4.9 fF of wiring. Removing the
-wiring capacitance of the three new nets from the extracted netlist gave back
-0.45 dB on corepsrr at fast, and moving ``xms8``'s gate to VCMO brought the
-bias bench's VCMR ripple back to 0.0229 mV at typ. That version read 47.51 and
-47.15 dB on the ripple bench at typ and slow and 41.13 dB on corepsrr at fast,
-but the ripple bench stopped at fast with "timestep too small" on vdda at
-1.29 us, so it was not kept (doc/failures.rst).
+A switch that held VCMR on VCMO while the filter started cut the start-up time
+to 4.44, 5.94 and 3.16 us at typ, slow and fast, but the response bench then
+stopped at fast in a mismatch sample (doc/failures.rst), so the circuit keeps
+the plain filter. With it the start-up bench reads 7.44, 9.06 and 5.97 us
+(``signoff sim ... startup`` at commit 96d60f1 on main, with the supply
+decoupling of doc/solver.rst).

@@ -80,20 +80,6 @@ xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 xrvf VCMO VCMR VSS rppd w=0.5u l=657u $ 0.33 Mohm at typ, no DC current
 xcvf VCMR VSS cap_cmim w=64u l=64u $ 6 pF
 
-* VCMR filter start-up
-* st falls within 0.1 us of power-up, long before VCMO is up, so xms6 is held on
-* by a node of its own that falls only once VCMR is near its level. Through xrvf
-* alone VCMR settled 3 to 5 us behind VCMO. xms8 is long and narrow so it trips
-* late, which leaves st2 at 0.1 to 0.2 V in steady state. The inverters square
-* up st2's slow fall and hold xms6's gate at VSS, 0.55 V below its source.
-xms7 st2 VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u $ weak pull-up, as xms1
-xms8 st2 VCMR VSS VSS sg13_lv_nmos w=0.3u l=8u
-xms9 st2n st2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
-xms10 st2n st2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xms11 st2d st2n VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
-xms12 st2d st2n VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xms6 VCMO st2d VCMR VSS sg13_lv_nmos w=2u l=0.13u
-
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
 xmoa vox vcmr_stack vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion

@@ -55,13 +55,11 @@ HEAD_SHARE = 0.009
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
-                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xms6", "xbias.xms8",
-                            "xbias.xms10", "xbias.xms12", "xbias.xmnpc", "xbias.xmnc",
+                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xmnpc", "xbias.xmnc",
                             "[xbias.xmn1:2 xbias.xmn2:2]", "[xbias.xmn1c:2 xbias.xmn2c:2]",
                             "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos",
                             "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
-    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xms7",
-                             "xbias.xms9", "xbias.xms11", "xbias.xmpc",
+    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xmpc",
                              "xbias.xmpnc", "xbias.xmpncc", "[xbias.xmp1:2 xbias.xmp2:2]",
                              "[xbias.xmp1c:2 xbias.xmp2c:2]", "xbias.xmr", "xbias.xmrc",
                              "[xbias.xmopa:1 xbias.xmopb:1]", "xbias.xmoo", "xbias.xmit",
