@@ -110,15 +110,17 @@ Curves
    :width: 480
 
 |H| of the two-pole fit to the sampled step response of the response bench at
-each corner (extracted, from the run named in the table, drawn by
-``scripts/datasheet_plots.py``).
+each corner (extracted, from the nominal runs of the CI run of 7e554f3, drawn
+by ``scripts/datasheet_plots.py``).
 
 .. image:: psrr_sweep.png
    :width: 480
 
 Rejection of ripple on VDDA against its frequency, for the output common mode
 and for VCMR, on one extracted core with its capacitive load (the corepsrr
-bench, small signal). The specification's row is 20 dB at 1 MHz on the whole
+bench, small signal, ``signoff sim`` at commit 7e554f3 at the three corners,
+because the sign-off run has no row on this bench). At 1 MHz it reads 47.5,
+57.1 and 41.8 dB at typ, slow and fast. The specification's row is 20 dB at 1 MHz on the whole
 clocked filter, and the project holds 40 dB there.
 
 .. image:: runs/sweep_clock.png

@@ -292,14 +292,15 @@ the core was drawn. Each case below has its fix and the run that shows it.
    * - C13
      - the common-mode rejection was VCMR's own ripple, 33.0, 35.6 and 31.7 dB
      - blocks
-     - a 0.5 Mohm and 3 pF filter on VCMR, the VCMO buffer fed from the stack,
-       and in the drawn core the PMOS bias lines grouped beside VDDA with
-       VCMR spaced from it
-     - ripple, corepsrr and biasripple benches, doc/supply_rejection.rst
-     - 47.3, 49.5 and 44.9 dB at typ, slow and fast on the schematic (ripple
-       bench, commit 438ba57); 40.9, 44.1 and 35.4 dB with both cores
-       extracted (CI run of 9503e2d), so fast is pending as
-       supply_rejection_margin
+     - a VCMR filter fed from the buffered VCMO (now 0.33 Mohm of rppd and
+       6 pF), ``xcfp`` doubled with a start-up switch across ``xrfp``, and in
+       the drawn core the PMOS bias lines grouped beside VDDA with VCMR and the
+       stack top spaced from them (doc/attempts/supply_rejection_1 to 3)
+     - ripple bench, rows psrr_common_mode and psrr_common_mode_margin (the
+       project's 40 dB); corepsrr and biasripple benches
+     - 48.5, 46.3 and 42.5 dB at typ, slow and fast with both cores extracted
+       (CI run of 7e554f3), against 40.9, 44.1 and 35.4 dB before (CI run of
+       29cf0ad)
    * - C14
      - the settling window of clkgen, timed from the plate switches' boosted
        gates, was 8.9 ns at slow against 11 ns
@@ -318,3 +319,31 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - loop bench; ``tests/test_layout.py``; signoff/core.toml
      - 96.9, 111.9 and 92.4 deg differential and 69.0, 69.7 and 69.0 deg
        common-mode at typ, slow and fast (CI run of 9503e2d)
+   * - C16
+     - with the wider VCMR filter the filter starts 7.44, 9.06 and 5.97 us
+       after the ramp, under 1 us inside the 10 us row at slow
+     - margin
+     - none kept: a start-up switch across the VCMR filter gave 4.44, 5.94 and
+       3.16 us but stopped the response bench at fast (doc/failures.rst)
+     - startup bench, row startup
+     - 7.44, 9.06 and 5.97 us at typ, slow and fast (CI run of 7e554f3), met
+       with 0.94 us of margin at slow
+   * - C17
+     - the start-up bench stopped at fast with "timestep too small" on vdda at
+       a clock edge once the VCMR filter was widened
+     - process
+     - 100 pF of decoupling on each supply at the filter's pins in the
+       start-up bench
+     - startup bench at the three corners
+     - the same figures at typ and slow to 0.1 ns, and a figure at fast
+       (doc/solver.rst)
+   * - C18
+     - the start-up and tone benches spent most of their time on records that
+       fixed no figure: 15.25 us at every corner, and 70 clocks before the tone
+       record
+     - process
+     - the start-up run stops once its record holds the start and 5 us after
+       it; the tone's THD is fitted beside the start-up ring on 80 samples from
+       cycle 44
+     - start-up and tone benches, before and after at the three corners
+     - doc/solver.rst; CPU minutes in doc/runtime.rst
