@@ -29,7 +29,7 @@ ff, 1.32 V, 70 C (fast)         4.034      4.98
 ff, 1.32 V, 0 C                 4.035      4.97
 ff, 1.08 V, 70 C                4.030      4.97
 ff with wcs passives            4.023      5.02
-ss with bcs passives            no operating point in the transient
+ss with bcs passives            none       none
 ==============================  =========  =====
 
 Every case keeps f0 inside half of its 2 % window (3.96 to 4.04 MHz), the

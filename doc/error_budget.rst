@@ -37,20 +37,20 @@ carries at the real summing-node capacitance.
 Centre-frequency and Q budget
 -----------------------------
 
-=========================  ==========  ======  ===================================================
-Source                     f0          Q       Held by
-=========================  ==========  ======  ===================================================
-finite DC gain             0.2 %       1 %     A0 at least 60 dB over the output swing, every corner
-GBW, incomplete settling   0.4 %       1.5 %   settling error at most 0.4 % in 11 ns
-slew                       0.1 %       0.5 %   output branches at least 0.6 of the tail
-switch resistance          0.15 %      0.5 %   series on-resistance (plate plus summing node) 400 ohm
-common-mode settling       0.1 %       0.5 %   CM loop unity gain at least 100 MHz, 60 degrees
-cap_cmim mismatch, 3 sigma 0.1 %       0.3 %   unit 8.05 um square, 1 % over the square root of area
-quantisation               0.02 %      0.08 %  ``python3 -m sizing.caps``, against the predistorted centre
-parasitics                 0.2 %       1 %     bottom plate on the signal side
-margin                     0.73 %      4.6 %
-specification              2 %         10 %
-=========================  ==========  ======  ===================================================
+===========================  ==========  ======  ===================================================
+Source                       f0          Q       Held by
+===========================  ==========  ======  ===================================================
+finite DC gain               0.2 %       1 %     A0 at least 60 dB over the output swing, every corner
+GBW, incomplete settling     0.4 %       1.5 %   settling error at most 0.4 % in 11 ns
+slew                         0.1 %       0.5 %   output branches at least 0.6 of the tail
+switch resistance            0.15 %      0.5 %   series on-resistance (plate plus summing node) 400 ohm
+common-mode settling         0.1 %       0.5 %   CM loop unity gain at least 100 MHz, 60 degrees
+cap_cmim mismatch, 3 sigma   0.1 %       0.3 %   unit 8.05 um square, 1 % over the square root of area
+quantisation                 0.02 %      0.08 %  ``python3 -m sizing.caps``, against the predistorted centre
+parasitics                   0.2 %       1 %     bottom plate on the signal side
+margin                       0.73 %      4.6 %
+specification                2 %         10 %
+===========================  ==========  ======  ===================================================
 
 The first transistor runs centred low, by 0.6 % at typical, 1.8 % at slow and
 0.3 % at fast (response bench, schematic), mostly incomplete settling at slow,

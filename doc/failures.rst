@@ -583,7 +583,7 @@ KLU overflow on the loop bench
 ------------------------------
 
 With ``.option klu`` the loop bench stopped at typ on a numerical overflow
-("out of range for *") in its ac analyses, while slow and fast gave the same
+("out of range for \*") in its ac analyses, while slow and fast gave the same
 margins as the default solver (signoff sim loop, commit 61b4adb with the
 option added, both cores extracted). The loop bench keeps the default solver.
 

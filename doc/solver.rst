@@ -512,7 +512,7 @@ KLU on the loop and start-up benches
 ------------------------------------
 
 Two benches still use ngspice's default sparse solver. With KLU the loop bench
-stopped at typ on a numerical overflow ("out of range for *") and gave the same
+stopped at typ on a numerical overflow ("out of range for \*") and gave the same
 margins as before at slow and fast. With KLU the start-up bench read 5.937 and
 3.843 us at typ and fast, one clock earlier than the 5.968 and 3.874 us of the
 CI run of 9503e2d, in 13.9 and 14.7 minutes of CPU against 15.2 and 16.6 in

@@ -73,7 +73,7 @@ The clocked ripple bench (``signoff sim ... ripple --samples 0``, netlists of
 ====================================  ==========  ==========  ==========
 Figure                                slow        typical     fast
 ====================================  ==========  ==========  ==========
-psrr_cm_db, before (67501fb)         35.6        33.0        31.7
+psrr_cm_db, before (67501fb)          35.6        33.0        31.7
 psrr_cm_db, with the filter           52.1        49.6        45.9
 psrr_diff_db, with the filter         103.3       106.1       106.0
 ====================================  ==========  ==========  ==========
