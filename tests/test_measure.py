@@ -203,7 +203,7 @@ def ringing_record(third, fifth, count=118, ring=0.05):
 @pytest.mark.parametrize("third, fifth", [(1e-4, 3e-5), (3e-5, 1e-4)])
 def test_thd_read_beside_a_decaying_ring(third, fifth):
     known = 20 * np.log10(np.sqrt(third ** 2 + fifth ** 2 + 2e-5 ** 2) / 0.29)
-    for count in (118, 80):
+    for count in (118, 80, 62):
         amplitudes = tone.harmonics_beside_ring(ringing_record(third, fifth, count), TONE)
         assert tone.thd_db(amplitudes) == pytest.approx(known, abs=0.5)
         assert amplitudes[1] == pytest.approx(0.29, rel=1e-4)
@@ -243,11 +243,11 @@ def test_bench_record_parts_its_lines():
 
 def tone_record(folder, vppd):
     period = 1 / CLOCK
-    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 80, "tone_cycles": 15, "tone_clocks": 118,
-              "record_cycle": 44}
+    params = {"tclk": period, "tdclk": 10e-9, "nsamples": 62, "tone_cycles": 15, "tone_clocks": 118,
+              "record_cycle": 26}
     with open(os.path.join(folder, "params.txt"), "w") as handle:
         handle.write("".join(f"{key} = {value:g}\n" for key, value in params.items()))
-    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 80, 44)
+    instants = common.sample_instants({key: float(value) for key, value in params.items()}, 62, 26)
     time = np.sort(np.concatenate([[0.0], instants, instants - period / 4, instants - 3 * period / 4,
                                    [instants[-1] + 5e-9]]))
     tone_wave = 0.25 * vppd * np.sin(2 * np.pi * 15 * (time - instants[0]) / (118 * period))
