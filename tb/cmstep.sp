@@ -1,11 +1,10 @@
 * suitebiquad cmstep: 10 uA into every output with the clock held in each phase
 .include ip/biquad.sp
-* reltol 1e-3 halves the run time (1.6 us of start-up in 85 s against 170 s);
-* the settling times read 4.24, 4.80 and 3.81 ns at typ, slow and fast against
-* 4.27, 4.77 and 3.81 ns with 1e-4 in earlier runs (schematic). Ripple and tone keep 1e-4.
-* KLU, a 0.2 ns step limit and holds from cycle 24 in place of SPARSE, 0.1 ns and
-* cycle 30; doc/solver.rst has the figures of both at the three corners.
-.option method=gear reltol=1e-3 klu
+* Trapezoidal integration with KLU, reltol 1e-3 and a 0.5 ns step limit, as in
+* the response bench. Against gear with 0.2 ns the settling times moved by 15 ps
+* at most, and the coarser points bias the band crossing by under 5 ps
+* (doc/solver.rst).
+.option method=trap reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -88,7 +87,7 @@ echo "settle_tol = $&settle_tol" >> params.txt
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
-tran 0.05n $&tstop 0 0.2n
+tran 0.05n $&tstop 0 0.5n
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let s1p = v(xdut.s1p)

@@ -4,6 +4,11 @@
 * the operating point failed at slow. A 10 Gohm shunt on every node (100 pA at
 * 1 V) gives Newton a path; 1 Tohm failed at slow once core 2 was extracted.
 .option rshunt=1e10
+* Each analysis solves its operating point from reset, and gmin stepping failed
+* in every one of them at typ and in five of eleven at slow and fast before
+* source stepping converged. We skip it, which gives the same margins in a fifth
+* of the time.
+.option gminsteps=0
 
 * Core 1 is core_split, drawn with its OTA outputs (a) cut from the CMFB sense gates
 * and feedforward plates (b), so that its probes break the CMFB loop too. Core 2 is

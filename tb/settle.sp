@@ -1,8 +1,9 @@
 * suitebiquad settle: phase settling of both cores with a 0.6 Vppd tone, stretched phases
 .include ip/biquad.sp
-* KLU and holds from cycle 24 in place of SPARSE and cycle 48, with the tone's
-* kick; doc/solver.rst has the figures of both at the three corners.
-.option method=gear reltol=1e-4 klu
+* Trapezoidal integration with KLU and a 0.5 ns step limit, so the held phases
+* no longer run at 0.2 ns steps. It keeps reltol 1e-4, because at 1e-3 core 1's
+* error at slow rose from 2.80 to 3.06 % of its step (doc/solver.rst).
+.option method=trap reltol=1e-4 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).
 .option rshunt=1e12
@@ -94,7 +95,7 @@ echo "stretched_cycles = $&stretched_cycles" >> params.txt
 echo "hold_cycles = $&hold_cycles" >> params.txt
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.phi1) v(xdut.phi2)
 + v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmi1) v(xdut.vcmi2)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let clk = v(clk)
 let inp = v(inp)
 let inn = v(inn)

@@ -35,7 +35,10 @@ cplate2 plate2 0 1.28p
 set num_threads=1
 save v(clk) v(rstn) v(phi1) v(phi1d) v(phi2) v(phi2d) v(phi1db) v(phi2db) v(rst) i(vsup)
 + v(xrest1.gate) v(xsample2.gate) v(sig)
-tran 20p 412.5n
+* Without a step limit ngspice holds the 20 ps print step as its largest step.
+* 100 ps leaves the edges to the truncation error and moves no figure by more
+* than 5 ps (doc/solver.rst).
+tran 20p 412.5n 0 100p
 let half = vddd/2
 let low = 0.2*vddd
 let high = 0.8*vddd
