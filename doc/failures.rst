@@ -697,3 +697,13 @@ sample 6, and with 100 pF of supply decoupling added it stopped there again and
 also at fast and 70 C (``signoff sim ... response --samples 6`` at 13756bd
 with the capacitors). The switch was taken out again, and the start-up at slow
 keeps 0.94 us of margin against the 10 us row.
+
+A looser tolerance stopped the tone bench
+-----------------------------------------
+
+With trapezoidal integration at reltol 1e-3 the tone bench stopped at fast
+with "timestep too small" on node vdda at 1.79 us, and at 3e-4 it stopped at
+slow on vdda at 303 ns, on the reset edge (direct runs of the CI decks of
+a78dc36 with the tolerance changed). The tone's harmonics lie 76 to 92 dB under
+the tone, so the looser tolerance also read solver error as THD where it ran.
+The bench keeps reltol 1e-4.

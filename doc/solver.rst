@@ -640,3 +640,214 @@ typ_1p20V_27C     7.4369               7.4368
 slow_1p08V_0C     9.0619               9.0619
 fast_1p32V_70C    no figure            5.9682
 ================  ===================  ===================
+
+Tone, settle, common-mode step, loop and gap runs at a78dc36
+------------------------------------------------------------
+
+These changes start from the CI run of a78dc36, whose records we first read
+again offline with the benches' post-scripts. A direct run below is a copy of
+that run's ``run.sp`` and ``cells.spice`` with only the named lines changed,
+run with ``ngspice -b`` in a folder of its own. The runs shared the machine
+with the other workers' simulations, so a direct run of an unchanged deck took
+about a sixth longer than the CI run's table gives (546.6 s against 7.8 minutes
+for the tone bench at typ). Times are compared within this section only.
+
+Tone record
+~~~~~~~~~~~
+
+The tone bench now fits 62 samples from cycle 26, so a run ends at cycle 89 in
+place of 125. The kick ends in cycle 21, and from cycle 22 on the fit of the
+ring, the tone and its harmonics reads the THD of the full record to within
+half a decibel. The table gives the THD from the CI records of a78dc36, cut in
+the post-script at each first cycle and sample count:
+
+====================  ================  ================  ================
+Record                typ_1p20V_27C     slow_1p08V_0C     fast_1p32V_70C
+====================  ================  ================  ================
+80 from cycle 44      -91.55            -76.06            -85.13
+64 from cycle 20      -40.36            -38.31            -40.52
+64 from cycle 22      -91.34            -75.65            -85.07
+64 from cycle 24      -91.42            -75.74            -85.07
+62 from cycle 26      -91.40            -75.80            -85.10
+64 from cycle 30      -91.45            -75.93            -85.15
+====================  ================  ================  ================
+
+A record from cycle 20 still holds the end of the kick, which the fit takes
+for harmonics. We start at cycle 26 because a start at cycle 24 still raised
+the common-mode shift by 0.42, 0.73 and 0.44 mV at typ, slow and fast, and one
+at cycle 26 by 0.09, 0.42 and 0 mV. The fit parts the tone from its seventh
+and ninth harmonics only over 59 samples or more, so 62 leaves a few over.
+
+The new bench was run once at each corner (``signoff sim
+signoff/suitebiquad.toml tone --corner CORNER --samples 0 -j 1``, commit
+dea0398, extracted core). Before is the CI run of a78dc36:
+
+================  ===================  ===================  ===================
+Corner            THD, dBc             output, Vppd         current, mA
+================  ===================  ===================  ===================
+typ_1p20V_27C     -91.55 / -91.40      0.58064 / 0.58063    2.3156 / 2.3156
+slow_1p08V_0C     -76.06 / -75.80      0.58205 / 0.58205    1.8186 / 1.8187
+fast_1p32V_70C    -85.13 / -85.10      0.58085 / 0.58084    2.9975 / 2.9975
+================  ===================  ===================  ===================
+
+================  ===================  ===================
+Corner            least output, V      CM shift, mV
+================  ===================  ===================
+typ_1p20V_27C     0.39208 / 0.38898    22.38 / 22.47
+slow_1p08V_0C     0.39991 / 0.39892    18.26 / 18.69
+fast_1p32V_70C    0.37843 / 0.37437    26.29 / 26.29
+================  ===================  ===================
+
+The THD moved by +0.15, +0.27 and +0.03 dB, against tenths of the margins of
+4.15, 2.61 and 3.51 dB. Every figure is the one the cut records gave. The
+least output fell by 3.1, 1.0 and 4.1 mV, because the ring still adds a little
+to the swing at cycle 26. Neither it nor the common-mode shift has a limit.
+
+The record holds 26148, 26606 and 25379 time points in place of 37654, 38305
+and 36485. The new runs took 5.8, 6.4 and 5.3 minutes at typ, slow and fast,
+with another of our runs beside them, against 9.1 minutes for a direct run of
+the former deck at typ.
+
+Tone tolerance and reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tone bench keeps reltol 1e-4. Direct runs of the former record with
+trapezoidal integration at a looser tolerance gave:
+
+================  =====================  =====================
+Corner            reltol 1e-3            reltol 3e-4
+================  =====================  =====================
+typ_1p20V_27C     -76.18 dBc, 3.8 min    -92.93 dBc, 6.1 min
+slow_1p08V_0C     -69.01 dBc, 4.8 min    stopped at 303 ns
+fast_1p32V_70C    stopped at 1.79 us     not run
+================  =====================  =====================
+
+At 1e-3 the THD read 15.4 and 7.1 dB worse at typ and slow. Both stops were
+"timestep too small" on node vdda, the one at 3e-4 on the reset edge. At 3e-4
+the figure at typ also hung on the record. Cuts of 60 to 80 samples from cycles
+24 to 44 read -86.2 to -93.8 dBc, where the same cuts at 1e-4 stay within
+0.7 dB of one another, so that run read the solver and not the filter.
+
+The reset release stays at 300 ns. A clock period in reset takes about 120
+time points against 320 for a running one, so a release at 100 ns would save
+about 800 of the 26000 points, and an earlier release already stopped the
+ripple bench on the reset edge (doc/failures.rst).
+
+Settle
+~~~~~~
+
+The settle bench now uses trapezoidal integration with a 0.5 ns step limit, as
+the tone bench does, and keeps reltol 1e-4. Its 0.2 ns step limit set the step
+through the eight held phases, which after their first 5 ns held 7864 of the
+19941 time points at typ. Before is the CI run of a78dc36 (gear, 0.2 ns), after the bench
+of commit 45bf7f0, and the third figure is a direct run with trapezoidal
+integration, reltol 1e-3 and 0.5 ns:
+
+================  ==========================  ==========================  ==========================
+Corner            summing1_hold, mV           core 1 error, mV            core 1 error, %
+================  ==========================  ==========================  ==========================
+typ_1p20V_27C     -8.713 / -8.739 / -8.902    0.762 / 0.774 / 0.792       0.493 / 0.490 / 0.496
+slow_1p08V_0C     -7.931 / -7.939 / -7.926    4.265 / 4.225 / 4.468       2.802 / 2.839 / 3.062
+fast_1p32V_70C    -8.851 / -8.900 / -8.961    0.118 / 0.110 / 0.110       0.094 / 0.132 / 0.154
+================  ==========================  ==========================  ==========================
+
+================  ==========================  ==========================  ==========================
+Corner            core 1 tail, ns             core 2 error, mV            output error, mV
+================  ==========================  ==========================  ==========================
+typ_1p20V_27C     2.354 / 2.381 / 2.383       0.019 / 0.028 / 0.024       0.079 / 0.076 / 0.076
+slow_1p08V_0C     3.003 / 2.999 / 3.005       0.209 / 0.206 / 0.203       0.651 / 0.673 / 0.703
+fast_1p32V_70C    1.782 / 2.527 / 2.888       0.007 / 0.009 / 0.012       0.045 / 0.069 / 0.078
+================  ==========================  ==========================  ==========================
+
+The judged figure, the summing-node offset at the end of a hold, moved by at
+most 0.05 mV against a tenth of its 21 mV margin. The settling errors have no
+limit, but they are what the bench is for. At reltol 1e-3 core 1's error at
+slow rose by 0.20 mV, from 2.80 to 3.06 % of its step, while at 1e-4 it moved
+by 0.04 mV, to 2.84 %. At fast core 1 leaves only 0.11 mV at the sampling
+edge, so its error over the step and its tail read the solver with either
+tolerance. A direct run took 3.4 minutes with gear and 0.2 ns at typ, 2.3 with
+trapezoidal integration at 1e-4 and 1.3 at 1e-3, and its record holds 19941,
+10970 and 7118 time points. The runs of 45bf7f0 took 2.2, 2.3 and 2.0 minutes
+at typ, slow and fast.
+
+Common-mode step
+~~~~~~~~~~~~~~~~
+
+The common-mode step bench now uses trapezoidal integration with a 0.5 ns step
+limit and keeps reltol 1e-3. Before is the CI run of a78dc36 (gear, 0.2 ns),
+after the bench of commit 45bf7f0. The first column is the bench's figure, the
+worst of the other four:
+
+================  ===============  ===============  ===============  ===============  ===============
+Corner            settle_ns        phase 1, core 1  phase 1, core 2  phase 2, core 1  phase 2, core 2
+================  ===============  ===============  ===============  ===============  ===============
+typ_1p20V_27C     5.200 / 5.215    4.511 / 4.521    5.200 / 5.215    5.115 / 5.113    5.016 / 5.020
+slow_1p08V_0C     6.199 / 6.208    5.540 / 5.573    6.055 / 6.070    6.199 / 6.208    6.041 / 6.056
+fast_1p32V_70C    4.434 / 4.442    3.860 / 3.843    4.434 / 4.442    4.428 / 4.436    4.379 / 4.385
+================  ===============  ===============  ===============  ===============  ===============
+
+The figure moved by at most 15 ps and a single phase by 33 ps, against a tenth
+of the 8.8 ns margin at slow. Each time is the last crossing into the 1 mV
+band, interpolated linearly between two time points, so a coarser step could
+bias it. To see how much, we thinned the CI records to points at least 0.5 ns
+apart and read them with the post-script. That moved settle_ns by -0.9, +4.6
+and -3.7 ps and no single phase by more than 12 ps, and points 1 ns apart by
+up to 29 ps. The crossing's bias is therefore under the solver's own moves in
+the table, which mostly go the other way. A direct run took 1.4 minutes at typ
+with gear and 0.2 ns and 1.1 with trapezoidal integration and 0.5 ns, for
+37627 and 23040 Newton iterations and 10451 and 5134 time points. The runs of
+45bf7f0 took 66, 67 and 71 s at typ, slow and fast.
+
+Loop
+~~~~
+
+Each of the loop bench's ten ac analyses starts from reset and solves its
+operating point again, as does the first ``op``. At typ every one of these
+eleven solves tried dynamic and then true gmin stepping, which both failed,
+before source stepping converged. At slow and fast that happened in five of the
+eleven. The analyses themselves take 0.2 s each. The bench now sets
+``gminsteps=0``, which goes to source stepping at once, and every margin,
+unity-gain frequency and summing-node offset it prints is the same to five
+digits at the three corners. Before is the CI run of a78dc36, after the bench
+of commit 45bf7f0:
+
+================  ===================  ===================  =================
+Corner            pm_diff_deg          pm_cm_deg            run, minutes
+================  ===================  ===================  =================
+typ_1p20V_27C     96.859 / 96.859      68.909 / 68.909      2.3 / 0.5
+slow_1p08V_0C     111.87 / 111.87      69.514 / 69.514      1.5 / 0.9
+fast_1p32V_70C    92.326 / 92.326      68.923 / 68.923      1.0 / 0.4
+================  ===================  ===================  =================
+
+The time before is a direct run of the CI deck at typ and the CI run's table
+at slow and fast, and after it is the run of 45bf7f0.
+
+Gaps
+~~~~
+
+The clock generator's gap bench gave no step limit, so ngspice took its 20 ps
+print step as the largest step, which alone asks for 20625 of the run's 22074
+time points at typ. It now has a 100 ps limit, and the truncation error sets
+the steps at the edges. Before is a direct run of the CI deck of a78dc36, which
+repeated the CI figures to the last digit, and after the bench of commit
+45bf7f0:
+
+================  ===================  ===================  ===================
+Corner            gap12_ns             settle1_ns           settle2_ns
+================  ===================  ===================  ===================
+typ_1p20V_27C     0.9485 / 0.9486      13.8016 / 13.8009    13.6939 / 13.6914
+slow_1p08V_0C     1.5339 / 1.5334      12.2784 / 12.2829    12.0829 / 12.0847
+fast_1p32V_70C    0.6507 / 0.6510      14.4406 / 14.4388    14.3885 / 14.3864
+================  ===================  ===================  ===================
+
+No figure moved by more than 5 ps, against tenths of the margins of 35 ps on
+gap12_ns at fast and 108 ps on settle2_ns at slow. A direct run took 64, 55 and
+49 s before and 28, 25 and 24 s after at typ, slow and fast, for 22074 and
+7052 time points at typ.
+
+Not run
+~~~~~~~
+
+No mismatch sample was run, because none of these five benches has a mismatch
+row. Trapezoidal integration at reltol 1e-3 was not tried on the loop and gap
+benches, and a looser tolerance not on the common-mode step bench.

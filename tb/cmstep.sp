@@ -1,9 +1,9 @@
 * suitebiquad cmstep: 10 uA into every output with the clock held in each phase
 .include ip/biquad.sp
 * Trapezoidal integration with KLU, reltol 1e-3 and a 0.5 ns step limit, as in
-* the response bench. Against gear with 0.2 ns the settling times moved by 15 ps
-* at most, and the coarser points bias the band crossing by under 5 ps
-* (doc/solver.rst).
+* the response bench. Against gear with 0.2 ns no settling time moved by more
+* than 33 ps, and the coarser points alone bias the band crossing by 12 ps at
+* most (doc/solver.rst).
 .option method=trap reltol=1e-3 klu
 * A 1 Tohm shunt on every node (1 pA at 1 V) gives floating nodes a DC path
 * during Newton steps (doc/failures.rst).

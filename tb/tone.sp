@@ -2,7 +2,8 @@
 .include ip/biquad.sp
 * Trapezoidal integration with KLU and a 0.5 ns step limit in place of gear,
 * SPARSE and 0.2 ns; doc/solver.rst has the figures of both at the three
-* corners. At reltol 1e-3 the THD read 10 dB worse, so it stays at 1e-4.
+* corners. It stays at reltol 1e-4, because at 1e-3 the THD read 7 to 15 dB
+* worse and the run stopped at fast, and 3e-4 stopped at slow on the reset edge.
 .option method=trap reltol=1e-4 klu
 * A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
 * during Newton steps. With 1 Tohm one mismatch sample in ten found no
