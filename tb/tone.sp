@@ -13,9 +13,9 @@
 * 15 tone cycles in 118 clocks fold harmonics 2 to 9 at least two bins from
 * each other, the tone and DC. measure/tone.py fits the start-up ring along with
 * the harmonics, so the record starts at cycle 26 while the filter still rings,
-* five clocks after the kick. The fit parts the tone from its seventh and ninth
-* harmonics, folded to two cycles in 118 either side of it, only over 59 samples
-* or more.
+* about five clocks after the kick. The fit parts the tone from its seventh and
+* ninth harmonics, folded to two cycles in 118 either side of it, only over 59
+* samples or more.
 .param tclk=31.25n tdclk=10n trelease=300n tone_cycles=15 tone_clocks=118
 .param nsamples=62 record_cycle=26
 .param ftone={tone_cycles / (tone_clocks * tclk)} vtone=0.3
