@@ -23,6 +23,9 @@ RESIDUAL_LIMIT = 0.02
 # samples taken before the step, for the filter's state and offset
 PRE_SAMPLES = 8
 
+# fewest samples from the step on that the fit accepts
+STEP_SAMPLES = 16
+
 
 def magnitude(numerator, denominator, frequency, sample_rate):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / sample_rate)
@@ -86,7 +89,7 @@ def fit_step(inputs, output):
     """
     inputs = np.asarray(inputs, dtype=float)
     output = np.asarray(output, dtype=float)
-    if len(inputs) != len(output) or len(output) < 24:
+    if len(inputs) != len(output) or len(output) < STEP_SAMPLES + 2:
         raise common.MeasureError("step record too short")
     if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(output))):
         raise common.MeasureError("step record not finite")
@@ -95,7 +98,7 @@ def fit_step(inputs, output):
         raise common.MeasureError("input step not found")
     moved = np.nonzero(np.abs(inputs - inputs[0]) > 0.5 * abs(step))[0]
     first = int(moved[0])
-    if first < 1 or first > len(output) - 20:
+    if first < 1 or first > len(output) - STEP_SAMPLES:
         raise common.MeasureError("input step lies outside the record")
     normalised = (output - output[0]) / step
     scale = np.sqrt(np.mean(normalised[first:] ** 2))

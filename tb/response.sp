@@ -1,9 +1,8 @@
-* suitebiquad response: differential input step, 24 output samples
+* suitebiquad response: differential input step, 16 output samples
 .include ip/biquad.sp
-* Trapezoidal integration, KLU, a 0.5 ns step limit and 24 samples from cycle
-* 24 in place of gear, SPARSE, 0.2 ns and 128 samples from cycle 40. With the
-* faster OTA gear stopped with "timestep too small" at clock edges (fast, and two
-* of ten mismatch samples at typical); doc/solver.rst has the figures.
+* Trapezoidal integration with a 0.5 ns step limit, because gear stopped with
+* "timestep too small" at clock edges with the faster OTA. A 1 ns limit moved Q
+* at slow by +0.046 (doc/solver.rst).
 .option method=trap reltol=1e-3 klu
 * A 10 Gohm shunt on every node (100 pA at 1 V) gives floating nodes a DC path
 * during Newton steps. With 1 Tohm one mismatch sample in ten found no
@@ -11,9 +10,13 @@
 .option rshunt=1e10
 
 * timing, read back by the post-script
-.param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=24 vstep=200m
+* The reset is released 8.75 ns after a rising clock edge and the step follows
+* 14 cycles later, as with a release at 300 ns and the step at cycle 24, so the
+* filter's ring from reset release is the same when the step comes. The run
+* stops at the end of the last sampled phase 2.
+.param tclk=31.25n tdclk=10n trelease=81.25n step_cycle=17 nsamples=16 vstep=200m
 .param tstep={tdclk + (step_cycle - 1) * tclk + tclk / 4}
-.param tstop={tdclk + (step_cycle + nsamples + 1) * tclk}
+.param tstop={tdclk + (step_cycle + nsamples - 1) * tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
 .csparam tdclk={tdclk}

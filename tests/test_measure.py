@@ -105,17 +105,21 @@ def test_response_script_both_step_signs(tmp_path):
         assert figures["idd_ma"] == pytest.approx(2.3, rel=1e-6)
 
 
-def test_response_short_record(tmp_path):
-    # the bench's 24 samples after the step, at twice the gain and with the sign swapped
+@pytest.mark.parametrize("nsamples", [24, 16])
+def test_response_short_record(tmp_path, nsamples):
+    # the bench's samples after the step, at twice the gain and with the sign swapped
     for gain, sign, gain_db in ((1.0, 1.0, 0.0), (2.0, 1.0, 6.02), (1.0, -1.0, 0.0)):
-        response_record(str(tmp_path), sign=sign, nsamples=24, gain=gain)
+        response_record(str(tmp_path), sign=sign, nsamples=nsamples, gain=gain)
         table = common.read_table(str(tmp_path / "response.dat"))
         figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
         assert not reasons
         assert figures["f0_mhz"] == pytest.approx(4.0, rel=3e-3)
         assert figures["q"] == pytest.approx(5.0, rel=2e-2)
         assert figures["gain_db"] == pytest.approx(gain_db, abs=0.1)
-    response_record(str(tmp_path), nsamples=16)
+
+
+def test_response_refuses_too_few_samples(tmp_path):
+    response_record(str(tmp_path), nsamples=12)
     table = common.read_table(str(tmp_path / "response.dat"))
     with pytest.raises(common.MeasureError):
         response.measure(table, common.read_params(str(tmp_path / "params.txt")))
