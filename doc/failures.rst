@@ -697,3 +697,28 @@ sample 6, and with 100 pF of supply decoupling added it stopped there again and
 also at fast and 70 C (``signoff sim ... response --samples 6`` at 13756bd
 with the capacitors). The switch was taken out again, and the start-up at slow
 keeps 0.94 us of margin against the 10 us row.
+
+The ripple bench reads the common-mode rejection from a settling record
+-----------------------------------------------------------------------
+
+The ripple bench fits one ripple period (32 samples from cycle 24) while the
+output common mode still decays by about 400 uV, with time constants of about
+60 cycles (the VCMR filter's 0.33 Mohm and 6 pF) and about 20 cycles. The
+1 MHz line on it is only 38 to 80 uV. Over one period such a decay cannot be
+told from the tone by any drift term we tried, so the figure depends on where
+the record falls. At fast the bench reads 42.49 dB, where a 7.8 us run of the
+same deck reads 41.82 dB from any window after cycle 40, and with the reset
+released seven cycles earlier and the record moved with it the bench read
+41.29 dB (doc/solver.rst). The project's 40 dB row is met in every case, but
+the margin at fast is about 1.8 dB and not 2.5 dB. The record was left where
+it is, so the figure stays comparable with earlier runs. A figure that does not
+move with the record needs about two ripple periods (64 samples from cycle 20
+read 41.80 to 41.89 dB at fast).
+
+A looser truncation tolerance stopped the response bench at fast
+----------------------------------------------------------------
+
+With ``trtol=14`` in place of the default 7 the response bench needed 30 %
+fewer iterations at typ and slow, but at fast it stopped with "timestep too
+small" on vdda at 104 ns, on a clock edge in reset (the bench of commit
+4bd6fc8 with the option added). The bench keeps the default.

@@ -24,7 +24,7 @@ RESIDUAL_LIMIT = 0.02
 PRE_SAMPLES = 8
 
 # fewest samples from the step on that the fit accepts
-STEP_SAMPLES = 16
+STEP_SAMPLES = 12
 
 
 def magnitude(numerator, denominator, frequency, sample_rate):

@@ -1,4 +1,4 @@
-* suitebiquad response: differential input step, 16 output samples
+* suitebiquad response: differential input step, 12 output samples
 .include ip/biquad.sp
 * Trapezoidal integration with a 0.5 ns step limit, because gear stopped with
 * "timestep too small" at clock edges with the faster OTA. A 1 ns limit moved Q
@@ -10,11 +10,10 @@
 .option rshunt=1e10
 
 * timing, read back by the post-script
-* The reset is released 8.75 ns after a rising clock edge and the step follows
-* 14 cycles later, as with a release at 300 ns and the step at cycle 24, so the
-* filter's ring from reset release is the same when the step comes. The run
-* stops at the end of the last sampled phase 2.
-.param tclk=31.25n tdclk=10n trelease=81.25n step_cycle=17 nsamples=16 vstep=200m
+* The run stops at the end of the last sampled phase 2. A reset released at
+* 81.25 ns, seven cycles earlier, stopped the run at ff, 1.32 V, 0 C with
+* "timestep too small" on vdda at 104 ns (doc/failures.rst).
+.param tclk=31.25n tdclk=10n trelease=300n step_cycle=24 nsamples=12 vstep=200m
 .param tstep={tdclk + (step_cycle - 1) * tclk + tclk / 4}
 .param tstop={tdclk + (step_cycle + nsamples - 1) * tclk}
 .csparam tstop={tstop}

@@ -105,7 +105,7 @@ def test_response_script_both_step_signs(tmp_path):
         assert figures["idd_ma"] == pytest.approx(2.3, rel=1e-6)
 
 
-@pytest.mark.parametrize("nsamples", [24, 16])
+@pytest.mark.parametrize("nsamples", [24, 12])
 def test_response_short_record(tmp_path, nsamples):
     # the bench's samples after the step, at twice the gain and with the sign swapped
     for gain, sign, gain_db in ((1.0, 1.0, 0.0), (2.0, 1.0, 6.02), (1.0, -1.0, 0.0)):
@@ -119,7 +119,7 @@ def test_response_short_record(tmp_path, nsamples):
 
 
 def test_response_refuses_too_few_samples(tmp_path):
-    response_record(str(tmp_path), nsamples=12)
+    response_record(str(tmp_path), nsamples=8)
     table = common.read_table(str(tmp_path / "response.dat"))
     with pytest.raises(common.MeasureError):
         response.measure(table, common.read_params(str(tmp_path / "params.txt")))
