@@ -707,18 +707,30 @@ output common mode still decays by about 400 uV, with time constants of about
 1 MHz line on it is only 38 to 80 uV. Over one period such a decay cannot be
 told from the tone by any drift term we tried, so the figure depends on where
 the record falls. At fast the bench reads 42.49 dB, where a 7.8 us run of the
-same deck reads 41.82 dB from any window after cycle 40, and with the reset
-released seven cycles earlier and the record moved with it the bench read
-41.29 dB (doc/solver.rst). The project's 40 dB row is met in every case, but
+same deck reads 41.79 to 41.85 dB from windows after cycle 40, and with the
+reset released seven cycles earlier and the record moved with it the bench
+read 41.29 dB (doc/solver.rst). The project's 40 dB row is met in every case, but
 the margin at fast is about 1.8 dB and not 2.5 dB. The record was left where
 it is, so the figure stays comparable with earlier runs. A figure that does not
-move with the record needs about two ripple periods (64 samples from cycle 20
-read 41.80 to 41.89 dB at fast).
+move with the record needs about two ripple periods. Fitted with an
+exponential drift, 64-sample windows of the long run read 41.80 to 41.89 dB at
+fast from cycle 20 on.
 
 A looser truncation tolerance stopped the response bench at fast
 ----------------------------------------------------------------
 
-With ``trtol=14`` in place of the default 7 the response bench needed 30 %
-fewer iterations at typ and slow, but at fast it stopped with "timestep too
-small" on vdda at 104 ns, on a clock edge in reset (the bench of commit
-4bd6fc8 with the option added). The bench keeps the default.
+With ``trtol=14`` in place of the default 7 the response bench needed 23 to
+30 % fewer iterations at typ and slow, but at fast it stopped with "timestep
+too small" on vdda, at 0.98 us with the bench of f3380b4 and at 104 ns, on a
+clock edge in reset, with the reset released at 81.25 ns (4bd6fc8), each with
+the option added. The bench keeps the default.
+
+An early reset release stopped the response bench at ff and 0 C
+----------------------------------------------------------------
+
+With the reset released at 81.25 ns in place of 300 ns, and the step moved
+seven cycles earlier with it, the response bench ran at typ, slow and fast
+but stopped at ff, 1.32 V, 0 C with "timestep too small" on vdda at 104 ns,
+the first rising clock edge after the release (``signoff sim ... response`` at
+4bd6fc8). The bench keeps the release at 300 ns and takes its savings from
+the record after the step.

@@ -640,3 +640,174 @@ typ_1p20V_27C     7.4369               7.4368
 slow_1p08V_0C     9.0619               9.0619
 fast_1p32V_70C    no figure            5.9682
 ================  ===================  ===================
+
+Response and ripple records after the CI run of 7e554f3
+--------------------------------------------------------
+
+In the CI run of 7e554f3 the response and ripple benches took 110 of the 215
+CPU minutes, and at slow and fast about a fifth more than in the CI run of
+29cf0ad, while typical barely moved. Between those commits the circuit
+changed only in ip/bias.sp (xcfp, xms5, xrvf and xcvf) and in the stack top of
+the layout. The runs below are copies of the CI run's decks of a78dc36 (same
+circuit as 7e554f3) with ``rusage all`` added to their control block, run with
+``ngspice -b`` and one thread, unless a row names a ``signoff sim`` run. For
+29cf0ad the decks were run in a worktree of that commit with its own
+``make extracted``. Iterations include the operating point. CPU seconds are
+the analysis time that ngspice reports.
+
+Run time at 29cf0ad and a78dc36
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The response bench at each corner, 29cf0ad / a78dc36:
+
+================  =================  =================  =================  =================
+Corner            accepted points    rejected points    iterations         CPU, s
+================  =================  =================  =================  =================
+typ_1p20V_27C     5984 / 5980        1148 / 1160        32329 / 32411      90.6 / 102.3
+slow_1p08V_0C     5710 / 5724        1188 / 1214        34631 / 34711      78.7 / 79.2
+fast_1p32V_70C    6133 / 6141        1169 / 1183        33487 / 33398      96.3 / 92.1
+================  =================  =================  =================  =================
+
+The solver did the same work on both commits, within 0.5 %, so the bias
+changes did not slow the benches. The CPU time of one iteration ranged from
+2.0 to 2.8 ms over all our runs on the shared machine, and the two typical
+runs above differ by 13 % for equal work. The fifth that slow and fast gained
+in the CI run of 7e554f3 came from the load of the machine during that run, and we
+compare the settings below by their iterations.
+
+The time points cluster at the clock edges in the same way at every corner
+and on both commits. A running clock cycle takes about 130 points, about 40 in
+the 3 ns after each of its two edges and two a nanosecond elsewhere, where
+the 0.5 ns step limit holds (about 40 % of all steps). A cycle in reset takes about
+82. About 17 % of the points are rejected. With ``itl4=20`` in place of 10
+every count stayed the same, so these are all rejections by the truncation
+error test and none by a Newton loop that ran out of iterations.
+
+Response record
+~~~~~~~~~~~~~~~
+
+The response bench now fits 12 samples after the step in place of 24, and
+both benches stop at the end of the last sampled phase 2, two cycles earlier
+than before. The reset is still released at 300 ns and the step still comes
+at cycle 24, so a run ends at cycle 35 in place of 49. A shorter run leaves
+the waveform up to its last sample as it was, so the figures of the new bench
+are those of the CI run's records cut after 12 samples, to the last digit
+(``signoff sim signoff/suitebiquad.toml response ripple --samples 0`` at
+f3380b4, checked against the cut records at the three corners).
+
+================================  ===================  ===================  ===================
+Run                               f0, MHz              Q                    gain, dB
+================================  ===================  ===================  ===================
+typ_1p20V_27C                     4.03048 / 4.03035    5.0081 / 5.0081      -0.0108 / -0.0110
+slow_1p08V_0C                     3.99919 / 3.99946    5.1198 / 5.1198      0.1515 / 0.1515
+fast_1p32V_70C                    4.03449 / 4.03472    4.9667 / 4.9667      -0.0674 / -0.0672
+slow_1p08V_0C, 70 C               3.99402 / 3.99429    5.1607 / 5.1609      0.2092 / 0.2096
+fast_1p32V_70C, 0 C               4.03534 / 4.03545    4.9780 / 4.9776      -0.0534 / -0.0537
+================================  ===================  ===================  ===================
+
+The same cut of the CI run's 30 mismatch samples moves no f0 by more than a
+third of a tenth of its margin (typ, sample 2, 4.02982 to 4.02824 MHz) and
+no Q by more than 0.37 of a tenth (slow, sample 2, 5.1255 to 5.1117). With 16
+samples those two moves are 0.15 and 0.21 of a tenth. The post-script now
+accepts 12 samples from the step on and refuses fewer.
+
+The other settings were each tried on their own at slow, and at all three
+corners where they looked worth it:
+
+==============================================  ===========================================================
+Setting                                         Result
+==============================================  ===========================================================
+reset at 81.25 ns, step at cycle 17             5 to 8 % fewer iterations, figures within 0.1 kHz, 0.0014
+                                                and 0.002 dB at the nominal corners, but stopped at ff,
+                                                1.32 V, 0 C at 104 ns (doc/failures.rst)
+1 ns step limit                                 12 % fewer iterations, Q at slow +0.046
+0.7 ns step limit, early reset, 16 samples      1 to 6 % fewer iterations, gain at typ +0.013 dB, Q of
+                                                slow sample 2 +0.017
+``trtol=14``                                    23 to 30 % fewer iterations at typ and slow, stopped at
+                                                fast at 0.98 us, and at 104 ns with the early reset
+``chgtol=1e-13``, early reset, 16 samples       40 % fewer iterations, f0 at slow +7.0 kHz
+``itl4=20``                                     no change at all
+==============================================  ===========================================================
+
+The early reset was released 8.75 ns after a rising clock edge, as at 300 ns,
+and the step followed it 14 cycles later in both, so the ring from reset
+release was the same when the step came. Even so it moved f0 of fast sample 2
+by -2.5 kHz, about half a tenth of its margin.
+
+Ripple record
+~~~~~~~~~~~~~
+
+The ripple bench keeps its record, 32 samples from cycle 24 with the reset
+released at 300 ns, and only stops at its last sample. Every figure of the
+three corners and of slow sample 2 came out the same to the last digit
+(common-mode rejection 48.51, 46.28 and 42.49 dB at typ, slow and fast).
+
+We did not move the record, because its common-mode figure is not held to a
+tenth of its margin at fast by any change of the waveform. With the reset
+released at 81.25 ns and the record at cycle 17, the same distance after the
+release, the bench read 47.33 dB at typ and 41.29 dB at fast. To find the
+figure that the record should read, we ran the ripple deck at typ and fast
+for 7.8 us (224 samples from cycle 24, 505 and 531 s of CPU). A fit of the
+tone, an offset and one or two exponential drifts over any window of 128 to
+192 samples after cycle 40 reads 48.28 to 48.48 dB at typ and 41.79 to
+41.85 dB at fast. Against the middle of those, 48.41 and 41.82 dB, the CI
+run's 42.49 dB at fast is 0.67 dB high (doc/failures.rst).
+
+The output common mode decays through the record by about 400 uV, with time
+constants of about 60 cycles (1.9 us at typ and 1.6 us at fast, the VCMR
+filter) and about 20 cycles, and the 1 MHz line on it is 38 uV at typ and
+80 uV at fast. In reset the rippled output common mode rises by 88 uV over the
+first 11 cycles at typ while the response bench's quiet one stays flat, as a
+slow path does with a sine that starts at its zero crossing. Over a single
+ripple period a decay like this looks much like the tone. A drift term does not
+cure that. The table gives the readings of 32 samples of the long runs from
+three first cycles, with the bench's fit (ring and a linear drift), the ring
+with a quadratic or an exponential drift of free rate, and an exponential
+drift without the ring:
+
+===========  ==========  ============  ============  ============  ============
+Corner       from cycle  bench's fit   quadratic     exponential   exponential,
+                                       and ring      and ring      no ring
+===========  ==========  ============  ============  ============  ============
+typ, 48.41   16          47.25         48.21         47.99         48.11
+typ, 48.41   20          47.63         47.67         47.71         47.64
+typ, 48.41   24          48.51         47.71         47.74         47.81
+fast, 41.82  16          41.30         41.53         41.50         41.52
+fast, 41.82  20          41.55         41.64         41.78         41.63
+fast, 41.82  24          42.49         41.46         41.57         41.86
+===========  ==========  ============  ============  ============  ============
+
+The other fits read the typical corner 0.3 to 0.9 dB low from any first cycle
+from 17 to 30. Part of that is real, because the line is still about 0.3 dB
+smaller early in the run (64-sample windows read 48.08 dB from cycle 20 and
+48.20 to 48.47 dB from cycle 44 on), and the solver floor of about 2 uV rms
+moves a 32-sample reading by up to 0.3 dB even late in the run. The bench's own fit happens to read typical within
+0.1 dB from cycle 24, and any other record or fit moves its figures by more
+than the 0.25 dB that a tenth of the margin at fast allows. A figure that does
+not hang on the record needs about two ripple periods, and with an exponential
+drift 64 samples from cycle 20 read 41.80 to 41.89 dB at fast.
+
+Cost
+~~~~
+
+One run of each bench, before / after:
+
+================  =================  =================  =================  =================
+Corner            response,          response,          ripple,            ripple,
+                  iterations         CPU, s             iterations         CPU, s
+================  =================  =================  =================  =================
+typ_1p20V_27C     32411 / 22040      102.3 / 69.9       37628 / 36227      95.9 / 101.6
+slow_1p08V_0C     34711 / 23647      79.2 / 62.4        40160 / 38601      102.0 / 111.2
+fast_1p32V_70C    33398 / 22525      92.1 / 58.7        39507 / 37913      92.2 / 121.0
+================  =================  =================  =================  =================
+
+The shorter ripple runs took longer only because the machine was busier when
+they ran. Scaled corner by corner by the iterations, the CI run's 51.5 minutes
+of response runs become about 34.9 and its 58.3 minutes of ripple runs about
+56.0, so the two benches give up about 19 of their 110 CPU minutes (17 %).
+That is short of the fifth we aimed for. The model bench runs the same
+response deck at typical for its comparison with the transistors, so it gains
+a little as well, and its transistor figure moves with the typical row above.
+More would have to come from the ripple bench, which first needs a record and
+a fit that read its common-mode figure independently of where the record
+falls.
