@@ -827,11 +827,11 @@ def test_fit_step_refuses_a_response_it_cannot_explain():
         response.fit_step(np.zeros_like(inputs), output)
 
 
-def test_fit_step_takes_the_ring_and_offset_before_the_step():
+@pytest.mark.parametrize("count", [48, 8 + response.STEP_SAMPLES])
+def test_fit_step_takes_the_ring_and_offset_before_the_step(count):
     # as a mismatch sample: the filter still rings from reset about a 15 mV
     # output offset when a 0.2 V step comes at sample 8
     numerator, denominator = design_filter()
-    count = 48
     drive = (np.arange(count) >= 8).astype(float)
     state = [0.02, -0.015]
     output, _ = lfilter(np.r_[0.0, numerator], denominator, 0.2 * drive, zi=state)
