@@ -807,7 +807,9 @@ of response runs become about 34.9 and its 58.3 minutes of ripple runs about
 56.0, so the two benches give up about 19 of their 110 CPU minutes (17 %).
 That is short of the fifth we aimed for. The model bench runs the same
 response deck at typical for its comparison with the transistors, so it gains
-a little as well, and its transistor figure moves with the typical row above.
+a little as well, and its agreement row read 0.1295 % in place of the CI run's
+0.1263 % (``signoff sim signoff/suitebiquad.toml model --corner
+typ_1p20V_27C --samples 0`` at f30617d).
 More would have to come from the ripple bench, which first needs a record and
 a fit that read its common-mode figure independently of where the record
 falls.
