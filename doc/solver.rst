@@ -709,7 +709,16 @@ The same cut of the CI run's 30 mismatch samples moves no f0 by more than a
 third of a tenth of its margin (typ, sample 2, 4.02982 to 4.02824 MHz) and
 no Q by more than 0.37 of a tenth (slow, sample 2, 5.1255 to 5.1117). With 16
 samples those two moves are 0.15 and 0.21 of a tenth. The post-script now
-accepts 12 samples from the step on and refuses fewer.
+accepts 12 samples from the step on and refuses fewer. Over the ten samples
+of each corner the figures span, before / after:
+
+================  =====================================  =====================================
+Corner            f0, MHz                                Q
+================  =====================================  =====================================
+typ_1p20V_27C     4.0285 .. 4.0338 / 4.0281 .. 4.0335    4.9885 .. 5.0229 / 5.0000 .. 5.0310
+slow_1p08V_0C     3.9914 .. 4.0054 / 3.9916 .. 4.0057    5.1042 .. 5.1617 / 5.1023 .. 5.1634
+fast_1p32V_70C    4.0327 .. 4.0372 / 4.0325 .. 4.0369    4.9529 .. 4.9726 / 4.9372 .. 4.9667
+================  =====================================  =====================================
 
 The other settings were each tried on their own at slow, and at all three
 corners where they looked worth it:
