@@ -760,7 +760,9 @@ for 7.8 us (224 samples from cycle 24, 505 and 531 s of CPU). A fit of the
 tone, an offset and one or two exponential drifts over any window of 128 to
 192 samples after cycle 40 reads 48.28 to 48.48 dB at typ and 41.79 to
 41.85 dB at fast. Against the middle of those, 48.41 and 41.82 dB, the CI
-run's 42.49 dB at fast is 0.67 dB high (doc/failures.rst).
+run's 42.49 dB at fast is 0.67 dB high (doc/failures.rst). A run of the same
+length at slow (447 s) reads 46.81 to 46.96 dB against the bench's 46.28 dB,
+with a solver floor of about 7 uV rms in place of 2 uV at typ and fast.
 
 The output common mode decays through the record by about 400 uV, with time
 constants of about 60 cycles (1.9 us at typ and 1.6 us at fast, the VCMR
