@@ -729,10 +729,10 @@ Setting                                         Result
 reset at 81.25 ns, step at cycle 17             5 to 8 % fewer iterations, figures within 0.1 kHz, 0.0014
                                                 and 0.002 dB at the nominal corners, but stopped at ff,
                                                 1.32 V, 0 C at 104 ns (doc/failures.rst)
-reset at 112.5 ns, step at cycle 18, 12         6 to 8 % fewer iterations, ran at the five nominal and
-samples                                         temperature points and in 25 mismatch samples (5 not
-                                                run), but moved Q of typ sample 2 by +0.037 (0.75 of a
-                                                tenth) and its f0 by -2.5 kHz
+reset at 112.5 ns, step at cycle 18             6 to 8 % fewer iterations than the new bench, ran at the
+                                                five nominal and temperature points and in 25 mismatch
+                                                samples (5 not run), but moved Q of typ sample 2 by
+                                                +0.037 (0.75 of a tenth) and its f0 by -2.5 kHz
 1 ns step limit                                 12 % fewer iterations, Q at slow +0.046
 0.7 ns step limit, early reset, 16 samples      1 to 6 % fewer iterations, gain at typ +0.013 dB, Q of
                                                 slow sample 2 +0.017
