@@ -778,7 +778,7 @@ ripple period a decay like this looks much like the tone. A drift term does not
 cure that. The table gives the readings of 32 samples of the long runs from
 three first cycles, with the bench's fit (ring and a linear drift), the ring
 with a quadratic or an exponential drift of free rate, and an exponential
-drift without the ring:
+drift without the ring. The long-run figure follows each corner's name.
 
 ===========  ==========  ============  ============  ============  ============
 Corner       from cycle  bench's fit   quadratic     exponential   exponential,
