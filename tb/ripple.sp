@@ -10,7 +10,8 @@
 .option rshunt=1e10
 
 * 32 samples hold one ripple period; the post-script fits the filter's ring from
-* reset release out of them. The run stops at the end of the last sampled phase 2.
+* reset release out of them. The run stops at the end of the last sampled
+* phase 2.
 .param tclk=31.25n tdclk=10n trelease=300n nsamples=32 record_cycle=24
 .param fripple=1meg vripple=10m
 .param tstop={tdclk + (record_cycle + nsamples - 1) * tclk}
