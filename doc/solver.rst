@@ -672,14 +672,14 @@ The solver did the same work on both commits, within 0.5 %, so the bias
 changes did not slow the benches. The CPU time of one iteration ranged from
 2.0 to 2.8 ms over all our runs on the shared machine, and the two typical
 runs above differ by 13 % for equal work. The fifth that slow and fast gained
-in the CI run of 7e554f3 came from the load of the machine during that run, and we
-compare the settings below by their iterations.
+in the CI run of 7e554f3 came from the load of the machine during that run,
+and we compare the settings below by their iterations.
 
 The time points cluster at the clock edges in the same way at every corner
 and on both commits. A running clock cycle takes about 130 points, about 40 in
 the 3 ns after each of its two edges and two a nanosecond elsewhere, where
-the 0.5 ns step limit holds (about 40 % of all steps). A cycle in reset takes about
-82. About 17 % of the points are rejected. With ``itl4=20`` in place of 10
+the 0.5 ns step limit holds (about 40 % of all steps). A cycle in reset takes
+about 82. About 17 % of the points are rejected. With ``itl4=20`` in place of 10
 every count stayed the same, so these are all rejections by the truncation
 error test and none by a Newton loop that ran out of iterations.
 
@@ -693,7 +693,8 @@ at cycle 24, so a run ends at cycle 35 in place of 49. A shorter run leaves
 the waveform up to its last sample as it was, so the figures of the new bench
 are those of the CI run's records cut after 12 samples, to the last digit
 (``signoff sim signoff/suitebiquad.toml response ripple --samples 0`` at
-f3380b4, checked against the cut records at the three corners).
+f3380b4, checked against the cut records at the three corners and the two
+temperature points).
 
 ================================  ===================  ===================  ===================
 Run                               f0, MHz              Q                    gain, dB
