@@ -709,7 +709,8 @@ told from the tone by any drift term we tried, so the figure depends on where
 the record falls. At fast the bench reads 42.49 dB, where a 7.8 us run of the
 same deck reads 41.79 to 41.85 dB from windows after cycle 40, and with the
 reset released seven cycles earlier and the record moved with it the bench
-read 41.29 dB (doc/solver.rst). The project's 40 dB row is met in every case, but
+read 41.29 dB (doc/solver.rst). At slow the bench reads low instead, 46.28 dB
+against 46.81 to 46.96 dB. The project's 40 dB row is met in every case, but
 the margin at fast is about 1.8 dB and not 2.5 dB. The record was left where
 it is, so the figure stays comparable with earlier runs. A figure that does not
 move with the record needs about two ripple periods. Fitted with an
