@@ -105,17 +105,21 @@ def test_response_script_both_step_signs(tmp_path):
         assert figures["idd_ma"] == pytest.approx(2.3, rel=1e-6)
 
 
-def test_response_short_record(tmp_path):
-    # the bench's 24 samples after the step, at twice the gain and with the sign swapped
+@pytest.mark.parametrize("nsamples", [24, 12])
+def test_response_short_record(tmp_path, nsamples):
+    # the bench's samples after the step, at twice the gain and with the sign swapped
     for gain, sign, gain_db in ((1.0, 1.0, 0.0), (2.0, 1.0, 6.02), (1.0, -1.0, 0.0)):
-        response_record(str(tmp_path), sign=sign, nsamples=24, gain=gain)
+        response_record(str(tmp_path), sign=sign, nsamples=nsamples, gain=gain)
         table = common.read_table(str(tmp_path / "response.dat"))
         figures, reasons = response.measure(table, common.read_params(str(tmp_path / "params.txt")))
         assert not reasons
         assert figures["f0_mhz"] == pytest.approx(4.0, rel=3e-3)
         assert figures["q"] == pytest.approx(5.0, rel=2e-2)
         assert figures["gain_db"] == pytest.approx(gain_db, abs=0.1)
-    response_record(str(tmp_path), nsamples=16)
+
+
+def test_response_refuses_too_few_samples(tmp_path):
+    response_record(str(tmp_path), nsamples=8)
     table = common.read_table(str(tmp_path / "response.dat"))
     with pytest.raises(common.MeasureError):
         response.measure(table, common.read_params(str(tmp_path / "params.txt")))
@@ -823,11 +827,11 @@ def test_fit_step_refuses_a_response_it_cannot_explain():
         response.fit_step(np.zeros_like(inputs), output)
 
 
-def test_fit_step_takes_the_ring_and_offset_before_the_step():
+@pytest.mark.parametrize("count", [48, 8 + response.STEP_SAMPLES])
+def test_fit_step_takes_the_ring_and_offset_before_the_step(count):
     # as a mismatch sample: the filter still rings from reset about a 15 mV
     # output offset when a 0.2 V step comes at sample 8
     numerator, denominator = design_filter()
-    count = 48
     drive = (np.arange(count) >= 8).astype(float)
     state = [0.02, -0.015]
     output, _ = lfilter(np.r_[0.0, numerator], denominator, 0.2 * drive, zi=state)
