@@ -53,13 +53,17 @@ HEAD_SHARE = 0.009
 # devices come first in the OTA rows, next to the columns, because the wiring
 # on their slow nodes costs more loop bandwidth than any other. The N device of
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
+# The VCMR start-up switch (xbias.xms6) sits in the CMFB row, where VCMR already
+# has a track, so that only the buffered VCMO gains wiring.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
-                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xmnpc", "xbias.xmnc",
+                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xms9", "xbias.xmnpc",
+                            "xbias.xmnc",
                             "[xbias.xmn1:2 xbias.xmn2:2]", "[xbias.xmn1c:2 xbias.xmn2c:2]",
                             "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos",
                             "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
-    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xmpc",
+    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xms7",
+                             "xbias.xms8", "xbias.xmpc",
                              "xbias.xmpnc", "xbias.xmpncc", "[xbias.xmp1:2 xbias.xmp2:2]",
                              "[xbias.xmp1c:2 xbias.xmp2c:2]", "xbias.xmr", "xbias.xmrc",
                              "[xbias.xmopa:1 xbias.xmopb:1]", "xbias.xmoo", "xbias.xmit",
@@ -69,7 +73,8 @@ ROWS = [
                          "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2",
                          "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
     ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
-                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
+                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0",
+                            "xbias.xms6"]),
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
