@@ -53,8 +53,9 @@ HEAD_SHARE = 0.009
 # devices come first in the OTA rows, next to the columns, because the wiring
 # on their slow nodes costs more loop bandwidth than any other. The N device of
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
-# The VCMR start-up switch (xbias.xms6) sits in the CMFB row, where VCMR already
-# has a track, so that only the buffered VCMO gains wiring.
+# The VCMR start-up switch (xbias.xms6) comes first in the CMFB row, where VCMR
+# already has a track from its column. At the row's far end it stretched that
+# track past the CMFB's own nets and cost 1 dB of common-mode supply rejection.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xms9", "xbias.xmnpc",
@@ -72,9 +73,8 @@ ROWS = [
     ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrr2", "xcmfb.xrs2", "xbias.xrs",
                          "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2",
                          "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
-    ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
-                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0",
-                            "xbias.xms6"]),
+    ("cmfb_n", "n", "VSS", ["xbias.xms6", "[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
+                            "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
     ("ota_fn", "p", "xota.SHIFTN", ["xota.xmfn"]),
