@@ -80,20 +80,6 @@ xci vcmiref VSS cap_cmim w=25u l=25u $ 0.94 pF
 xrvf VCMO VCMR VSS rppd w=0.5u l=657u $ 0.33 Mohm at typ, no DC current
 xcvf VCMR VSS cap_cmim w=64u l=64u $ 6 pF
 
-* VCMR filter start-up
-* xms6 shorts xrvf after power-up, so VCMR rises with VCMO and not 3 to 5 us
-* behind it. Its gate (hold) is released by time rather than by sensing VCMR,
-* because a sense device on VCMR couples its own drain's ripple into the filter.
-* delay starts at VSS, is charged by a 50 to 100 nA copy of the bias current from the
-* moment the multiplier starts, and trips the inverter 4.5 to 8 us after the ramp.
-* In steady state delay sits at VDDA and hold at VSS, 0.55 V below the switch's
-* source and drain, so the switch is off at the operating point of every bench.
-xms6 VCMO hold VCMR VSS sg13_lv_nmos w=4u l=0.5u
-xms7 delay vbp VDDA VDDA sg13_lv_pmos w=0.3u l=8u
-xcsd delay VSS cap_cmim w=25u l=25u $ 0.94 pF
-xms8 hold delay VDDA VDDA sg13_lv_pmos w=1u l=1u
-xms9 hold delay VSS VSS sg13_lv_nmos w=1u l=1u
-
 * VCMO buffer
 xmot vot vbn VSS VSS sg13_lv_nmos w=20u l=2u ng=2 $ 5 uA tail
 xmoa vox vcmr_stack vot VSS sg13_lv_nmos w=20u l=2u $ 40 um2 for 0.6 mV sigma, weak inversion
@@ -120,4 +106,22 @@ xmisc VCMI vbpc nis VDDA sg13_lv_pmos w=32u l=1u ng=8 $ cascode
 xcic vix viz cap_cmim w=14u l=14u $ 0.3 pF Miller
 xriz viz VCMI VSS rppd w=0.5u l=60u $ 31 kohm
 xcid VCMI VSS cap_cmim w=50u l=50u $ 3.75 pF
+
+* VCMR filter start-up
+* xms6 shorts xrvf after power-up, so VCMR rises with VCMO and not 3 to 5 us
+* behind it. Its gate (hold) is released by time rather than by sensing VCMR,
+* because a sense device on VCMR couples its own drain's ripple into the filter.
+* delay starts at VSS, is charged by a 20 to 50 nA copy of the bias current from
+* the moment the multiplier starts, and trips the inverter 2.5 to 6 us after a
+* 10 ns ramp. In steady state delay sits at VDDA and hold at VSS, 0.55 V below
+* the switch's source and drain, so the switch is off at the operating point of
+* every bench.
+xms6 VCMO hold VCMR VSS sg13_lv_nmos w=4u l=0.5u
+xms7 delay vbp VDDA VDDA sg13_lv_pmos w=0.15u l=8u
+xms8 hold delay VDDA VDDA sg13_lv_pmos w=1u l=1u
+xms9 hold delay VSS VSS sg13_lv_nmos w=1u l=1u
+* Last in the cell and no wider than the smallest bias capacitor, so that the
+* layout puts it after every other capacitor.
+xcsd delay VSS cap_cmim w=14u l=14u $ 0.29 pF
+
 .ends bias

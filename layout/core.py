@@ -53,27 +53,30 @@ HEAD_SHARE = 0.009
 # devices come first in the OTA rows, next to the columns, because the wiring
 # on their slow nodes costs more loop bandwidth than any other. The N device of
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
-# The VCMR start-up switch (xbias.xms6) comes first in the CMFB row, where VCMR
-# already has a track from its column. At the row's far end it stretched that
-# track past the CMFB's own nets and cost 1 dB of common-mode supply rejection.
+# The VCMR filter's start-up devices were added after the rest was drawn, and
+# the common-mode supply rejection reads a sum of couplings that nearly cancel,
+# so they go where they move no existing track, column or capacitor: at the ends
+# of the bias rows, with their nets' columns and capacitor track last (LATE).
+# The switch (xms6) follows the CMFB's reference pair, the last device on VCMR's
+# track in that row. At the row's far end it stretched that track past the
+# CMFB's own nets, and ahead of the pair it shifted the pair, and either cost 1
+# to 3 dB.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
-                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xms9", "xbias.xmnpc",
-                            "xbias.xmnc",
+                            "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xmnpc", "xbias.xmnc",
                             "[xbias.xmn1:2 xbias.xmn2:2]", "[xbias.xmn1c:2 xbias.xmn2c:2]",
                             "xbias.xmot", "[xbias.xmoa:2 xbias.xmob:2]", "xbias.xmos",
-                            "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio"]),
-    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xms7",
-                             "xbias.xms8", "xbias.xmpc",
+                            "xbias.xmosc", "[xbias.xmina:1 xbias.xminb:1]", "xbias.xmio", "xbias.xms9"]),
+    ("bias_p", "p", "VDDA", ["xbias.xm4", "xbias.xm3", "xbias.xm3c", "xbias.xms1", "xbias.xmpc",
                              "xbias.xmpnc", "xbias.xmpncc", "[xbias.xmp1:2 xbias.xmp2:2]",
                              "[xbias.xmp1c:2 xbias.xmp2c:2]", "xbias.xmr", "xbias.xmrc",
                              "[xbias.xmopa:1 xbias.xmopb:1]", "xbias.xmoo", "xbias.xmit",
                              "xbias.xmitc", "[xbias.xmia:2 xbias.xmib:2]", "xbias.xmis",
-                             "xbias.xmisc"]),
+                             "xbias.xmisc", "xbias.xms7", "xbias.xms8"]),
     ("res", "n", "VSS", ["xcmfb.xrs1", "xcmfb.xrr1", "xcmfb.xrr2", "xcmfb.xrs2", "xbias.xrs",
                          "xbias.xrfp", "xbias.xrfn", "xbias.xrvf", "xbias.xra1", "xbias.xra2",
                          "xbias.xrb1", "xbias.xrb2", "xbias.xroz", "xbias.xriz"]),
-    ("cmfb_n", "n", "VSS", ["xbias.xms6", "[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]",
+    ("cmfb_n", "n", "VSS", ["[xcmfb.xms1:2 xcmfb.xms2:2 xcmfb.xmr1:2 xcmfb.xmr2:2]", "xbias.xms6",
                             "[xcmfb.xmnr:2 xcmfb.xmnrs:2]", "xcmfb.xmnx", "xcmfb.xmn0"]),
     ("cmfb_p", "p", "VDDA", ["[xcmfb.xmpa:2 xcmfb.xmpr:2 xcmfb.xmpas:2 xcmfb.xmprs:2]", "xcmfb.xmp0"]),
     ("ota_fp", "p", "xota.SHIFTP", ["xota.xmfp"]),
@@ -103,6 +106,7 @@ ADDED_COLUMNS = ["AN", "AP"]
 # line beside quiet nets, which cost the output common mode 4 to 8 dB of supply
 # rejection.
 RIDING = ["xbias.vbp", "xbias.vbpf", "VDDA"]
+LATE = ["xbias.delay", "xbias.hold"]
 AFTER = {"VCMR": "VCMI"}
 # The signal nets keep an empty slot on each side of their tracks and columns,
 # because the coupling between the two halves counts twice in the differential
@@ -515,8 +519,8 @@ def draw(cell="core"):
             count[net] = count.get(net, 0) + 1
     ports = PORTS[cell]
     added = [net for net in ADDED_COLUMNS if net in count]
-    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added),
-                    key=order) + added
+    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added + LATE),
+                    key=order) + added + [net for net in LATE if net in count]
     columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
@@ -582,6 +586,8 @@ def order(net):
     """Sort key of a net's column and capacitor track."""
     if net in RIDING:
         return (1, RIDING.index(net), "")
+    if net in LATE:
+        return (2, LATE.index(net), "")
     net = CUT.get(net, net)
     return (0, AFTER[net], net) if net in AFTER else (0, net, "")
 
