@@ -18,12 +18,14 @@
 .param trelease={tramp + 100n}
 * A started filter must run on for min_live_span, and a bound on a later start
 * must pass the 10 us limit, so each record ends min_dead_span plus min_live_span
-* after the 95 % point.
-.param min_dead_span=10.2u min_live_span=5u
+* after the 95 % point. A span of 3 us gives the same figures as 5 us did, and
+* 2 us moved slow 0.16 us early, because the final values then came from a
+* record that VCMO had not finished (doc/solver.rst).
+.param min_dead_span=10.2u min_live_span=3u
 * The fast-ramp record stops at the first check point at which the post-script
 * would already find the start with min_live_span of started record after it,
 * and otherwise runs on to its full length, which bounds a late start.
-.param check_first=8.5u check_step=0.5u tstop_fast=15.25u
+.param check_first=6u check_step=0.5u tstop_fast=13.25u
 .csparam check_first={check_first}
 .csparam check_step={check_step}
 .csparam tstop_fast={tstop_fast}
@@ -76,7 +78,7 @@ save v(vdda) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.s1p) v(xdut.s1n) v(x
 + v(xdut.vcmo1) v(xdut.vcmo2) v(xdut.vcmi1) v(xdut.vcmi2) i(vdda_meter) i(vddd_meter)
 + v(xdut.rst) v(xdut.phi1) v(xdut.phi2)
 
-* 10 ns ramp, at most 15.25 us of record. A 1 ns step limit stopped with
+* 10 ns ramp, at most 13.25 us of record. A 1 ns step limit stopped with
 * "timestep too small" at 5.26 us at fast, so the clocked record keeps 0.5 ns.
 let check = check_first
 stop when time > $&check
@@ -127,12 +129,12 @@ let phi2 = v(xdut.phi2)
 wrdata startup_fast.dat vdda outp outn v1p v1n s1p s1n s2p s2n vcmo1 vcmo2 vcmi1 vcmi2 i(vdda_meter) i(vddd_meter) rst phi1 phi2
 destroy all
 
-* 10 us ramp, 95 % at 9.5 us, 24.75 us record. With the clock held off only the
+* 10 us ramp, 95 % at 9.5 us, 22.75 us record. With the clock held off only the
 * cores and bias start, and the absence of clock edges lets the step grow to 5 ns.
 alterparam tramp=10u
 alterparam clock_off_cycles=1000
 reset
-tran 1n 24.75u 0 5n uic
+tran 1n 22.75u 0 5n uic
 let vdda = v(vdda)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
