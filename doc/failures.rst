@@ -697,3 +697,29 @@ sample 6, and with 100 pF of supply decoupling added it stopped there again and
 also at fast and 70 C (``signoff sim ... response --samples 6`` at 13756bd
 with the capacitors). The switch was taken out again, and the start-up at slow
 keeps 0.94 us of margin against the 10 us row.
+
+The VCMR start-up switch's wiring cost common-mode rejection
+------------------------------------------------------------
+
+The first layout of the timed VCMR start-up switch put ``xms6`` at the far end
+of the CMFB's NMOS row and its driver among the bias rows. The ripple bench
+then read 47.43, 45.27 and 41.52 dB of common-mode rejection at typ, slow and
+fast, against 48.51, 46.28 and 42.49 dB without the switch (``signoff sim ...
+ripple --samples 0`` at 3b5aace, both cores extracted). VCMR's track in that
+row had been stretched to the row's end, past the CMFB's ``nrd`` and ``cmc``
+(2.2 fF more in Magic's extraction), and VCMO gained 10 fF to IBP2. With ``xms6`` first in the row the reference pair
+moved, VCMR's coupling to the pair's drain node fell from 15.9 to 8.7 fF, and
+slow lost 2.8 dB (48.16, 43.49 and 41.69 dB at 21e6618), because the output
+common mode reads a sum of paths that nearly cancel. The devices now sit where
+they move no existing track, column or capacitor, and the ripple bench reads
+48.65, 46.17 and 42.22 dB (541e09d).
+
+A long hold on the VCMR start-up switch kept VCMO low
+-----------------------------------------------------
+
+With the timed switch's first sizing (0.94 pF on ``delay``), which held VCMR on
+VCMO until about 6 us after the ramp at typ, VCMO stayed 5 to 6 mV below its
+level without the switch for as long as the switch was on, and the start-up
+bench read 5.50 us at typ, set by VCMO's own 5 mV band (``signoff sim ...
+startup`` at 3b5aace, typ only). The cause was not found. The capacitor is now
+0.29 pF and the switch lets go sooner, which gives 4.78 us at typ (541e09d).

@@ -640,3 +640,84 @@ typ_1p20V_27C     7.4369               7.4368
 slow_1p08V_0C     9.0619               9.0619
 fast_1p32V_70C    no figure            5.9682
 ================  ===================  ===================
+
+Start-up record and the VCMR start-up switch
+--------------------------------------------
+
+The fast-ramp record of the start-up bench stops at the first 0.5 us check
+point at which the post-script finds the start with ``min_live_span`` of
+started record after it. It cost 15.5, 18.0 and 14.5 CPU-minutes at typ, slow
+and fast in the CI run of 7e554f3 (doc/runtime.rst), for start-up times of
+7.44, 9.06 and 5.97 us, because the record ran 5 us past a late start.
+
+What sets the start
+~~~~~~~~~~~~~~~~~~~
+
+We read the fast-ramp records of the CI run of a78dc36 (the same circuit)
+with ``measure.startup`` itself, cycle by cycle. Every 5 mV reference band and
+the 3 % current band are met well before the start, and the last test to pass
+is the alive window on each core's output common mode, which must lie within
+50 mV of VCMO. The output common mode follows VCMR, which still trails VCMO
+through the 6 pF filter. Times are from the 95 % point of VDDA:
+
+================  ==========  ==========  ==========  ==============  ==========
+Corner            VCMI band   VCMO band   current     output CM       start
+================  ==========  ==========  ==========  ==============  ==========
+typ_1p20V_27C     3.87 us     4.22 us     6.16 us     7.41 us         7.44 us
+slow_1p08V_0C     5.16 us     5.78 us     8.12 us     9.03 us         9.06 us
+fast_1p32V_70C    2.78 us     3.91 us     4.28 us     5.94 us         5.97 us
+================  ==========  ==========  ==========  ==============  ==========
+
+Each column gives the last sample instant outside the band or window, worst
+core, so the start is one clock later than the output CM column.
+
+Shorter live span, offline
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We then cut the same records at each check point, as the deck's loop does,
+and ran the post-script's test with a shorter ``min_live_span`` and a finer
+check step. The first check point at which the test passes is where the run
+would stop, and its figure is the one the bench would print:
+
+================  ==================  ==================  ==================  ==================
+Corner            5 us, 0.5 us step   3 us, 0.5 us step   2 us, 0.5 us step   2 us, 0.25 us step
+================  ==================  ==================  ==================  ==================
+typ_1p20V_27C     7.4368 at 13.0      7.4368 at 11.0      7.4368 at 10.0      7.4368 at 9.75
+slow_1p08V_0C     9.0619 at 14.5      9.0619 at 12.5      9.0619 at 11.5      9.0619 at 11.25
+fast_1p32V_70C    5.9682 at 11.5      5.9682 at 9.5       5.9682 at 8.5       5.9682 at 8.25
+================  ==================  ==================  ==================  ==================
+
+Each entry is the start-up time in us and the stop in us of simulated time.
+No figure moves, even with a 1 us span. The start is set by the 50 mV window
+on the output common mode, which is judged against VCMO at the same instant,
+and not by the 5 mV bands, which are drawn around the values of the record's
+last microsecond and so depend on where the record ends.
+
+With the start-up switch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VCMR start-up switch (doc/supply_rejection.rst) moves the start to 4.78,
+5.94 and 3.84 us (``signoff sim ... startup --samples 0`` at 541e09d, both
+cores extracted, the deck unchanged). The start is then set by the output
+common mode at typ and fast, as before, and by VCMO's 5 mV band at slow. The
+same offline cut of those records gives:
+
+================  ==========  ==========  ==========  ==========  ==================
+Corner            5 us        3 us        2 us        1 us        slow ramp, 3 us
+================  ==========  ==========  ==========  ==========  ==================
+typ_1p20V_27C     4.7805      4.7805      4.7805      4.7805      1.4133 / 1.4445
+slow_1p08V_0C     5.9369      5.9369      5.7806      5.3119      1.4759 / 1.4759
+fast_1p32V_70C    3.8432      3.8432      3.8432      3.8432      1.1318 / 1.1318
+================  ==========  ==========  ==========  ==========  ==================
+
+The first four columns are ``start_us`` in us for each ``min_live_span`` with
+the 0.5 us check step. At slow VCMO still creeps up by about 1 mV over the
+last 3 us, so with a 2 us span the final values that the 5 mV bands are drawn
+around come out low and VCMO enters its band early. The bench therefore keeps
+3 us, which moves no fast-ramp figure. The last column is the slow-ramp figure
+with the 24.75 us record and with the 22.75 us record that a 3 us span gives,
+in us. It moves by 0.03 us at typ, against a margin of 8.6 us.
+
+The deck now has ``min_live_span`` 3 us, its first check at 6 us (the earliest
+stop is 7 us, at fast) and records of at most 13.25
+and 22.75 us. A finer check step of 0.25 us stopped no record earlier.

@@ -48,8 +48,9 @@ At start-up VCMR lags VCMO by the filter's time constant, and the output
 common mode follows VCMR, so the filter sets much of the start-up time against
 the 10 us row. With rhigh the time constant was about 1.6 us at typical,
 2.2 us at slow and 1.1 us at fast. The rppd resistor keeps 2.2 us at slow and
-gives about 2.0 us at typical and 1.8 us at fast. The start-up bench has not
-been run on the rppd filter.
+gives about 2.0 us at typical and 1.8 us at fast. A switch across ``xrvf``
+holds VCMR on VCMO for the first microseconds after power-up (see the
+start-up switch, below).
 
 Results
 -------
@@ -243,13 +244,44 @@ fast on edited extracted netlists: 35.9 dB with only the 6 pF capacitor and rhig
 dB more on corepsrr at fast, but the ripple bench then stopped there with
 "timestep too small" at a clock edge (attempt 1).
 
+Start-up switch
+---------------
 
-Start-up switch, tried and taken out
-------------------------------------
+With the plain filter the start-up bench read 7.44, 9.06 and 5.97 us at typ,
+slow and fast against the 10 us row, because the output common mode, which
+follows VCMR, came within 50 mV of VCMO only 3 to 5 us after VCMO itself had
+settled (doc/solver.rst). An NMOS switch (``xms6``) now shorts ``xrvf`` after
+power-up, so VCMR rises with VCMO.
 
-A switch that held VCMR on VCMO while the filter started cut the start-up time
-to 4.44, 5.94 and 3.16 us at typ, slow and fast, but the response bench then
-stopped at fast in a mismatch sample (doc/failures.rst), so the circuit keeps
-the plain filter. With it the start-up bench reads 7.44, 9.06 and 5.97 us
-(``signoff sim ... startup`` at commit 96d60f1 on main, with the supply
-decoupling of doc/solver.rst).
+The switch's gate (``hold``) is driven by an inverter from a node of its own,
+``delay``. A 0.29 pF capacitor (``xcsd``) holds ``delay`` at VSS through the
+supply ramp, and a long, narrow PMOS (``xms7``) with its gate on ``vbp``
+charges it with 20 to 50 nA once the beta multiplier has started. On the bias
+cell alone (schematic) ``hold`` falls below 0.3 V 2.6 to 5.8 us after a 10 ns
+ramp. In the filter the output common mode still trails VCMO by up to 60 mV at
+typ after the switch lets go, and that trail sets the start at typ and fast,
+while VCMO's own 5 mV band sets it at slow. Nothing of the aid senses VCMR. In steady state
+``delay`` sits at VDDA and ``hold`` at VSS, 0.55 V below the switch's source
+and drain, so every bench that starts from its operating point sees the
+switch off from its first time point. doc/attempts/startup_aid_1.rst describes
+the earlier switch that sensed VCMR, and startup_aid_2.rst this one.
+
+The layout puts the aid where it moves no existing track, column or capacitor.
+The inverter and ``xms7`` close the bias rows, their nets take the last
+columns and the last capacitor track, ``xcsd`` is the last capacitor placed,
+and ``xms6`` follows the CMFB's reference pair, the last device on VCMR's
+track in that row. The core grew from 144,165 to 146,530 um2. Two earlier
+placements lost 1 to 3 dB of common-mode rejection (doc/failures.rst).
+
+============================================  ==========  ==========  ==========
+Figure, both cores extracted                  typ         slow        fast
+============================================  ==========  ==========  ==========
+startup start_us, without the switch          7.44        9.06        5.97
+startup start_us, with the switch             4.78        5.94        3.84
+ripple psrr_cm_db, without                    48.51       46.28       42.49
+ripple psrr_cm_db, with                       48.65       46.17       42.22
+biasripple vcmr_ripple_mv, without            0.0229      0.0213      0.0272
+============================================  ==========  ==========  ==========
+
+The rows without the switch are the CI run of a78dc36, and those with it
+``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at 541e09d.

@@ -108,14 +108,11 @@ xriz viz VCMI VSS rppd w=0.5u l=60u $ 31 kohm
 xcid VCMI VSS cap_cmim w=50u l=50u $ 3.75 pF
 
 * VCMR filter start-up
-* xms6 shorts xrvf after power-up, so VCMR rises with VCMO and not 3 to 5 us
-* behind it. Its gate (hold) is released by time rather than by sensing VCMR,
-* because a sense device on VCMR couples its own drain's ripple into the filter.
-* delay starts at VSS, is charged by a 20 to 50 nA copy of the bias current from
-* the moment the multiplier starts, and trips the inverter 2.5 to 6 us after a
-* 10 ns ramp. In steady state delay sits at VDDA and hold at VSS, 0.55 V below
-* the switch's source and drain, so the switch is off at the operating point of
-* every bench.
+* xms6 shorts xrvf after power-up so that VCMR rises with VCMO. It is released
+* by time, 2.5 to 6 us after a 10 ns ramp once the bias current has charged
+* xcsd, because a device that senses VCMR couples its drain's ripple into the
+* filter. In steady state hold sits at VSS, 0.55 V below the switch's source
+* and drain.
 xms6 VCMO hold VCMR VSS sg13_lv_nmos w=4u l=0.5u
 xms7 delay vbp VDDA VDDA sg13_lv_pmos w=0.15u l=8u
 xms8 hold delay VDDA VDDA sg13_lv_pmos w=1u l=1u

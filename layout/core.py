@@ -53,14 +53,11 @@ HEAD_SHARE = 0.009
 # devices come first in the OTA rows, next to the columns, because the wiring
 # on their slow nodes costs more loop bandwidth than any other. The N device of
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
-# The VCMR filter's start-up devices were added after the rest was drawn, and
-# the common-mode supply rejection reads a sum of couplings that nearly cancel,
-# so they go where they move no existing track, column or capacitor: at the ends
-# of the bias rows, with their nets' columns and capacitor track last (LATE).
-# The switch (xms6) follows the CMFB's reference pair, the last device on VCMR's
-# track in that row. At the row's far end it stretched that track past the
-# CMFB's own nets, and ahead of the pair it shifted the pair, and either cost 1
-# to 3 dB.
+# The VCMR start-up devices sit where they move no existing track, column or
+# capacitor, with their nets' columns and capacitor track last (LATE), because
+# the common-mode supply rejection is a sum of couplings that nearly cancel.
+# The switch xms6 follows the CMFB's reference pair, because at the row's far
+# end or ahead of the pair it cost 1 to 3 dB.
 ROWS = [
     ("bias_n", "n", "VSS", ["xbias.xm1", "xbias.xm1c", "xbias.xm2", "xbias.xm2c", "xbias.xms2",
                             "xbias.xms3", "xbias.xms4", "xbias.xms5", "xbias.xmnpc", "xbias.xmnc",
