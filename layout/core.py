@@ -515,11 +515,11 @@ def draw(cell="core"):
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     ports = PORTS[cell]
-    # The split's added columns keep their slots in core too, so that the late
-    # columns sit at the same place in both cells.
-    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in ADDED_COLUMNS + LATE),
-                    key=order) + ADDED_COLUMNS + LATE
-    columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items() if net in count}
+    added = [net for net in ADDED_COLUMNS if net in count]
+    late = [net for net in LATE if net in count]
+    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added + late),
+                    key=order) + late + added
+    columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
         for net, ty in tracks.items():
