@@ -711,13 +711,32 @@ fast_1p32V_70C    3.8432      3.8432      3.8432      3.8432      1.1318 / 1.131
 ================  ==========  ==========  ==========  ==========  ==================
 
 The first four columns are ``start_us`` in us for each ``min_live_span`` with
-the 0.5 us check step. At slow VCMO still creeps up by about 1 mV over the
-last 3 us, so with a 2 us span the final values that the 5 mV bands are drawn
-around come out low and VCMO enters its band early. The bench therefore keeps
+the 0.5 us check step. At slow VCMO is still about 1 mV below its later level
+2 us after the start, so with a 2 us span the final values that the 5 mV bands
+are drawn around come out low and VCMO enters its band early. The bench therefore keeps
 3 us, which moves no fast-ramp figure. The last column is the slow-ramp figure
 with the 24.75 us record and with the 22.75 us record that a 3 us span gives,
 in us. It moves by 0.03 us at typ, against a margin of 8.6 us.
 
 The deck now has ``min_live_span`` 3 us, its first check at 6 us (the earliest
-stop is 7 us, at fast) and records of at most 13.25
-and 22.75 us. A finer check step of 0.25 us stopped no record earlier.
+stop is 7 us, at fast) and records of at most 13.25 and 22.75 us. A finer check step of 0.25 us stopped no record earlier.
+
+The runs of the shortened deck (``signoff sim ... startup --corner CORNER
+--samples 0`` at 06c6df5, both cores extracted, the circuit of 541e09d) give
+the figures that the offline cut predicted. The CPU minutes are the ngspice
+process's user time, read every 10 s while other runs shared the machine, and
+those of the CI run are its wall times (doc/runtime.rst):
+
+================  ==================  ==================  ==================
+Corner            start_us            start_slow_ramp_us  CPU minutes
+================  ==================  ==================  ==================
+typ_1p20V_27C     4.7805 / 4.7805     1.4133 / 1.4445     13.3 / 8.3
+slow_1p08V_0C     5.9369 / 5.9369     1.4759 / 1.4759     14.3 / 10.3
+fast_1p32V_70C    3.8432 / 3.8432     1.1318 / 1.1318     10.2 / 7.6
+================  ==================  ==================  ==================
+
+Each entry is the 541e09d run with the former deck, then the 06c6df5 run. The
+fast-ramp records stop at 8.0, 9.0 and 7.0 us, against 10.0, 11.5 and 9.0 us
+with the former deck and 13.0, 14.5 and 11.5 us in the CI run of a78dc36
+without the switch, which took 15.5, 18.0 and 14.5 minutes. The bench now
+costs about 26 CPU-minutes at the three corners, against 48.

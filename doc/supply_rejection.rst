@@ -270,7 +270,8 @@ The layout puts the aid where it moves no existing track, column or capacitor.
 The inverter and ``xms7`` close the bias rows, their nets take the last
 columns and the last capacitor track, ``xcsd`` is the last capacitor placed,
 and ``xms6`` follows the CMFB's reference pair, the last device on VCMR's
-track in that row. The core grew from 144,165 to 146,530 um2. Two earlier
+track in that row. The core grew from 144,165 to 146,530 um2 (CI run of a78dc36, and
+``signoff run signoff/core.toml --only drc,lvs`` at 541e09d). Two earlier
 placements lost 1 to 3 dB of common-mode rejection (doc/failures.rst).
 
 ============================================  ==========  ==========  ==========
@@ -281,7 +282,9 @@ startup start_us, with the switch             4.78        5.94        3.84
 ripple psrr_cm_db, without                    48.51       46.28       42.49
 ripple psrr_cm_db, with                       48.65       46.17       42.22
 biasripple vcmr_ripple_mv, without            0.0229      0.0213      0.0272
+biasripple vcmr_ripple_mv, with               0.0227      0.0210      0.0272
 ============================================  ==========  ==========  ==========
 
 The rows without the switch are the CI run of a78dc36, and those with it
-``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at 541e09d.
+``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at 541e09d (the
+biasripple row at 82b74e3, which has the same circuit and the same drawn core).

@@ -69,7 +69,12 @@ cores extracted, with the start-up bench's record of that commit (5 us of live
 span). The response bench at fast with ``--samples 10`` ran every sample,
 mismatch sample 6 included, with f0 from 4.0330 to 4.0363 MHz and Q from
 4.9618 to 4.9765, and so did its runs at 0 and 70 C. Note that the samples
-draw other mismatch than before, because the cell has more devices.
+draw other mismatch than before, because the cell has more devices. The loop
+bench on the split core (82b74e3, whose core is drawn as at 541e09d) gives
+phase margins of 96.85, 111.85 and 92.32 degrees differential and 69.11,
+69.73 and 69.12 degrees common mode at typ, slow and fast, against 96.86,
+111.87, 92.33, 68.91, 69.51 and 68.92 degrees before. The start-up bench with
+its shortened record (06c6df5) reads the same three start-up times.
 
 At slow the start is set by VCMO's own band, and at typ and fast by the output
 common mode, which trails VCMO by up to 60 mV at typ once the switch lets go.
