@@ -713,13 +713,14 @@ fast_1p32V_70C    3.8432      3.8432      3.8432      3.8432      1.1318 / 1.131
 The first four columns are ``start_us`` in us for each ``min_live_span`` with
 the 0.5 us check step. At slow VCMO is still about 1 mV below its later level
 2 us after the start, so with a 2 us span the final values that the 5 mV bands
-are drawn around come out low and VCMO enters its band early. The bench therefore keeps
-3 us, which moves no fast-ramp figure. The last column is the slow-ramp figure
+are drawn around come out low and VCMO enters its band early. The bench
+therefore keeps 3 us, which moves no fast-ramp figure. The last column is the slow-ramp figure
 with the 24.75 us record and with the 22.75 us record that a 3 us span gives,
 in us. It moves by 0.03 us at typ, against a margin of 8.6 us.
 
 The deck now has ``min_live_span`` 3 us, its first check at 6 us (the earliest
-stop is 7 us, at fast) and records of at most 13.25 and 22.75 us. A finer check step of 0.25 us stopped no record earlier.
+stop is 7 us, at fast) and records of at most 13.25 and 22.75 us. A finer
+check step of 0.25 us stopped no record earlier.
 
 The runs of the shortened deck (``signoff sim ... startup --corner CORNER
 --samples 0`` at 06c6df5, both cores extracted, the circuit of 541e09d) give

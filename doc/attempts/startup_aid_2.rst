@@ -18,11 +18,11 @@ threshold:
 
 Nothing of the aid hangs on VCMR except the switch's own channel and junction,
 and no node of it sits between the rails in steady state. At the operating
-point ``delay`` is at VDDA (within 2.5 mV at fast) and ``hold`` at VSS, so the
-switch is off from the first time point of every bench that starts from its
-operating point (response, ripple, tone, settle). The ramp crosses the
-inverter's threshold at 20 to 50 nA into 0.29 pF, so ``hold`` falls over a few
-hundred nanoseconds with no edge of its own.
+point ``delay`` is within 10 mV of VDDA and ``hold`` within 10 uV of VSS (bias
+cell alone, schematic), so the switch is off from the first time point of
+every bench that starts from its operating point (response, ripple, tone,
+settle, cmstep). The ramp is 20 to 50 nA into 0.29 pF, so ``hold`` falls from
+90 % to 25 % of VDDA in about 0.6 us, with no edge of its own.
 
 Timing
 ------
