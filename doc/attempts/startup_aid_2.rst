@@ -61,20 +61,31 @@ response f0_mhz, without                      4.0305      3.9992      4.0345
 response f0_mhz, with                         4.0306      3.9990      4.0345
 response q, without                           5.0081      5.1198      4.9667
 response q, with                              5.0082      5.1215      4.9659
+cmstep settle_ns, without                     5.20        6.20        4.43
+cmstep settle_ns, with                        5.28        6.21        4.52
+settle summing1_hold_mv, without              -8.71       -7.93       -8.85
+settle summing1_hold_mv, with                 -8.75       -7.94       -8.93
 ============================================  ==========  ==========  ==========
 
 The rows without the switch are the CI run of a78dc36. Those with it are
 ``signoff sim signoff/suitebiquad.toml BENCH --samples 0`` at 541e09d, both
 cores extracted, with the start-up bench's record of that commit (5 us of live
-span). The response bench at fast with ``--samples 10`` ran every sample,
-mismatch sample 6 included, with f0 from 4.0330 to 4.0363 MHz and Q from
-4.9618 to 4.9765, and so did its runs at 0 and 70 C. Note that the samples
-draw other mismatch than before, because the cell has more devices. The loop
-bench on the split core (82b74e3, whose core is drawn as at 541e09d) gives
-phase margins of 96.85, 111.85 and 92.32 degrees differential and 69.11,
-69.73 and 69.12 degrees common mode at typ, slow and fast, against 96.86,
-111.87, 92.33, 68.91, 69.51 and 68.92 degrees before. The start-up bench with
-its shortened record (06c6df5) reads the same three start-up times.
+span), and the cmstep and settle rows at 82b74e3, whose core is drawn as at
+541e09d. The settle bench's ``summing1_drift_uv``, which no row judges, rose
+from 77, 81 and 167 to 104, 110 and 188 uV. The tone bench at
+82b74e3 reads a THD of -91.74, -75.99 and -85.03 dBc at typ, slow and fast,
+against -91.55, -76.06 and -85.13 dBc, and the same supply current to 0.2 uA.
+
+The response bench at fast with ``--samples 10`` ran every sample, mismatch
+sample 6 included, with f0 from 4.0330 to 4.0363 MHz and Q from 4.9618 to
+4.9765, and so did its runs at 0 and 70 C. Note that the samples draw other
+mismatch than before, because the cell has more devices. The loop bench on the
+split core (82b74e3) gives phase margins of 96.85, 111.85 and 92.32 degrees
+differential and 69.11, 69.73 and 69.12 degrees common mode at typ, slow and
+fast, against 96.86, 111.87, 92.33, 68.91, 69.51 and 68.92 degrees before.
+The start-up bench with its shortened record (06c6df5) reads the same three
+start-up times. With the fault patch ``dead_startup`` applied to a copy, the
+biasstart bench still misses both of its rows.
 
 At slow the start is set by VCMO's own band, and at typ and fast by the output
 common mode, which trails VCMO by up to 60 mV at typ once the switch lets go.
