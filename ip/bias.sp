@@ -106,4 +106,19 @@ xmisc VCMI vbpc nis VDDA sg13_lv_pmos w=32u l=1u ng=8 $ cascode
 xcic vix viz cap_cmim w=14u l=14u $ 0.3 pF Miller
 xriz viz VCMI VSS rppd w=0.5u l=60u $ 31 kohm
 xcid VCMI VSS cap_cmim w=50u l=50u $ 3.75 pF
+
+* VCMR filter start-up
+* xms6 shorts xrvf after power-up so that VCMR rises with VCMO. It is released
+* by time, 2.5 to 6 us after a 10 ns ramp once the bias current has charged
+* xcsd, because a device that senses VCMR couples its drain's ripple into the
+* filter. In steady state hold sits at VSS, 0.55 V below the switch's source
+* and drain.
+xms6 VCMO hold VCMR VSS sg13_lv_nmos w=4u l=0.5u
+xms7 delay vbp VDDA VDDA sg13_lv_pmos w=0.15u l=8u
+xms8 hold delay VDDA VDDA sg13_lv_pmos w=1u l=1u
+xms9 hold delay VSS VSS sg13_lv_nmos w=1u l=1u
+* Last in the cell and no wider than the smallest bias capacitor, so that the
+* layout puts it after every other capacitor.
+xcsd delay VSS cap_cmim w=14u l=14u $ 0.29 pF
+
 .ends bias
