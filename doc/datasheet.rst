@@ -109,8 +109,8 @@ Curves
 .. image:: response_corners.png
    :width: 480
 
-|H| of the two-pole fit to the sampled step response of the response bench at
-each corner (extracted, from the nominal runs of the CI run of 7e554f3, drawn
+The magnitude of the two-pole fit to the sampled step response of the response bench at
+each corner (extracted, from the nominal runs of the CI run of 495b190, drawn
 by ``scripts/datasheet_plots.py``).
 
 .. image:: psrr_sweep.png
@@ -118,10 +118,15 @@ by ``scripts/datasheet_plots.py``).
 
 Rejection of ripple on VDDA against its frequency, for the output common mode
 and for VCMR, on one extracted core with its capacitive load (the corepsrr
-bench, small signal, ``signoff sim`` at commit 7e554f3 at the three corners,
-because the sign-off run has no row on this bench). At 1 MHz it reads 47.5,
-57.1 and 41.8 dB at typ, slow and fast. The specification's row is 20 dB at 1 MHz on the whole
-clocked filter, and the project holds 40 dB there.
+bench, small signal, ``signoff sim`` at commit 495b190 at the three corners,
+because the sign-off run has no row on this bench). At 1 MHz it reads 47.2,
+56.3 and 41.6 dB at typ, slow and fast. The specification's row is 20 dB at 1 MHz on the whole
+clocked filter, and the project holds 40 dB there. The ripple bench reads the
+clocked filter's common mode from one ripple period, in which the output common
+mode still decays by about 0.4 mV with the VCMR filter. Runs of 7.8 us read
+48.3 to 48.5, 46.8 to 47.0 and 41.8 dB over longer windows at typ, slow and
+fast (ripple bench, commit a78dc36, nominal), so the table's fast figure is
+about 0.7 dB high and its slow figure about 0.6 dB low.
 
 .. image:: runs/sweep_clock.png
    :width: 480

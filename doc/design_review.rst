@@ -323,11 +323,14 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - with the wider VCMR filter the filter starts 7.44, 9.06 and 5.97 us
        after the ramp, under 1 us inside the 10 us row at slow
      - margin
-     - none kept: a start-up switch across the VCMR filter gave 4.44, 5.94 and
-       3.16 us but stopped the response bench at fast (doc/failures.rst)
-     - startup bench, row startup
-     - 7.44, 9.06 and 5.97 us at typ, slow and fast (CI run of 7e554f3), met
-       with 0.94 us of margin at slow
+     - a switch across the VCMR filter's resistor, released by a ramp that the
+       bias current charges, so nothing of it senses VCMR
+       (doc/attempts/startup_aid_2.rst); an earlier switch on a VCMR sense
+       node stopped the response bench at fast (startup_aid_1.rst)
+     - startup bench, row startup; response at fast with ten mismatch samples
+     - 4.78, 5.94 and 3.84 us at typ, slow and fast (CI run of 495b190), so
+       slow keeps 4.06 us of margin; common-mode ripple rejection 48.65,
+       46.17 and 42.22 dB against 48.51, 46.28 and 42.49 dB before
    * - C17
      - the start-up bench stopped at fast with "timestep too small" on vdda at
        a clock edge once the VCMR filter was widened
@@ -338,12 +341,27 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - the same figures at typ and slow to 0.1 ns, and a figure at fast
        (doc/solver.rst)
    * - C18
-     - the start-up and tone benches spent most of their time on records that
-       fixed no figure: 15.25 us at every corner, and 70 clocks before the tone
-       record
+     - the start-up, tone, response and block benches spent most of their
+       time on records and solver work that fixed no figure, and the CI run
+       of 7e554f3 took 30 min 19 s and 215 CPU minutes
      - process
-     - the start-up run stops once its record holds the start and 5 us after
-       it; the tone's THD is fitted beside the start-up ring on 80 samples from
-       cycle 44
-     - start-up and tone benches, before and after at the three corners
-     - doc/solver.rst; CPU minutes in doc/runtime.rst
+     - the start-up run stops once its record holds the start and 3 us after
+       it; the tone's THD is fitted on 62 samples from cycle 26; the step fit
+       takes 12 samples; settle and cmstep run trapezoidal with a 0.5 ns
+       step, the gap bench with a 100 ps step and the loop bench without gmin
+       stepping
+     - every bench before and after at the three corners (doc/solver.rst);
+       CPU minutes in doc/runtime.rst
+     - 23 min 8 s and 162 CPU minutes (CI run of 495b190); no figure moved by
+       more than a tenth of its margin in the runs of doc/solver.rst
+   * - C19
+     - the ripple bench reads the common-mode rejection from one ripple
+       period while the output common mode still decays through the record,
+       and the reading moves by up to 0.7 dB with the record's first cycle
+     - measurement
+     - none kept: no drift term separates the decay from one period of the
+       ripple, and two periods would cost about 30 CPU minutes in every CI run
+     - 7.8 us ripple runs at the three corners (commit a78dc36, doc/solver.rst)
+     - longer windows read 48.3 to 48.5, 46.8 to 47.0 and 41.8 dB against the
+       bench's 48.51, 46.28 and 42.49 dB, so fast keeps about 1.8 dB over the
+       project's 40 dB row rather than 2.5 dB

@@ -307,6 +307,14 @@ well (commit aa989cf) it passed at 144,165 and 146,058 um2, with 3,923 and
 3,942 fF of wiring, and the coreloop margins are 79.0, 79.9 and 77.8 deg at
 typ, slow and fast, within 0.1 deg of the figures below.
 
+The VCMR filter's start-up switch with its timed release adds five devices
+(doc/attempts/startup_aid_2.rst). They are placed after every existing device
+of their rows, their nets take the last columns, and their capacitor is the
+last one placed, so no existing track moves. In the CI run of 495b190 the
+configuration passed with 146,530 and 148,715 um2, 4,230 and 4,250 fF of
+wiring, and 117 devices matched in each cell, and the coreloop margins are
+78.96, 79.94 and 77.84 deg at typ, slow and fast.
+
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
 with the filter's capacitors of phase 2 from ``ip/swcap.sp`` and reads the
 differential loop with a Tian probe at the core's outputs.

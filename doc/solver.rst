@@ -1141,3 +1141,33 @@ fast-ramp records stop at 8.0, 9.0 and 7.0 us, against 10.0, 11.5 and 9.0 us
 with the former deck and 13.0, 14.5 and 11.5 us in the CI run of a78dc36
 without the switch, which took 15.5, 18.0 and 14.5 minutes. The bench now
 costs about 26 CPU-minutes at the three corners, against 48.
+
+CI run of 495b190
+-----------------
+
+The CI run of 495b190 (bash .ci/run on a clean clone, 8 cores) carries every
+change above, with the timed VCMR start-up switch in the drawn core. It took
+23 min 8 s and 162 CPU minutes, against 30 min 19 s and 215 in the CI run of
+7e554f3 (doc/runtime.rst). Each nominal figure is within a tenth of its
+margin of the runs above (the tone's THD at slow reads -75.66 dBc, against
+-75.80 with the new record on the former circuit). The
+mismatch figures are not comparable sample by sample, because the five new
+devices of the bias cell take their own draws, so a sample of a given seed has
+other mismatch than before. The ranges of the ten samples, both cores
+extracted:
+
+=====================================  ===================  ===================
+Row, corner                            7e554f3              495b190
+=====================================  ===================  ===================
+f0 under mismatch, typ (MHz)           4.029 to 4.034       4.027 to 4.033
+f0 under mismatch, slow (MHz)          3.991 to 4.005       3.993 to 4.003
+f0 under mismatch, fast (MHz)          4.033 to 4.037       4.033 to 4.037
+Q under mismatch, typ                  4.988 to 5.023       4.998 to 5.017
+differential rejection, typ (dB)       51.82 to 70.47       47.78 to 75.61
+differential rejection, slow (dB)      47.74 to 70.04       48.09 to 69.13
+differential rejection, fast (dB)      56.51 to 72.89       55.08 to 67.14
+core output CM offset, typ (mV)        -19.83 to 23.39      -14.52 to 14.95
+=====================================  ===================  ===================
+
+Every range stays inside its row. The lowest differential rejection at typ
+fell by 4 dB with the new draws, and keeps 7.8 dB over the 40 dB row.

@@ -48,11 +48,13 @@ def run():
         branch = caps.read_swcap()
     except (OSError, ValueError) as error:
         raise common.MeasureError(str(error)) from None
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise common.MeasureError("SIGNOFF_TEMP is not set, so the kT/C noise has no temperature")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     ktc = ktc_noise_vrms(branch["ci1"] * 1e-15, branch["ci2"] * 1e-15, branch["c4"] * 1e-15,
                          branch["c5"] * 1e-15, branch["c6"] / branch["ci1"], temperature)
     held = math.sqrt(0.5 * (transistors[0] ** 2 + transistors[1] ** 2))
-    print("noise figures are an estimate from .noise with the clock held and kT/C folded by hand")
+    print("noise figures are an estimate from .noise with the clock held, and the sampled kT/C is computed from the capacitor network")
     common.report({"vn_ktc_uvrms": 1e6 * ktc, "vn_ota_uvrms": 1e6 * held,
                    "vn_uvrms": 1e6 * math.sqrt(ktc ** 2 + held ** 2)})
 

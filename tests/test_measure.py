@@ -842,3 +842,18 @@ def test_fit_step_takes_the_ring_and_offset_before_the_step(count):
     assert centre == pytest.approx(4.000e6, rel=2e-3)
     assert quality == pytest.approx(5.0, rel=1e-2)
     assert gain == pytest.approx(0.0, abs=0.05)
+
+
+def test_noise_script_needs_the_temperature(tmp_path):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    (tmp_path / "noise.txt").write_text("vn_ota_phase1 = 2.5e-05\nvn_ota_phase2 = 2.4e-05\n")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    result = subprocess.run(["python3", "-m", "measure.noise"], cwd=root,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vn_uvrms" not in result.stdout
+    result = subprocess.run(["python3", "-m", "measure.noise"], cwd=root,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "vn_uvrms" in result.stdout

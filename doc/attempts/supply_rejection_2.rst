@@ -43,7 +43,7 @@ cell. The start-up at slow is now shorter than before the first attempt
 (1.483 us), while typ and fast take 0.35 and 0.72 us longer, because ``vbpf``
 still settles through ``xrfp`` once ``st`` lets go. ``signoff run
 signoff/core.toml -j 2`` passed at this commit. With the planted fault's patch
-applied by hand at aa989cf, whose bias cell is the same, biasstart gave
+applied to a copy of aa989cf, whose bias cell is the same, biasstart gave
 19.96 us and 19.5 uA at typ, no start at slow and 5.99 us at fast, so both
 rows of that fault still fail.
 
