@@ -117,8 +117,6 @@ xms6 VCMO hold VCMR VSS sg13_lv_nmos w=4u l=0.5u
 xms7 delay vbp VDDA VDDA sg13_lv_pmos w=0.15u l=8u
 xms8 hold delay VDDA VDDA sg13_lv_pmos w=1u l=1u
 xms9 hold delay VSS VSS sg13_lv_nmos w=1u l=1u
-* Last in the cell and no wider than the smallest bias capacitor, so that the
-* layout puts it after every other capacitor.
 xcsd delay VSS cap_cmim w=14u l=14u $ 0.29 pF
 
 .ends bias

@@ -54,8 +54,9 @@ HEAD_SHARE = 0.009
 # on their slow nodes costs more loop bandwidth than any other. The N device of
 # xmg, xml and xm7 comes first, which evens the wiring of the two halves.
 # The VCMR start-up devices sit where they move no existing track, column or
-# capacitor, with their nets' columns and capacitor track last (LATE), because
-# the common-mode supply rejection is a sum of couplings that nearly cancel.
+# capacitor, with their nets' columns, capacitor track and capacitor last
+# (LATE), because the common-mode supply rejection is a sum of couplings that
+# nearly cancel.
 # The switch xms6 follows the CMFB's reference pair, because at the row's far
 # end or ahead of the pair it cost 1 to 3 dB.
 ROWS = [
@@ -516,9 +517,8 @@ def draw(cell="core"):
             count[net] = count.get(net, 0) + 1
     ports = PORTS[cell]
     added = [net for net in ADDED_COLUMNS if net in count]
-    late = [net for net in LATE if net in count]
-    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added + late),
-                    key=order) + late + added
+    joined = sorted((net for net in count if (count[net] > 1 or net in ports) and net not in added),
+                    key=order) + added
     columns = {net: -2.0 - COLUMN_PITCH * slot for net, slot in slots(joined).items()}
     extents = {}
     for tracks, spans in channels:
@@ -620,7 +620,7 @@ def draw_caps(drawing, cells, devices, top, outlines):
     free space right of the resistor row, and their Metal4 runs up past the band.
     """
     caps = sorted((name for name, device in devices.items() if device["model"] == "cap_cmim"),
-                  key=lambda name: -devices[name]["w"])
+                  key=lambda name: (bool(set(devices[name]["pins"][:2]) & set(LATE)), -devices[name]["w"]))
     limit = max(outline[2] for outline in outlines.values())
     signal = [name for name in caps if set(devices[name]["pins"][:2]) & SPACED]
     band = []
