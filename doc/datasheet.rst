@@ -125,7 +125,7 @@ clocked filter, and the project holds 40 dB there. The ripple bench reads the
 clocked filter's common mode from one ripple period, in which the output common
 mode still decays by about 0.4 mV with the VCMR filter. Runs of 7.8 us read
 48.3 to 48.5, 46.8 to 47.0 and 41.8 dB over longer windows at typ, slow and
-fast (ripple bench, commit a78dc36, nominal), so the table's fast figure is
+fast (ripple bench, commit a78dc36, nominal, both cores extracted), so the table's fast figure is
 about 0.7 dB high and its slow figure about 0.6 dB low.
 
 .. image:: runs/sweep_clock.png

@@ -328,7 +328,8 @@ the core was drawn. Each case below has its fix and the run that shows it.
        (doc/attempts/startup_aid_2.rst); an earlier switch on a VCMR sense
        node stopped the response bench at fast (startup_aid_1.rst)
      - startup bench, row startup; response at fast with ten mismatch samples
-     - 4.78, 5.94 and 3.84 us at typ, slow and fast (CI run of 495b190), so
+     - 4.78, 5.94 and 3.84 us at typ, slow and fast (CI run of 495b190, both
+       cores extracted), so
        slow keeps 4.06 us of margin; common-mode ripple rejection 48.65,
        46.17 and 42.22 dB against 48.51, 46.28 and 42.49 dB before
    * - C17
@@ -361,7 +362,8 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - measurement
      - none kept: no drift term separates the decay from one period of the
        ripple, and two periods would cost about 30 CPU minutes in every CI run
-     - 7.8 us ripple runs at the three corners (commit a78dc36, doc/solver.rst)
+     - 7.8 us ripple runs at the three corners (commit a78dc36, both cores
+       extracted, doc/solver.rst)
      - longer windows read 48.3 to 48.5, 46.8 to 47.0 and 41.8 dB against the
        bench's 48.51, 46.28 and 42.49 dB, so fast keeps about 1.8 dB over the
        project's 40 dB row rather than 2.5 dB

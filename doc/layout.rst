@@ -312,8 +312,8 @@ The VCMR filter's start-up switch with its timed release adds five devices
 of their rows, their nets take the last columns, and their capacitor is the
 last one placed, so no existing track moves. In the CI run of 495b190 the
 configuration passed with 146,530 and 148,715 um2, 4,230 and 4,250 fF of
-wiring, and 117 devices matched in each cell, and the coreloop margins are
-78.96, 79.94 and 77.84 deg at typ, slow and fast.
+wiring, and 117 devices matched in each cell. The coreloop margins of the
+extracted core are 78.96, 79.94 and 77.84 deg at typ, slow and fast.
 
 The coreloop bench drives one core at the lower phase's feedback factor (0.46)
 with the filter's capacitors of phase 2 from ``ip/swcap.sp`` and reads the
