@@ -168,5 +168,8 @@ Known limits of this version
   up to about 13 mV at the peaks of 0.6 Vppd at slow (row cmfb_shift). This is
   the pseudodifferential sense pair's own behaviour, which the resistors in its
   sources reduce.
-- VCMR is filtered by a 2 us pole to keep supply ripple out of it, and it sets
-  the start-up time after a supply ramp.
+- VCMR is filtered by a 2 us pole to keep supply ripple out of it. The
+  start-up figure counts VCMO and VCMI within 5 mV and the supply current
+  within 3 % of their final values, with each output common mode within 50 mV
+  of VCMO. VCMR, and with it the output common mode, reaches its final value
+  later, through that pole.

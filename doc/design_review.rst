@@ -367,3 +367,10 @@ the core was drawn. Each case below has its fix and the run that shows it.
      - longer windows read 48.3 to 48.5, 46.8 to 47.0 and 41.8 dB against the
        bench's 48.51, 46.28 and 42.49 dB, so fast keeps about 1.8 dB over the
        project's 40 dB row rather than 2.5 dB
+   * - C20
+     - the datasheet said VCMR sets the start-up time, as if VCMR and the
+       output common mode had settled at that figure
+     - documentation
+     - the known limits say what the figure counts and that VCMR settles later
+     - none, documents only
+     - no run
