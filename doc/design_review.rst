@@ -368,9 +368,9 @@ the core was drawn. Each case below has its fix and the run that shows it.
        bench's 48.51, 46.28 and 42.49 dB, so fast keeps about 1.8 dB over the
        project's 40 dB row rather than 2.5 dB
    * - C20
-     - the datasheet said VCMR sets the start-up time, as if VCMR and the
-       output common mode had settled at that figure
+     - the datasheet implied VCMR settled by the start-up figure
      - documentation
-     - the known limits say what the figure counts and that VCMR settles later
-     - none, documents only
-     - no run
+     - the datasheet says what the figure counts, and that VCMR lags
+     - measure/startup.py bands read against it; startup bench, CI run of
+       f1e5177, extracted
+     - bands match; 4.78, 5.937, 3.843 us
